@@ -1,0 +1,161 @@
+// blk_seq: the bench sequencer of the block-level benches (decision, char). Not part of the IP.
+// Runs in ngspice through d_cosim beside the transistor blocks; one clock cycle per probe.
+// Drives: vin as a 14-bit code (vin = VDD * vcode / 16384, a bench source through 5 kOhm),
+// the DAC's bottom pattern and top reset, the trim and the force pins. Reads: dout, sel.
+// It contains the controller RTL too: in "conversion" steps the controller (lean = 0) drives
+// the DAC, as a user's trim search through the pins would (force pins, vin, code only).
+// Vectors (d_cosim maps the first node of a list to the most significant bit):
+//   in  = {hold[4:0], sel, dout, clk}                                   8 bits
+//   out = {fnand, fnor, trim[4:0], rst, bot[9:0], vcode[13:0]}          32 bits
+// (ngspice's ivlng bridge hangs with an output vector wider than 32 bits.)
+// The program comes in plusargs (see run_* below); every result is printed as one line
+// "seq <what> <values...>" and the cycle on which it was taken.
+`timescale 1ns/1ps
+module blk_seq (
+    input  logic [7:0]  in,
+    output logic [31:0] out
+);
+    logic clk, dout, sel; logic [4:0] hold;
+    assign clk = in[0]; assign dout = in[1]; assign sel = in[2]; assign hold = in[7:3];
+    logic [13:0] vcode; logic [9:0] bot_b; logic rst_b; logic [4:0] trim; logic fnand, fnor;
+
+    // controller, used by the conversion steps
+    logic c_rstn; logic [9:0] c_bot; logic c_rst; logic [7:0] c_code; logic c_valid;
+    logic [4:0] c_trim; logic use_ctrl;
+    snorad_ctrl u_ctrl (.clk(clk), .rst_n(c_rstn), .dout(dout), .lean(1'b0), .chan(2'b00),
+                        .trim_in(trim), .bot(c_bot), .rst_top(c_rst), .code(c_code),
+                        .valid(c_valid), .trim(c_trim));
+    assign out = {fnand, fnor, c_trim, use_ctrl ? c_rst : rst_b,
+                  use_ctrl ? c_bot : bot_b, vcode};
+
+    int unsigned ncyc = 0;
+    always @(posedge clk) ncyc <= ncyc + 1;
+
+    // ---- steps, each on rising edges -------------------------------------------------------
+    task automatic cycles(input int n);
+        repeat (n) @(posedge clk);
+    endtask
+
+    // the pattern of T units (greedy over the weights, as the controller's trials are)
+    function automatic logic [9:0] pattern(input int t);
+        int wts[10] = '{110, 64, 32, 16, 16, 8, 4, 2, 2, 1};
+        int left; pattern = '0; left = t;
+        for (int k = 0; k < 10; k++) if (wts[k] <= left) begin pattern[9-k] = 1'b1; left -= wts[k]; end
+    endfunction
+
+    // reset the top plate (one cycle, bottoms at VSSA), then apply T units
+    task automatic set_dac(input int t);
+        bot_b = '0; rst_b = 1'b1;
+        @(negedge clk); rst_b = 1'b0;
+        @(posedge clk); #0.05 bot_b = pattern(t);
+        @(posedge clk);
+    endtask
+
+    // trip point of dout against vin by bisection, one probe a cycle: the result is the
+    // lowest vcode that decides 1 (vin > vdac), within [lo, hi]
+    task automatic trip(input int lo0, input int hi0, input int nprobe, output int x);
+        int lo, hi, mid;
+        lo = lo0; hi = hi0;
+        for (int i = 0; i < nprobe; i++) begin
+            mid = (lo + hi) / 2;
+            #0.05 vcode = mid[13:0];
+            @(posedge clk);          // evaluated in the low half, held by the SR latches
+            if (dout) hi = mid; else lo = mid;
+        end
+        x = hi;
+    endtask
+
+    // V_SW in DAC units: the lowest T whose vdac gives sel = 1, by bisection over [lo, hi]
+    task automatic vsw(input int lo0, input int hi0, output int t);
+        int lo, hi, mid;
+        lo = lo0; hi = hi0;
+        while (hi - lo > 1) begin
+            mid = (lo + hi) / 2;
+            #0.05 bot_b = pattern(mid);  // the top floats: a new pattern moves it by charge
+            @(posedge clk); @(posedge clk);   // sel captured at the falling edge between
+            if (sel) hi = mid; else lo = mid;
+        end
+        t = hi;
+    endtask
+
+    // one conversion by the controller at vcode; returns its code
+    task automatic convert(input int v, output int c);
+        #0.05 vcode = v[13:0];
+        @(posedge c_valid or negedge c_valid or posedge clk);
+        wait (u_ctrl.cyc == 4'd10);
+        @(posedge clk); #0.1 c = c_code;
+    endtask
+
+    // the code transition c-1 -> c of the forced path, by bisection over vin (conversions)
+    task automatic code_trip(input int c, input int lo0, input int hi0, input int nprobe,
+                             output int x);
+        int lo, hi, mid, got;
+        lo = lo0; hi = hi0;
+        for (int i = 0; i < nprobe; i++) begin
+            mid = (lo + hi) / 2;
+            convert(mid, got);
+            if (got >= c) hi = mid; else lo = mid;
+        end
+        x = hi;
+    endtask
+
+    // ---- programs ---------------------------------------------------------------------------
+    int prog_sel;
+    initial begin
+        vcode = '0; bot_b = '0; rst_b = 1'b1; trim = 5'd16; fnand = 0; fnor = 0;
+        use_ctrl = 0; c_rstn = 0;
+        if ($test$plusargs("decision")) prog_sel = 1;
+        else if ($test$plusargs("char")) prog_sel = 2;
+        else prog_sel = 0;
+        cycles(2);
+        case (prog_sel)
+            1: run_decision();
+            2: run_char();
+            default: $display("seq error no program");
+        endcase
+        $display("seq done %0d", ncyc);
+    end
+
+    // decision: V_SW first (bisection over T with sel), then for each DAC level T (coarse
+    // points +t0=.. with +nt=N, then fine points t_sw + f_i with +f0=.. and +nf=M), the trip
+    // point by bisection (+nprobe probes, window +win codes about T*64/(1+gain_ppm/1e6)),
+    // then four timed probes at the trip -/+ +od codes, alternating so dout must move.
+    // Cycle count of a point: 2 (set_dac) + nprobe + 4; before the points: 2 + 2 + 14.
+    task automatic run_decision();
+        int nt, nf, np, win, od, gain_ppm, t, x, centre, tsw, f;
+        string key;
+        void'($value$plusargs("nt=%d", nt));
+        void'($value$plusargs("nf=%d", nf));
+        void'($value$plusargs("nprobe=%d", np));
+        void'($value$plusargs("win=%d", win));
+        void'($value$plusargs("od=%d", od));
+        void'($value$plusargs("gain_ppm=%d", gain_ppm));
+        set_dac(128);
+        vsw(64, 192, tsw);
+        $display("seq vsw %0d %0d", tsw, ncyc);
+        for (int i = 0; i < nt + nf; i++) begin
+            if (i < nt) begin
+                key = $sformatf("t%0d=%%d", i);
+                void'($value$plusargs(key, t));
+            end else begin
+                key = $sformatf("f%0d=%%d", i - nt);
+                void'($value$plusargs(key, f));
+                t = tsw + f;
+            end
+            set_dac(t);
+            centre = (t * 64 * 64'd1000000) / (1000000 + gain_ppm);
+            trip(centre - win, centre + win, np, x);
+            $display("seq trip %0d %0d %0d", t, x, ncyc);
+            for (int j = 0; j < 2; j++) begin
+                #0.05 vcode = x - od; @(posedge clk);
+                $display("seq timed %0d 0 %0d %0d %0d", t, dout, sel, ncyc);
+                #0.05 vcode = x + od; @(posedge clk);
+                $display("seq timed %0d 1 %0d %0d %0d", t, dout, sel, ncyc);
+            end
+        end
+    endtask
+
+    task automatic run_char();
+        $display("seq error char program not written");
+    endtask
+endmodule

@@ -1,0 +1,47 @@
+"""dc9: nine DC levels, 0.1 V to VDD - 0.1 V, on transistors with the controller in the loop.
+
+Schematic; lean = 1; trim at its zero code 16 (the trim search through the user's pins runs
+in char; here it is not yet run: see signoff/pending). The converter's gain and offset are
+fitted at the corner (measure/fit.py); err_lsb is the worst |code - line|. The same levels are
+converted again with the controller's clock shifted by -2 and +2 ns against the IP's
+(finding R7): the number of codes that differ is printed. top_code is the code of the top
+level (finding R4: <= 250 at fast). model_diff_lsb needs the real-number model, not built yet.
+"""
+import sys
+
+import snorad_bench as sb
+sys.path.insert(0, sb.ROOT)
+from measure import fit  # noqa: E402
+
+
+def main():
+    e = sb.env()
+    lv = sb.nine_levels(e["vdd"])
+    base, out = sb.dc_run(e, "dc9", lv)
+    vin, code = [v for v, _ in base], [c for _, c in base]
+    gain, offset = fit.fit_line(vin, code)
+    err = fit.worst(fit.errors_lsb(vin, code, gain, offset))
+    for v, c in base:
+        print(f"# level {v:.4f} V: code {c}, line {gain * v + offset:.3f}")
+    differ = 0
+    for skew in (-2.0, 2.0):
+        other, _ = sb.dc_run(e, f"dc9_skew{skew:+.0f}", lv, skew_ns=skew)
+        d = sum(1 for (_, a), (_, b) in zip(base, other) if a != b)
+        print(f"# controller clock {skew:+.0f} ns: codes " + " ".join(str(c) for _, c in other))
+        differ += d
+    m = sb.measures(out)
+    print(f"gain_codes_per_v = {gain:.6g}")
+    print(f"offset_codes = {offset:.6g}")
+    print(f"top_code = {code[-1]}")
+    print(f"skew_code_diffs = {differ}")
+    print(f"vdac_min_mv = {m['vdac_min_v'] * 1e3:.4g}")
+    print(f"vdac_max_mv = {m['vdac_max_v'] * 1e3:.4g}")
+    print(f"err_lsb = {abs(err):.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sb.BenchError, fit.FitError) as err:
+        print(f"dc9: {err}", file=sys.stderr)
+        sys.exit(1)

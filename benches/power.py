@@ -1,0 +1,64 @@
+"""power: analog supply power converting at 2 MS/s, from a transient (transistors: the schematic).
+
+The converter (snorad_tb: snorad_afe with the controller in the loop) converts six inputs
+spread over the range, 0.1 V to VDD - 0.1 V (two warm-up conversions after reset, then four
+judged); power_uw is VDDA times the average VDDA current over the four judged conversions
+(the IP's own clock buffers are on VDDA; the bench's kit buffers and bridges are on vddd and
+not counted). Finding R12: a second range_det, on its own supply, has its vdac held at V_SW
+(found in the same run by a DC sweep of its threshold gate, the 50 % point of its output det)
+and its average current over two clock cycles is printed as det_park_uw.
+"""
+import sys
+
+import snorad_bench as sb
+
+
+def main():
+    e = sb.env()
+    vdd = e["vdd"]
+    levels = [0.1, 0.1, vdd - 0.1, 0.35, 0.85, 0.6]
+    pwl = []
+    for n, v in enumerate(levels):
+        ts = sb.t_start(n) - 2.0 if n else 0.0
+        if pwl:
+            pwl.append((ts - 0.5, pwl[-1][1]))
+        pwl.append((ts, v))
+    t0, t1 = sb.t_start(2), sb.t_start(6)
+    tstop = t1 + 2.0
+    body = [sb.stimulus(pwl),
+            # R12: a detector parked at V_SW, on its own supply
+            "Vdet vddet 0 {vdd}", "Vpark vpark 0 0.6",
+            "XDP vpark clkp 0 0 selp vddet 0 range_det",
+            "XBclkp clkp clksrc vddd 0 sg13g2_buf_1",
+            f".tran 0.5n {tstop:.3f}n",
+            ".control", "set num_threads=1",
+            # V_SW of the parked detector: the 50 % point of det against vdac
+            f"dc Vpark {0.35 * vdd:.4f} {0.65 * vdd:.4f} 0.25m",
+            f"meas dc vsw_v when v(xdp.det)={vdd / 2:.4f} cross=1",
+            "alter Vpark dc = $&vsw_v",
+            "tran 0.5n " + f"{tstop:.3f}n",
+            f"meas tran idda avg i(Vdda) from={t0:.3f}n to={t1:.3f}n",
+            f"meas tran idet avg i(Vdet) from={t0:.3f}n to={t1:.3f}n",
+            f"meas tran vpark_v find v(vpark) at={t0:.3f}n",
+            ".endc"]
+    out = sb.run(e, "power", sb.deck(e, "power", "\n".join(body)))
+    m = sb.measures(out)
+    got = sb.codes(out)
+    if sum(1 for c in got if c[2]) < 3:
+        raise sb.BenchError("the converter gave fewer than three valid codes")
+    for t, c, v in got:
+        print(f"# code {c} valid {v} at {t:.1f} ns")
+    for k in ("idda", "idet", "vsw_v", "vpark_v"):
+        if k not in m:
+            raise sb.BenchError(f"measure {k} missing")
+    print(f"vsw_mv = {m['vsw_v'] * 1e3:.4g}")
+    print(f"det_park_uw = {-m['idet'] * vdd * 1e6:.4g}")
+    print(f"power_uw = {-m['idda'] * vdd * 1e6:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except sb.BenchError as err:
+        print(f"power: {err}", file=sys.stderr)
+        sys.exit(1)

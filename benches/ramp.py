@@ -1,0 +1,89 @@
+"""ramp: the converter tracking a ramp at the peak slope of a 24.8 kHz sine at -2 dBFS.
+
+Transistors (the schematic), controller in the loop, lean = 1, trim at its zero code 16.
+1. The nine-level DC bench (its own run) gives the gain and offset line (measure/fit.py).
+2. A rising and a falling ramp, each its own run from reset; the first ten valid codes of
+   each are judged against the line at the input of their last decision (finding R5).
+   The ramp's start is placed with the ideal controller so that one judged conversion (the
+   fifth) meets the worst case by construction of the lean policy (step 5).
+Prints err_lsb (worst |code - line(vin at the last decision)| over both ramps, LSB), each
+ramp's worst, the DC fit, and vdac's range through the runs (finding R2).
+"""
+import math
+import sys
+
+import snorad_bench as sb
+sys.path.insert(0, sb.ROOT)
+from measure import fit  # noqa: E402
+
+FREQ_HZ, DBFS = 24.8e3, -2.0
+
+
+def main():
+    e = sb.env()
+    vdd = e["vdd"]
+    levels, out_dc = sb.dc_run(e, "ramp_dc", sb.nine_levels(vdd))
+    gain, offset = fit.fit_line([v for v, _ in levels], [c for _, c in levels])
+    dc_err = fit.worst(fit.errors_lsb([v for v, _ in levels], [c for _, c in levels],
+                                      gain, offset))
+    dcm = sb.measures(out_dc)
+    amp = 0.5 * (vdd - 0.2) * 10 ** (DBFS / 20)          # V
+    slope = 2 * math.pi * FREQ_HZ * amp * 1e-9           # V/ns
+    su = slope * sb.PERIOD_NS * gain                     # codes a cycle
+    print(f"slope_mv_per_us = {slope * 1e6:.4g}")
+    print(f"slope_lsb_per_cycle = {su:.4g}")
+    print(f"dc_gain_codes_per_v = {gain:.6g}")
+    print(f"dc_offset_codes = {offset:.6g}")
+    print(f"dc_fit_err_lsb = {abs(dc_err):.4g}")
+    worst_all, vmin, vmax = 0.0, dcm["vdac_min_v"], dcm["vdac_max_v"]
+    judged, n_conv, pick = 10, 12, 6      # conversions 0, 1 invalid; 2..11 judged; 6 = fifth
+    for name, sign, mid in (("rise", +1, 0.45 * vdd), ("fall", -1, 0.60 * vdd)):
+        # the worst start level, in codes, near `mid`, for conversion `pick`
+        lean_dir = sign
+        target = gain * mid + offset + 0.5   # ideal-unit domain of the fitted line
+        cands = [target - 4 + i * 0.005 for i in range(1600)]
+
+        def err_ideal(v0):
+            c = sb.ideal_code(lambda k: v0 + sign * su * (k + 1.5), lean_dir)
+            return c - (v0 + sign * su * 10.5) + 0.5
+        v0 = max(cands, key=lambda v: abs(err_ideal(v)))
+        # input (V) at cycle 0 of conversion `pick`, and the ramp from t = 0
+        v_pick = (v0 - 0.5 - offset) / gain
+        t_pick = sb.t_start(pick)
+        tstop = sb.t_start(n_conv) + 5.0
+        v_at = lambda t: v_pick + sign * slope * (t - t_pick)
+        pwl = [(0.0, v_at(0.0)), (tstop, v_at(tstop))]
+        if min(v_at(0.0), v_at(tstop)) < 0.1 or max(v_at(0.0), v_at(tstop)) > vdd - 0.1:
+            raise sb.BenchError(f"{name}: the ramp leaves 0.1 V .. VDD-0.1 V")
+        body = [sb.stimulus(pwl), f".tran 0.5n {tstop:.3f}n",
+                ".control", "set num_threads=1", "run",
+                "meas tran vdac_min_v min v(xtb.xafe.top) from=60n",
+                "meas tran vdac_max_v max v(xtb.xafe.top) from=60n", ".endc"]
+        out = sb.run(e, "ramp_" + name, sb.deck(e, "ramp " + name, "\n".join(body)))
+        m = sb.measures(out)
+        vmin, vmax = min(vmin, m["vdac_min_v"]), max(vmax, m["vdac_max_v"])
+        got = [c for c in sb.codes(out) if c[2] == 1]
+        if len(got) < judged:
+            raise sb.BenchError(f"{name}: {len(got)} valid codes, {judged} needed")
+        errs = []
+        for tc, code, _ in got[:judged]:
+            n = round((tc - sb.t_start(0) - 11 * sb.PERIOD_NS) / (sb.CYCLES * sb.PERIOD_NS))
+            vin = v_at(sb.t_last_decision(n))
+            errs.append(code - (gain * vin + offset))
+            print(f"# {name} conversion {n}: code {code}, vin {vin:.5f} V, "
+                  f"error {errs[-1]:+.3f} LSB")
+        w = abs(fit.worst(errs))
+        print(f"err_{name}_lsb = {w:.4g}")
+        print(f"ideal_{name}_worst_lsb = {abs(err_ideal(v0)):.4g}")
+        worst_all = max(worst_all, w)
+    print(f"vdac_min_mv = {vmin * 1e3:.4g}")
+    print(f"vdac_max_mv = {vmax * 1e3:.4g}")
+    print(f"err_lsb = {worst_all:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sb.BenchError, fit.FitError) as err:
+        print(f"ramp: {err}", file=sys.stderr)
+        sys.exit(1)

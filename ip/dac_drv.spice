@@ -1,0 +1,83 @@
+* dac_drv: SNORAD bottom-plate drivers for the cdac, one non-inverting driver a bit
+*
+* Ports: d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 vdda vssa
+*   d9..d0     digital inputs from the controller (through a kit buffer), vssa..vdda
+*   bot9..bot0 bottom plates of cdac, swing vssa..vdda; bot<k> = d<k> (non-inverting)
+*   vdda, vssa analog supply (VDDA is the DAC reference)
+* Each bit: two inverters in cascade (x<k> the inner node), sized by weight.
+* Sizing rule: the trial must settle to 0.1 LSB within 15 ns of the rising edge at slow
+*   (ss, 1.08 V, -40 C, cap wcs). The largest step is the first trial after reset, up to
+*   164 units (128 + 36 helper units), so the error ratio is (164/256) VDDA / (VDDA/2560)
+*   = 1640 and ln(1640) = 7.4; with about 1 ns for the input buffer and first stage,
+*   tau <= 14 ns / 7.4 = 1.9 ns on every plate. On bot9 (110 units, 3.6 pF at cap wcs)
+*   that is R_eff <= 0.53 kOhm for the last stage; the last stage is sized for about half of
+*   that (large-signal settle of Wn 4 um / Wp 11 um alone on 3.6 pF at slow: 1/1280 of the
+*   swing in 7.2 ns falling, 8.7 ns rising), and the other bits scale by weight (same tau),
+*   floored at the minimum width. The first stage is the last over a taper of about 3.5,
+*   so the input (from the controller's buffer) sees a small gate.
+* PMOS about 2.75 x the NMOS width (ss: equal large-signal settle at 2.5 to 3 x).
+* L = 0.13 um everywhere (speed; leakage of the drivers does not load the top plate).
+*
+* First-cut figures from the schematic, driving cdac (estimated wire loads, 240 fF comparator
+* stand-in) from sg13g2_buf_1 buffers; plain-ngspice decks of the DAC part's run:
+*   settling to 0.1 LSB after the clock edge at slow: 6.5 ns worst (127 -> 128, MSB flip, every
+*     plate toggles), 4.5 ns for 0 -> 164; tt 4.3 ns worst (settle_slow.sp, settle_tt.sp);
+*     the clock edge is the start of the buffers' input edge (controller clock-to-Q not included)
+*   energy from VDDA, drivers + DAC, a conversion at tt: 5.6 pJ (code 255) to 11.0 pJ
+*     (code 0, the largest by charge bookkeeping over all codes), 11.3 to 22.0 uW at 2 MS/s
+*     (conv_tt.sp); fast 12.1 pJ at code 0 (conv_fast.sp)
+*   drivers alone, unloaded (gates, junctions, shoot-through): 0.18 to 0.29 pJ a conversion
+*     at tt (drvonly_tt.sp)
+*
+.subckt dac_drv d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 vdda vssa
+* bit 9: plate of 110 units (3271 fF)
+XN1_9 x9 d9 vssa vssa sg13_lv_nmos w=1.15u l=0.13u ng=1 as=0.391p ad=0.391p ps=2.98u pd=2.98u ; first stage N, taper 3.5 to the last stage
+XP1_9 x9 d9 vdda vdda sg13_lv_pmos w=3.15u l=0.13u ng=1 as=1.071p ad=1.071p ps=6.98u pd=6.98u ; first stage P, taper 3.5 to the last stage
+XN2_9 bot9 x9 vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; last stage N, scaled by weight 110/110 from bot9
+XP2_9 bot9 x9 vdda vdda sg13_lv_pmos w=11u l=0.13u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u ; last stage P, scaled by weight 110/110 from bot9
+* bit 8: plate of 64 units (1903 fF)
+XN1_8 x8 d8 vssa vssa sg13_lv_nmos w=0.66u l=0.13u ng=1 as=0.2244p ad=0.2244p ps=2u pd=2u ; first stage N, taper 3.5 to the last stage
+XP1_8 x8 d8 vdda vdda sg13_lv_pmos w=1.83u l=0.13u ng=1 as=0.6222p ad=0.6222p ps=4.34u pd=4.34u ; first stage P, taper 3.5 to the last stage
+XN2_8 bot8 x8 vssa vssa sg13_lv_nmos w=2.3u l=0.13u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; last stage N, scaled by weight 64/110 from bot9
+XP2_8 bot8 x8 vdda vdda sg13_lv_pmos w=6.4u l=0.13u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u ; last stage P, scaled by weight 64/110 from bot9
+* bit 7: plate of 32 units (952 fF)
+XN1_7 x7 d7 vssa vssa sg13_lv_nmos w=0.33u l=0.13u ng=1 as=0.1122p ad=0.1122p ps=1.34u pd=1.34u ; first stage N, taper 3.5 to the last stage
+XP1_7 x7 d7 vdda vdda sg13_lv_pmos w=0.92u l=0.13u ng=1 as=0.3128p ad=0.3128p ps=2.52u pd=2.52u ; first stage P, taper 3.5 to the last stage
+XN2_7 bot7 x7 vssa vssa sg13_lv_nmos w=1.16u l=0.13u ng=1 as=0.3944p ad=0.3944p ps=3u pd=3u ; last stage N, scaled by weight 32/110 from bot9
+XP2_7 bot7 x7 vdda vdda sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u ; last stage P, scaled by weight 32/110 from bot9
+* bit 6: plate of 16 units (476 fF)
+XN1_6 x6 d6 vssa vssa sg13_lv_nmos w=0.17u l=0.13u ng=1 as=0.0578p ad=0.0578p ps=1.02u pd=1.02u ; first stage N, taper 3.4 to the last stage
+XP1_6 x6 d6 vdda vdda sg13_lv_pmos w=0.46u l=0.13u ng=1 as=0.1564p ad=0.1564p ps=1.6u pd=1.6u ; first stage P, taper 3.4 to the last stage
+XN2_6 bot6 x6 vssa vssa sg13_lv_nmos w=0.58u l=0.13u ng=1 as=0.1972p ad=0.1972p ps=1.84u pd=1.84u ; last stage N, scaled by weight 16/110 from bot9
+XP2_6 bot6 x6 vdda vdda sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u ; last stage P, scaled by weight 16/110 from bot9
+* bit 5: plate of 16 units (476 fF)
+XN1_5 x5 d5 vssa vssa sg13_lv_nmos w=0.17u l=0.13u ng=1 as=0.0578p ad=0.0578p ps=1.02u pd=1.02u ; first stage N, taper 3.4 to the last stage
+XP1_5 x5 d5 vdda vdda sg13_lv_pmos w=0.46u l=0.13u ng=1 as=0.1564p ad=0.1564p ps=1.6u pd=1.6u ; first stage P, taper 3.4 to the last stage
+XN2_5 bot5 x5 vssa vssa sg13_lv_nmos w=0.58u l=0.13u ng=1 as=0.1972p ad=0.1972p ps=1.84u pd=1.84u ; last stage N, scaled by weight 16/110 from bot9
+XP2_5 bot5 x5 vdda vdda sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u ; last stage P, scaled by weight 16/110 from bot9
+* bit 4: plate of 8 units (238 fF)
+XN1_4 x4 d4 vssa vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; first stage N, N at minimum width (taper 2)
+XP1_4 x4 d4 vdda vdda sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; first stage P, N at minimum width (taper 2)
+XN2_4 bot4 x4 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; last stage N, scaled by weight 8/110 from bot9
+XP2_4 bot4 x4 vdda vdda sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; last stage P, scaled by weight 8/110 from bot9
+* bit 3: plate of 4 units (119 fF)
+XN1_3 x3 d3 vssa vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; first stage N, minimum size (N 0.15 um; P 0.4 um for a balanced edge)
+XP1_3 x3 d3 vdda vdda sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; first stage P, minimum size (N 0.15 um; P 0.4 um for a balanced edge)
+XN2_3 bot3 x3 vssa vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; last stage N, minimum size (N 0.15 um; P 0.4 um): faster than this weight needs
+XP2_3 bot3 x3 vdda vdda sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; last stage P, minimum size (N 0.15 um; P 0.4 um): faster than this weight needs
+* bit 2: plate of 2 units (59 fF)
+XN1_2 x2 d2 vssa vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; first stage N, minimum size (N 0.15 um; P 0.4 um for a balanced edge)
+XP1_2 x2 d2 vdda vdda sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; first stage P, minimum size (N 0.15 um; P 0.4 um for a balanced edge)
+XN2_2 bot2 x2 vssa vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; last stage N, minimum size (N 0.15 um; P 0.4 um): faster than this weight needs
+XP2_2 bot2 x2 vdda vdda sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; last stage P, minimum size (N 0.15 um; P 0.4 um): faster than this weight needs
+* bit 1: plate of 2 units (59 fF)
+XN1_1 x1 d1 vssa vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; first stage N, minimum size (N 0.15 um; P 0.4 um for a balanced edge)
+XP1_1 x1 d1 vdda vdda sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; first stage P, minimum size (N 0.15 um; P 0.4 um for a balanced edge)
+XN2_1 bot1 x1 vssa vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; last stage N, minimum size (N 0.15 um; P 0.4 um): faster than this weight needs
+XP2_1 bot1 x1 vdda vdda sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; last stage P, minimum size (N 0.15 um; P 0.4 um): faster than this weight needs
+* bit 0: plate of 1 unit (30 fF)
+XN1_0 x0 d0 vssa vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; first stage N, minimum size (N 0.15 um; P 0.4 um for a balanced edge)
+XP1_0 x0 d0 vdda vdda sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; first stage P, minimum size (N 0.15 um; P 0.4 um for a balanced edge)
+XN2_0 bot0 x0 vssa vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; last stage N, minimum size (N 0.15 um; P 0.4 um): faster than this weight needs
+XP2_0 bot0 x0 vdda vdda sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; last stage P, minimum size (N 0.15 um; P 0.4 um): faster than this weight needs
+.ends dac_drv

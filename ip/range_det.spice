@@ -1,0 +1,125 @@
+* range_det: SNORAD range detector with force inputs and falling-edge flip-flop
+*
+* What it is: a NAND3 threshold gate on vdac (all three inputs on vdac, so its
+* three-high NMOS stack pushes the trip above a plain inverter's) whose long, narrow
+* devices hold its mid-rail current near 1.2 uA at tt; a current-starved OAI21 that
+* is both the output inverter and the force gate (det = 1 when vdac > V_SW); and a
+* master-slave transmission-gate flip-flop that captures det at the falling edge of
+* clk, its Q is sel. Every stage that can sit at mid-rail when vdac is parked at
+* V_SW (stage 1, the OAI21, the master's two inverters) has its current limited by
+* long-L devices, so the block has no large crowbar current there (design-review
+* finding R12).
+* Choice: an always-on, current-limited gate, not a clock-enabled one. A gate
+* enabled in the high half would have to be disabled at the same falling edge at
+* which the flop closes, so its output could move inside the flop's aperture
+* (race); the always-on gate's output stays where vdac puts it, and the flop alone
+* decides when sel moves.
+*
+* Ports: vdac clk fnand fnor sel vdda vssa
+*   vdac   analog, DAC top plate, 0 to VDDA; gate load only (see figures)
+*   clk    digital, vssa..vdda; sel changes only after falling edges
+*   fnand  digital static test input, 1 forces sel = 1 (normal use 0)
+*   fnor   digital static test input, 1 forces sel = 0 (normal use 0; never both 1)
+*   sel    digital output, vssa..vdda: 1 when vdac > V_SW at the last falling edge
+*   vdda, vssa  supplies (1.08 to 1.32 V)
+* No reset: at cycle 0 vdac is at vssa, so det = 0 and sel = 0 after the first
+* falling edge.
+*
+* First-cut figures, from this schematic (no layout, no extraction), plain ngspice;
+* decks in the det run folder (/work/scratch/det), named in brackets:
+*   V_SW (det 50 % point, DC sweep of vdac, 0.1 mV steps) [vsw_tt/slow/fast.sp]
+*     tt 0.623 V (0.519 VDD), slow 0.537 V (0.497 VDD), fast 0.729 V (0.552 VDD)
+*     tt with mismatch, seeds 1 to 10: 0.618 to 0.627 V, sigma ~2.8 mV [mc_vsw.sh]
+*   supply power, vdac held at V_SW, two-cycle transient average, tt: 2.60 uW
+*     (1.6 uW at V_SW -+ 5 mV, 0.12 uW far from V_SW: clock only) [pwr_tt.sp]
+*     static DC peak with clk high, tt: 3.47 uA (4.2 uW) in a 10 uV wide band
+*     at V_SW [vsw_tt.sp]; fast 6.1 uA (8.0 uW), slow 0.47 uA [vsw_fast/slow.sp]
+*   gate load on vdac (AC, 1 MHz), tt: 6.4 fF at 0.1 V, 12.1 fF at 0.6 V (at
+*     V_SW, Miller of stage 1), 7.4 fF at 1.1 V; fast <= 10.7 fF [vsw_*.sp]
+*   clk pin load, tt: 0.6 to 0.7 fF [clkcap_tt.sp]
+*   sel timing, slow, vdac stepped at the rising edge through 270 Ohm into 7.6 pF
+*     cap_cmim (settles a 0.6 V step to 0.1 LSB in 15 ns) [sel_slow.sp, an_sel.py]:
+*     det settled before the falling edge by 2.3 ns (+10 mV) and 3.2 ns (-10 mV),
+*     6.8 / 7.5 ns at -+20 mV, >= 13.5 ns at -+100 mV; at -+2 mV and -+5 mV det
+*     is NOT settled at the edge (sel late by one cycle, inside the row overlap).
+*     tt: settled >= 3.1 ns before the edge from -+5 mV on [sel_tt.sp].
+*   flip-flop, slow: clk-to-sel 0.38 ns (sel rising), 0.76 ns (sel falling);
+*     setup (det rising, forced through fnand) between 0.13 and 0.33 ns;
+*     tt: 0.22 / 0.51 ns, setup between 0.09 and 0.29 ns [force_slow/tt.sp, an_force.py]
+*   power-up with sel = 1 and vdac = 0: sel = 0 after the first falling edge;
+*     fnand = 1 gives sel = 1 at vdac = 0.1 V, fnor = 1 gives sel = 0 at vdac = 1.0 V,
+*     each only after a falling edge (slow and tt) [force_slow/tt.sp]
+*
+.subckt range_det vdac clk fnand fnor sel vdda vssa
+*
+* --- stage 1: NAND3 threshold gate on vdac, output g (g = 0 when vdac > V_SW)
+* No starvers here: long input devices set the mid-rail current themselves (~1.2 uA
+* at tt), which gives more transconductance per uA than a starved stage (a series
+* starver in triode degenerates the input devices); 0.15u x 1u keeps the six gates
+* on vdac near 10 fF (budget ~20 fF). The three-high NMOS stack against three
+* parallel PMOS puts V_SW near VDD/2, above a plain inverter's.
+XN1a g   vdac n1a vssa sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XN1b n1a vdac n1b vssa sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XN1c n1b vdac vssa vssa sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP1a g   vdac vdda vdda sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP1b g   vdac vdda vdda sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP1c g   vdac vdda vdda sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+*
+* --- stage 2: starved OAI21, det = NOT((g OR fnor) AND fnandb): the output inverter
+* (det = NOT g, so det = 1 when vdac > V_SW) with the static force inputs merged in
+* fnandb inverter, min size: static input at a rail, no crowbar
+XN2i fnandb fnand vssa vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP2i fnandb fnand vdda vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* pull-down: (g | fnor) in series with fnandb, then the starver
+* g devices min size: least load on g; the starvers limit the mid-rail current
+XN2g det g      n2y vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* fnor and fnandb devices min size: static inputs, only switch the force
+XN2r det fnor   n2y vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XN2a n2y fnandb n2f vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* pull-up: fnandb alone in parallel with (fnor, g) in series, then the starver
+XP2a det fnandb p2h vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP2r p2x fnor   p2h vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP2g det g      p2x vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* starvers as in stage 1: ~0.6 uA at mid-rail
+XN2f n2f vdda vssa vssa sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP2h p2h vssa vdda vdda sg13_lv_pmos w=0.15u l=2.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+*
+* --- local clock phases: clk -> ckb -> ck, min inverters (one min gate load on clk)
+XNc1 ckb clk vssa vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPc1 ckb clk vdda vdda sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNc2 ck  ckb vssa vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPc2 ck  ckb vdda vdda sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+*
+* --- falling-edge master-slave TG flip-flop, D = det, Q = sel
+* TG1 (on while clk = 1, master transparent): min size, det is a slow static node
+XNt1 det ck  m vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPt1 det ckb m vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* I1 m -> mb: sees det at mid-rail while clk = 1 when vdac is at V_SW, so starved
+* (L 2u headers/footers: ~1 uA at mid-rail, still a few uA of drive for the slave)
+XNi1 mb  m   ni1 vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNf1 ni1 vdda vssa vssa sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPi1 mb  m   pi1 vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPf1 pi1 vssa vdda vdda sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* I2 mb -> mf and TG2 (on while clk = 0): master keeper; starved like I1, because
+* mb passes mid-rail too when vdac is within microvolts of V_SW (a min inverter
+* there drew ~50 uA in the fast DC sweep)
+XNi2 mf  mb  ni2 vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNf2 ni2 vdda vssa vssa sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPi2 mf  mb  pi2 vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPf2 pi2 vssa vdda vdda sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNt2 mf ckb m vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPt2 mf ck  m vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* TG3 (on while clk = 0, slave transparent), min size; s = NOT det after the edge
+XNt3 mb ckb s vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPt3 mb ck  s vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* I3 s -> sb, I4 sb -> sf and TG4 (on while clk = 1): slave keeper, min size
+XNi3 sb  s   vssa vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPi3 sb  s   vdda vdda sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNi4 sf  sb  vssa vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPi4 sf  sb  vdda vdda sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNt4 sf ck  s vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPt4 sf ckb s vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* I5 s -> sel (sel = NOT s = det): output driver (mux sel inverter + its four TG gates, a few fF)
+XNi5 sel s   vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPi5 sel s   vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+.ends range_det

@@ -1,0 +1,14 @@
+* snorad_afe: the analog part of SNORAD (parent): comparator core, capacitor DAC, drivers.
+* Ports: vin clk rst d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 trim0 fnand fnor
+*        dout vdda vssa
+*   d<9:0>  bottom-plate pattern from the controller (d9 = the 110-unit step-1 capacitor);
+*           d<k> = 1 puts bottom plate k at VDDA
+*   rst     top-plate reset (cycle 0, with every d = 0)
+*   the rest as in cmp_core. VDDA is the only reference.
+.subckt snorad_afe vin clk rst d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 trim0
++ fnand fnor dout vdda vssa
+XC   vin top clk trim4 trim3 trim2 trim1 trim0 fnand fnor dout sel dnand dnor vdda vssa cmp_core
+XA   top bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 rst vssa cdac
+XDRV d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 vdda vssa
++ dac_drv
+.ends snorad_afe
