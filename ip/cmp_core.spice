@@ -15,11 +15,39 @@
 * (latch benches, tt). vdac therefore reaches the latches through a kit resistor equal to
 * vin's source (XRk): both inputs see the same impedance and the same kick. The detector is
 * static and stays on the array side.
+* Idle latch (found in the converter at tt, vin 0.16 V): with vdac and vin low, the NAND3
+* latch's NMOS inputs are off, its stack nodes float, and its evaluate edge kicks vin and
+* vdac unequally, so the NOR3 path decided wrongly by 30 to 90 mV at CM 0.2 to 0.3 V; with
+* the NAND3 latch taken out it was right everywhere. The NAND3 latch is therefore held in
+* reset while vdac is below V_LO (about 0.4 V, well under V_SW, where only the NOR3 path is
+* used): a current-starved threshold gate on vdac (a series-PMOS NOR3, its trip below
+* mid-rail) gates that latch's clock.
 * Wire loads are estimates (cparasitic) until the core is drawn and extracted.
 .subckt cmp_core vin vdac clk trim4 trim3 trim2 trim1 trim0 fnand fnor dout sel dnand dnor vdda vssa
 * 5 kOhm of rppd, the same device as the bench's vin source, so the two inputs match
 XRk vdac vdk vssa rppd w=1u l=18.5u
-XN  vin vdk clk dnand vdda vssa cmp_nand3
+XN  vin vdk clkn3 dnand vdda vssa cmp_nand3
+* V_LO gate: g2 is high while vdac < V_LO. Long, narrow devices starve its crowbar current
+* (a few uA at V_LO, and vdac passes V_LO only while it settles); 3 x 0.15 um of 1 um gate on vdac
+XLn1 g2 vdac vssa vssa sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XLn2 g2 vdac vssa vssa sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XLn3 g2 vdac vssa vssa sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XLp1 g2 vdac lp1 vdda sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XLp2 lp1 vdac lp2 vdda sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XLp3 lp2 vdac vdda vdda sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* starved inverter: lob = 1 while vdac > V_LO (the long devices limit its crowbar current)
+XLn4 lob g2 ln4 vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XLn5 ln4 vdda vssa vssa sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XLp4 lob g2 lp4 vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XLp5 lp4 vssa vdda vdda sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* clkn3 = clk OR (vdac < V_LO) = NAND(NOT clk, lob): the NAND3 latch stays in reset (its clk
+* high) while vdac is low; two small gates add about 50 ps to its evaluate edge
+XLn6 clkx clk vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XLp6 clkx clk vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLn7 clkn3 clkx ln7 vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLn8 ln7 lob vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLp7 clkn3 clkx vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLp8 clkn3 lob vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XR  vin vdk clk trim4 trim3 trim2 trim1 trim0 dnor vdda vssa cmp_nor3
 XD  vdac clk fnand fnor sel vdda vssa range_det
 XM  dnand dnor sel dout vdda vssa mux_tg

@@ -4,10 +4,13 @@
 * output). Each gate's PMOS stack is input (at vdda), cross device, clock device (at the
 * output); its NMOS are the clk reset device and the cross device. The signal input has no
 * NMOS. Two small inverters isolate the latch nodes from a NAND SR latch, which holds dn while
-* clk is high. Trim: 31 unit PMOS current sources (gate on vssa, 0.15u x 4u, each through its
-* own switch) into the drain node of each input device; on the vin side trim<4:0> switches
-* code units on, on the vdac side 16 are always on and 15 always off, so code 16 is the
-* symmetric zero. A code above 16 raises the trip point (vin - vdac).
+* clk is high. Trim: PMOS current sources (gate on vssa, fingers of 0.15u x 4u) into the drain
+* node of each input device, binary weighted (one switched device of 2^k fingers a bit); on
+* the vdac side 16 fingers are always on and 15 always off, so code 16 is the symmetric zero.
+* A code above 16 raises the trip point (vin - vdac). The trim figures below were taken with
+* 31 separately switched unit fingers a side; the one-device-a-bit form that replaced it has
+* the same nominal circuit and 110 fewer transistors to simulate (first-cut miss: the step is
+* about 5 times the 0.6 to 0.75 mV budget, see docs/failures.md).
 *
 * Ports: vin vdac clk trim4 trim3 trim2 trim1 trim0 dn vdda vssa
 *   vin, vdac  analog, 0.1 V to vdda - 0.1 V; the range where this path is used: 0.1 V to V_SW
@@ -53,11 +56,6 @@ XM4 xn outp mn vdda sg13_lv_pmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 XM6 outn clk xn vdda sg13_lv_pmos w=8u l=0.52u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ as XM5
 XM8 outn clk vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ as XM7
 XM10 outn outp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ as XM9
-* trim: 31 unit PMOS (w=0.15u l=4u) beside each input device, gate on that input,
-* drain on the input's drain node, each through its own series PMOS switch from vdda.
-* vin side: code c switches c units on (trim4 16, trim3 8, trim2 4, trim1 2, trim0 1);
-* vdac side: 16 units always on, 15 always off, so code 16 is the symmetric zero and both
-* inputs carry the same 31 unit gates whatever the code.
 XTI0n tb0 trim0 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ trim0 inverter (static)
 XTI0p tb0 trim0 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XTI1n tb1 trim1 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ trim1 inverter (static)
@@ -68,130 +66,6 @@ XTI3n tb3 trim3 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p p
 XTI3p tb3 trim3 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XTI4n tb4 trim4 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ trim4 inverter (static)
 XTI4p tb4 trim4 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTS0 tsp0 tb4 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ switch, bit 4
-XTU0 mp vssa tsp0 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ trim unit: fixed current into mp (gate at vssa, long L)
-XTS1 tsp1 tb4 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTU1 mp vssa tsp1 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTS2 tsp2 tb4 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTU2 mp vssa tsp2 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTS3 tsp3 tb4 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTU3 mp vssa tsp3 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTS4 tsp4 tb4 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTU4 mp vssa tsp4 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTS5 tsp5 tb4 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTU5 mp vssa tsp5 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTS6 tsp6 tb4 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTU6 mp vssa tsp6 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTS7 tsp7 tb4 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTU7 mp vssa tsp7 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTS8 tsp8 tb4 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTU8 mp vssa tsp8 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTS9 tsp9 tb4 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTU9 mp vssa tsp9 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTS10 tsp10 tb4 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTU10 mp vssa tsp10 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTS11 tsp11 tb4 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTU11 mp vssa tsp11 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTS12 tsp12 tb4 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTU12 mp vssa tsp12 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTS13 tsp13 tb4 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTU13 mp vssa tsp13 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTS14 tsp14 tb4 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTU14 mp vssa tsp14 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTS15 tsp15 tb4 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTU15 mp vssa tsp15 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTS16 tsp16 tb3 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ switch, bit 3
-XTU16 mp vssa tsp16 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ trim unit: fixed current into mp (gate at vssa, long L)
-XTS17 tsp17 tb3 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTU17 mp vssa tsp17 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTS18 tsp18 tb3 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTU18 mp vssa tsp18 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTS19 tsp19 tb3 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTU19 mp vssa tsp19 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTS20 tsp20 tb3 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTU20 mp vssa tsp20 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTS21 tsp21 tb3 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTU21 mp vssa tsp21 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTS22 tsp22 tb3 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTU22 mp vssa tsp22 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTS23 tsp23 tb3 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTU23 mp vssa tsp23 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTS24 tsp24 tb2 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ switch, bit 2
-XTU24 mp vssa tsp24 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ trim unit: fixed current into mp (gate at vssa, long L)
-XTS25 tsp25 tb2 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTU25 mp vssa tsp25 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTS26 tsp26 tb2 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTU26 mp vssa tsp26 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTS27 tsp27 tb2 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTU27 mp vssa tsp27 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTS28 tsp28 tb1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ switch, bit 1
-XTU28 mp vssa tsp28 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ trim unit: fixed current into mp (gate at vssa, long L)
-XTS29 tsp29 tb1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTU29 mp vssa tsp29 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTS30 tsp30 tb0 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ switch, bit 0
-XTU30 mp vssa tsp30 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ trim unit: fixed current into mp (gate at vssa, long L)
-XTSd0 tsn0 vssa vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ vdac side switch, on (16 of them)
-XTUd0 mn vssa tsn0 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ vdac side trim unit
-XTSd1 tsn1 vssa vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTUd1 mn vssa tsn1 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTSd2 tsn2 vssa vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTUd2 mn vssa tsn2 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTSd3 tsn3 vssa vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTUd3 mn vssa tsn3 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTSd4 tsn4 vssa vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTUd4 mn vssa tsn4 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTSd5 tsn5 vssa vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTUd5 mn vssa tsn5 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTSd6 tsn6 vssa vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTUd6 mn vssa tsn6 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTSd7 tsn7 vssa vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTUd7 mn vssa tsn7 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTSd8 tsn8 vssa vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTUd8 mn vssa tsn8 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTSd9 tsn9 vssa vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTUd9 mn vssa tsn9 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTSd10 tsn10 vssa vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTUd10 mn vssa tsn10 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTSd11 tsn11 vssa vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTUd11 mn vssa tsn11 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTSd12 tsn12 vssa vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTUd12 mn vssa tsn12 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTSd13 tsn13 vssa vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTUd13 mn vssa tsn13 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTSd14 tsn14 vssa vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTUd14 mn vssa tsn14 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTSd15 tsn15 vssa vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTUd15 mn vssa tsn15 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTSd16 tsn16 vdda vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ off (15)
-XTUd16 mn vssa tsn16 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTSd17 tsn17 vdda vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTUd17 mn vssa tsn17 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTSd18 tsn18 vdda vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTUd18 mn vssa tsn18 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTSd19 tsn19 vdda vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTUd19 mn vssa tsn19 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTSd20 tsn20 vdda vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTUd20 mn vssa tsn20 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTSd21 tsn21 vdda vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTUd21 mn vssa tsn21 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTSd22 tsn22 vdda vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTUd22 mn vssa tsn22 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTSd23 tsn23 vdda vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTUd23 mn vssa tsn23 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTSd24 tsn24 vdda vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTUd24 mn vssa tsn24 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTSd25 tsn25 vdda vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTUd25 mn vssa tsn25 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTSd26 tsn26 vdda vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTUd26 mn vssa tsn26 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTSd27 tsn27 vdda vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTUd27 mn vssa tsn27 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTSd28 tsn28 vdda vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTUd28 mn vssa tsn28 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTSd29 tsn29 vdda vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTUd29 mn vssa tsn29 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTSd30 tsn30 vdda vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTUd30 mn vssa tsn30 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * output inverters: the same load on outp and outn whatever the SR state
 XB1 sp outp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XB2 sp outp vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -214,4 +88,23 @@ XCw4 sn vssa cparasitic c=1f
 XCw5 dn vssa cparasitic c=2f
 XCw6 dnb vssa cparasitic c=2f
 XCw7 clk vssa cparasitic c=2f
+* trim, binary weighted: bit k is one PMOS current source of 2^k fingers of 0.15u x 4u (gate
+* on vssa) into the vin input's drain node mp, through one switch of 2^k x 0.3u driven by the
+* inverted bit; one instance a bit, so each bit has its own mismatch draw. The vdac side
+* carries 16 fingers always on and 15 always off, so code 16 is the symmetric zero and both
+* drain nodes carry the same 31 fingers of trim device whatever the code.
+XTS0 tsp0 tb0 vdda vdda sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.1020p ad=0.1020p ps=1.280u pd=1.280u  $ switch of bit 0: 2^0 x 0.3u, on when trim0 = 1
+XTU0 mp vssa tsp0 vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.0510p ad=0.0510p ps=0.980u pd=0.980u  $ bit 0 current source: 2^0 fingers of 0.15u x 4u
+XTS1 tsp1 tb1 vdda vdda sg13_lv_pmos w=0.60u l=0.13u ng=2 as=0.2040p ad=0.2040p ps=2.560u pd=2.560u  $ switch of bit 1: 2^1 x 0.3u, on when trim1 = 1
+XTU1 mp vssa tsp1 vdda sg13_lv_pmos w=0.30u l=4u ng=2 as=0.1020p ad=0.1020p ps=1.960u pd=1.960u  $ bit 1 current source: 2^1 fingers of 0.15u x 4u
+XTS2 tsp2 tb2 vdda vdda sg13_lv_pmos w=1.20u l=0.13u ng=4 as=0.4080p ad=0.4080p ps=5.120u pd=5.120u  $ switch of bit 2: 2^2 x 0.3u, on when trim2 = 1
+XTU2 mp vssa tsp2 vdda sg13_lv_pmos w=0.60u l=4u ng=4 as=0.2040p ad=0.2040p ps=3.920u pd=3.920u  $ bit 2 current source: 2^2 fingers of 0.15u x 4u
+XTS3 tsp3 tb3 vdda vdda sg13_lv_pmos w=2.40u l=0.13u ng=8 as=0.8160p ad=0.8160p ps=10.240u pd=10.240u  $ switch of bit 3: 2^3 x 0.3u, on when trim3 = 1
+XTU3 mp vssa tsp3 vdda sg13_lv_pmos w=1.20u l=4u ng=8 as=0.4080p ad=0.4080p ps=7.840u pd=7.840u  $ bit 3 current source: 2^3 fingers of 0.15u x 4u
+XTS4 tsp4 tb4 vdda vdda sg13_lv_pmos w=4.80u l=0.13u ng=16 as=1.6320p ad=1.6320p ps=20.480u pd=20.480u  $ switch of bit 4: 2^4 x 0.3u, on when trim4 = 1
+XTU4 mp vssa tsp4 vdda sg13_lv_pmos w=2.40u l=4u ng=16 as=0.8160p ad=0.8160p ps=15.680u pd=15.680u  $ bit 4 current source: 2^4 fingers of 0.15u x 4u
+XTSon tsnon vssa vdda vdda sg13_lv_pmos w=4.80u l=0.13u ng=16 as=1.6320p ad=1.6320p ps=20.480u pd=20.480u  $ vdac side: switch of the 16 always-on fingers
+XTUon mn vssa tsnon vdda sg13_lv_pmos w=2.40u l=4u ng=16 as=0.8160p ad=0.8160p ps=15.680u pd=15.680u  $ vdac side: 16 fingers always on (the code-16 balance)
+XTSoff tsnoff vdda vdda vdda sg13_lv_pmos w=4.50u l=0.13u ng=15 as=1.5300p ad=1.5300p ps=19.200u pd=19.200u  $ vdac side: switch held off
+XTUoff mn vssa tsnoff vdda sg13_lv_pmos w=2.25u l=4u ng=15 as=0.7650p ad=0.7650p ps=14.700u pd=14.700u  $ vdac side: 15 fingers always off, matching mp's load
 .ends cmp_nor3
