@@ -17,7 +17,8 @@ $(BUILD)/rtl/%.vvp: benches/cosim/%.sv $(RTL)
 
 # one conversion run at tt: codes against the input
 demo: rtl
-	$(PYTHON) benches/demo.py
+	signoff sim signoff/snorad.toml demo --corner tt
+	@grep -h '^#' $(BUILD)/signoff/snorad.sim.demo/spec/demo/tt/command.log
 
 # the project's own tests, then the whole sign-off
 test: unit signoff

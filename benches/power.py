@@ -4,9 +4,9 @@ The converter (snorad_tb: snorad_afe with the controller in the loop) converts s
 spread over the range, 0.1 V to VDD - 0.1 V (two warm-up conversions after reset, then four
 judged); power_uw is VDDA times the average VDDA current over the four judged conversions
 (the IP's own clock buffers are on VDDA; the bench's kit buffers and bridges are on vddd and
-not counted). Finding R12: a second range_det, on its own supply, has its vdac held at V_SW
-(found in the same run by a DC sweep of its threshold gate, the 50 % point of its output det)
-and its average current over two clock cycles is printed as det_park_uw.
+not counted). Finding R12: in a second deck, a range_det alone has its vdac held at V_SW
+(found by a DC sweep of its threshold gate, the 50 % point of its output det) and its average
+supply current over two clock cycles is printed as det_park_uw.
 """
 import sys
 
@@ -25,22 +25,9 @@ def main():
         pwl.append((ts, v))
     t0, t1 = sb.t_start(2), sb.t_start(6)
     tstop = t1 + 2.0
-    body = [sb.stimulus(pwl),
-            # R12: a detector parked at V_SW, on its own supply
-            "Vdet vddet 0 {vdd}", "Vpark vpark 0 0.6",
-            "XDP vpark clkp 0 0 selp vddet 0 range_det",
-            "XBclkp clkp clksrc vddd 0 sg13g2_buf_1",
-            f".tran 0.5n {tstop:.3f}n",
-            ".control", "set num_threads=1",
-            # V_SW of the parked detector: the 50 % point of det against vdac
-            f"dc Vpark {0.35 * vdd:.4f} {0.65 * vdd:.4f} 0.25m",
-            f"meas dc vsw_v when v(xdp.det)={vdd / 2:.4f} cross=1",
-            "alter Vpark dc = $&vsw_v",
-            "tran 0.5n " + f"{tstop:.3f}n",
-            f"meas tran idda avg i(Vdda) from={t0:.3f}n to={t1:.3f}n",
-            f"meas tran idet avg i(Vdet) from={t0:.3f}n to={t1:.3f}n",
-            f"meas tran vpark_v find v(vpark) at={t0:.3f}n",
-            ".endc"]
+    body = [sb.stimulus(pwl), f".tran 0.5n {tstop:.3f}n",
+            ".control", "set num_threads=1", "run",
+            f"meas tran idda avg i(Vdda) from={t0:.3f}n to={t1:.3f}n", ".endc"]
     out = sb.run(e, "power", sb.deck(e, "power", "\n".join(body)))
     m = sb.measures(out)
     got = sb.codes(out)
@@ -48,7 +35,24 @@ def main():
         raise sb.BenchError("the converter gave fewer than three valid codes")
     for t, c, v in got:
         print(f"# code {c} valid {v} at {t:.1f} ns")
-    for k in ("idda", "idet", "vsw_v", "vpark_v"):
+    # R12, its own deck (nominal, so nothing is shared but the corner): the detector alone,
+    # V_SW from a DC sweep, then parked there for two cycles (an Icarus controller can run
+    # only once in an ngspice session, so the sweep cannot share the converter's run)
+    det = ["Vdet vddet 0 {vdd}", "Vpark vpark 0 0.6", "Vz z 0 0",
+           f"Vclk clksrc 0 pulse(0 {{vdd}} {sb.PERIOD_NS / 2 - 0.1:.4f}n 0.2n 0.2n "
+           f"{sb.PERIOD_NS / 2 - 0.2:.4f}n {sb.PERIOD_NS:.4f}n)",
+           "Vddd vddd 0 {vdd}", "XBclk clk clksrc vddd 0 sg13g2_buf_1",
+           "XDP vpark clk z z selp vddet 0 range_det",
+           ".control", "set num_threads=1",
+           f"dc Vpark {0.35 * vdd:.4f} {0.65 * vdd:.4f} 0.25m",
+           f"meas dc vsw_v when v(xdp.det)={vdd / 2:.4f} cross=1",
+           "alter Vpark dc = $&vsw_v",
+           f"tran 0.1n {3 * sb.PERIOD_NS:.3f}n",
+           f"meas tran idet avg i(Vdet) from={sb.PERIOD_NS:.3f}n to={3 * sb.PERIOD_NS:.3f}n",
+           ".endc"]
+    out2 = sb.run(e, "power_det", sb.deck(e, "power_det", "\n".join(det)))
+    m.update(sb.measures(out2))
+    for k in ("idda", "idet", "vsw_v"):
         if k not in m:
             raise sb.BenchError(f"measure {k} missing")
     print(f"vsw_mv = {m['vsw_v'] * 1e3:.4g}")

@@ -45,3 +45,61 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
    Cause: the adc bridge between the analog clock and the controller had two thresholds, and
    passed an unknown state between them, so Verilog saw two rising edges (0 to x, x to 1) for
    each clock edge. Fix: one threshold (VDD/2) for every bridge into the logic.
+
+## Comparator latches and core
+
+9. **Both paths tripped about +32 mV off with vdac wired straight to the array** (finding R8).
+   Run: both latches on one vin (5 kOhm rppd) and one vdac (7.6 pF cap_cmim), tt, CM 0.6 V.
+   Cause: the evaluate edge kicks each input by tens of mV through its source impedance; vin
+   sits behind 5 kOhm and moves, the array does not, so the kick is one-sided. Fix (a change
+   to the plan): vdac reaches both latches through a kit rppd equal to vin's 5 kOhm source
+   (cmp_core, XRk), so both inputs see the same impedance and the same kick: -0.13 mV (NAND3)
+   and -1.05 mV (NOR3) at CM 0.6 V. The range detector stays on the array side.
+10. **The NOR3 path decided wrongly by 30 to 90 mV at CM 0.2 to 0.3 V in the converter.**
+   Run: snorad_afe with the controller, DC inputs 0.13 to 0.25 V at tt (codes 32 to 85 where
+   29 to 56 were right), then cmp_core alone with vdac from a source. Cause: at low CM the
+   NAND3 latch's NMOS inputs are off, its stack nodes float, and its evaluate edge kicks vin
+   and vdac unequally; with the NAND3 latch removed the NOR3 path was right at every CM.
+   Fix (a change to the plan): a second current-starved threshold gate on vdac (trip V_LO
+   about 0.4 V, below V_SW) holds the NAND3 latch in reset while vdac is low (cmp_core);
+   dout is then right at +-5 and +-10 mV from 0.12 V to 1.1 V.
+11. **The NOR3 trim steps about 3.3 mV a code at tt** (budget 0.6 to 0.75 mV; open). Latch runs
+   at tt, codes 0 to 31. Cause: the trim is current injected into the input's drain node by
+   PMOS sources of 0.15 x 4 um with their gate on VSSA; one such finger is already 5 times
+   the step, and a longer finger (0.15 x 20 um) loaded the drain node with about 1 pF and
+   wrecked the latch. Trim units beside the inputs (gates on vin/vdac) needed over 100 fF
+   more on vdac and their step moved 4 times between CM 0.4 and 0.6 V. Neither meets R6. A new
+   mechanism is needed (second stage). The 31 switched unit fingers a side were also
+   regrouped into one switched device a bit (2^k fingers), the same nominal circuit with 110
+   fewer transistors to simulate.
+12. **Offset sigma far over budget on both paths** (open). Latch runs, 10 seeds, tt, CM 0.6 V:
+   NAND3 sigma 6.8 mV, NOR3 9 of 10 seeds beyond +-20 mV (target 1.8 mV, row 3 mV). Cause:
+   not the input pairs (1.47 mV by Pelgrom) but the clock devices and the cross-coupled
+   devices; doubling the clock NMOS roughly halved the NAND3 offsets. To be sized in the
+   second stage with the char bench.
+13. **NOR3 -2 mV decisions take 8.0 to 8.7 ns at slow** against the 7 ns latch budget (R11;
+   open). The row's 10 ns includes the mux.
+14. **An SR latch straight on the latch nodes gave +-6.6 mV of hysteresis** (latch runs, tt):
+   its state loaded the two nodes differently. Fix: two small inverters between the latch
+   nodes and the SR latch (+-0.05 mV); so the NAND3 path uses a NOR SR latch and the NOR3 path
+   a NAND SR latch, the reverse of the plan's words.
+15. **No PMOS on the NAND3 signal inputs, no NMOS on the NOR3 ones** (a change to the plan's
+   "NAND3 gates"): a complementary device on the signal input draws crowbar current at
+   mid-rail, adds gate charge on vdac and a second mismatch source.
+
+## Sizing
+
+16. **The DAC's MSB driver was 20 % under its own rule** (sizing/size.py against the netlist):
+   the rule gives the last stage half of R_eff = tau / C_plate, 5 um NMOS and 13.75 um PMOS on
+   the kit's settling table at slow, where the first cut had 4 um / 11 um. The drivers now
+   carry the rule's sizes, scaled by weight.
+
+## Simulation set-up (ngspice, d_cosim)
+
+17. **An Icarus controller can run only once in an ngspice session** ("This VVP simulation has
+   already run and can not be reused"): a dc sweep before the transient, or a second
+   transient after alterparam and reset, leaves the logic dead. The power bench therefore
+   takes V_SW in a deck of its own. A Verilator build (ngspice's vlnggen) restarts cleanly and
+   is the way for the char bench's two conditions.
+18. **ngspice hung with a d_cosim (Icarus) output vector wider than 32 bits.** The bench
+   sequencer's output is 32 bits (vin as a 14-bit code).
