@@ -6,8 +6,8 @@ snorad_afe with its real cdac and drivers, vin through 5 kOhm, driven by the ben
 each level the trip point of dout is found by bisection, and four probes alternate 2 mV
 below and above it, so that dout must fall and rise. The delay is timed from the falling
 edge of clk at the IP's clock pin (50 %) to dout crossing 50 % in the expected direction
-(finding R1); a probe whose dout is wrong 19 ns after the edge counts as the whole half
-period. Prints tdec_ns (worst), each level's worst, V_SW, and sel at 0.1 V and VDD - 0.1 V
+(finding R1); a probe whose dout did not move, or is wrong 19 ns after the edge, counts as
+the whole half period. Prints tdec_ns (worst), each level's worst, V_SW, and sel at 0.1 V and VDD - 0.1 V
 (finding R3).
 """
 import sys
@@ -41,6 +41,7 @@ def main():
             meas.append(f"meas tran d_{i}_{j} trig v(clk) val={vdd / 2:.4f} td={tf - 2:.3f}n "
                         f"fall=1 targ v(dout) val={vdd / 2:.4f} td={tf - 0.5:.3f}n {edge}=1")
             meas.append(f"meas tran e_{i}_{j} find v(dout) at={tf + 19:.3f}n")
+            meas.append(f"meas tran b_{i}_{j} find v(dout) at={tf - 0.5:.3f}n")
     body = [".param vsup={vdd}", sb.seq_bench(args), f".tran 0.5n {tstop:.3f}n",
             ".control", "set num_threads=1", "run"] + meas + [".endc"]
     out = sb.run(e, "decision", sb.deck(e, "decision", "\n".join(body),
@@ -57,11 +58,12 @@ def main():
         w = 0.0
         for j in (1, 2, 3):
             want = j % 2
-            end = m.get(f"e_{i}_{j}")
+            end, before = m.get(f"e_{i}_{j}"), m.get(f"b_{i}_{j}")
             d = m.get(f"d_{i}_{j}")
-            if end is None:
-                raise sb.BenchError(f"no level of dout after probe {i}.{j}")
-            ok = (end > vdd / 2) == bool(want)
+            if end is None or before is None:
+                raise sb.BenchError(f"no level of dout about probe {i}.{j}")
+            # right after, and moved in this evaluation (else the delay is not this edge's)
+            ok = (end > vdd / 2) == bool(want) and (before > vdd / 2) != bool(want)
             tdec = d * 1e9 if (ok and d is not None and d > 0) else sb.PERIOD_NS / 2
             w = max(w, tdec)
         sel = timed[4 * i + 3][3]

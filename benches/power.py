@@ -17,18 +17,11 @@ def main():
     e = sb.env()
     vdd = e["vdd"]
     levels = [0.1, 0.1, vdd - 0.1, 0.35, 0.85, 0.6]
-    pwl = []
-    for n, v in enumerate(levels):
-        ts = sb.t_start(n) - 2.0 if n else 0.0
-        if pwl:
-            pwl.append((ts - 0.5, pwl[-1][1]))
-        pwl.append((ts, v))
+    pwl = sb.dc_pwl(levels)
     t0, t1 = sb.t_start(2), sb.t_start(6)
     tstop = t1 + 2.0
-    body = [sb.stimulus(pwl), f".tran 0.5n {tstop:.3f}n",
-            ".control", "set num_threads=1", "run",
-            f"meas tran idda avg i(Vdda) from={t0:.3f}n to={t1:.3f}n", ".endc"]
-    out = sb.run(e, "power", sb.deck(e, "power", "\n".join(body)))
+    out = sb.converter_run(e, "power", pwl, tstop,
+                           meas=[f"meas tran idda avg i(Vdda) from={t0:.3f}n to={t1:.3f}n"])
     m = sb.measures(out)
     got = sb.codes(out)
     if sum(1 for c in got if c[2]) < 3:

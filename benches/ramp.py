@@ -55,11 +55,7 @@ def main():
         pwl = [(0.0, v_at(0.0)), (tstop, v_at(tstop))]
         if min(v_at(0.0), v_at(tstop)) < 0.1 or max(v_at(0.0), v_at(tstop)) > vdd - 0.1:
             raise sb.BenchError(f"{name}: the ramp leaves 0.1 V .. VDD-0.1 V")
-        body = [sb.stimulus(pwl), f".tran 0.5n {tstop:.3f}n",
-                ".control", "set num_threads=1", "run",
-                "meas tran vdac_min_v min v(xtb.xafe.top) from=60n",
-                "meas tran vdac_max_v max v(xtb.xafe.top) from=60n", ".endc"]
-        out = sb.run(e, "ramp_" + name, sb.deck(e, "ramp " + name, "\n".join(body)))
+        out = sb.converter_run(e, "ramp_" + name, pwl, tstop)
         m = sb.measures(out)
         vmin, vmax = min(vmin, m["vdac_min_v"]), max(vmax, m["vdac_max_v"])
         got = [c for c in sb.codes(out) if c[2] == 1]

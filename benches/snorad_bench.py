@@ -158,26 +158,35 @@ def ideal_code(vin_at, lean_dir):
 
 # ---- runs shared by the benches -----------------------------------------------------------
 
+def converter_run(e, name, pwl, tstop_ns, meas=(), **stim):
+    """One transient of the converter (snorad_tb) with vin from `pwl`; also measures vdac's
+    range after the first reset (finding R2). Returns the run's output."""
+    body = [stimulus(pwl, **stim), f".tran 0.5n {tstop_ns:.3f}n",
+            ".control", "set num_threads=1", "run",
+            "meas tran vdac_min_v min v(xtb.xafe.top) from=60n",
+            "meas tran vdac_max_v max v(xtb.xafe.top) from=60n", *meas, ".endc"]
+    return run(e, name, deck(e, name, "\n".join(body)))
+
+
+def dc_pwl(levels_v, per_level=1, warmup=0):
+    """vin steps: level i from 2 ns before cycle 0 of conversion warmup + per_level * i."""
+    pwl = []
+    for i, v in enumerate(levels_v):
+        ts = t_start(warmup + per_level * i) - 2.0 if i else 0.0
+        if pwl:
+            pwl.append((ts - 0.5, pwl[-1][1]))
+        pwl.append((ts, v))
+    return pwl
+
+
 def dc_run(e, name, levels_v, trim=16, lean=1, per_level=2, warmup=2, skew_ns=0.0):
     """Convert each DC level in one transient: `warmup` conversions at the first level after
     reset, then `per_level` conversions a level; the last conversion of each level is read
     (it must be valid). Returns [(vin_v, code)], and the run's output."""
     n_conv = warmup + per_level * len(levels_v)
-    pwl, t = [], 0.0
-    for i, v in enumerate(levels_v):
-        first = 0 if i == 0 else warmup + per_level * i
-        ts = t_start(first) - 2.0 if i else 0.0   # the step lands 2 ns before cycle 0
-        if pwl:
-            pwl.append((ts - 0.5, pwl[-1][1]))
-        pwl.append((ts, v))
-    tstop = t_start(n_conv) + 5.0
-    body = [stimulus(pwl, trim=trim, lean=lean, skew_ns=skew_ns),
-            f".tran 0.5n {tstop:.3f}n",
-            ".control", "set num_threads=1", "run",
-            "meas tran vdac_min_v min v(xtb.xafe.top) from=60n",
-            "meas tran vdac_max_v max v(xtb.xafe.top) from=60n",
-            ".endc"]
-    out = run(e, name, deck(e, name, "\n".join(body)))
+    pwl = dc_pwl(levels_v, per_level, warmup)
+    out = converter_run(e, name, pwl, t_start(n_conv) + 5.0, trim=trim, lean=lean,
+                        skew_ns=skew_ns)
     got = codes(out)
     res = []
     for i, v in enumerate(levels_v):
@@ -202,9 +211,11 @@ def nine_levels(vdd):
 VBITS = 14     # the sequencer's vin code: VDD / 2^14 a step (73 uV at 1.2 V)
 
 def seq_bench(plusargs, held_trim=16):
-    """snorad_afe driven by the bench sequencer: vin from a 14-bit code through 5 kOhm, the
-    DAC pattern, reset, trim and force pins from the sequencer; dout read through a kit buffer;
-    sel (probed inside the core) read by the sequencer. held_trim is the 'hold' input."""
+    """snorad_afe's three parts (cmp_core, cdac, dac_drv, wired as in ip/snorad_afe.spice, so
+    that sel is a net the sequencer can read: an inner node in a port list would be a new,
+    unconnected net) driven by the bench sequencer: vin from a 14-bit code through 5 kOhm,
+    the DAC pattern, reset, trim and force pins from the sequencer; dout read through a kit
+    buffer. held_trim is the 'hold' input."""
     args = " ".join(f'"+{a}"' for a in plusargs)
     q = " ".join(f"q{b}" for b in range(VBITS - 1, -1, -1))
     gq = " ".join(f"gq{b}" for b in range(VBITS - 1, -1, -1))
@@ -219,12 +230,14 @@ def seq_bench(plusargs, held_trim=16):
         # the bench's vin source: VDD * code / 2^14, through 5 kOhm of kit poly
         f"Bvin vsrc 0 V = ({vin}) / {2 ** VBITS}",
         "XRs vsrc vin 0 rppd w=1u l=18.5u",
-        f"XAFE vin clk rst {d} tr4 tr3 tr2 tr1 tr0 fnand fnor dout vdda 0 snorad_afe",
+        "XC vin top clk tr4 tr3 tr2 tr1 tr0 fnand fnor dout sel dnand dnor vdda 0 cmp_core",
+        "XA top bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 rst 0 cdac",
+        f"XDRV {d} bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 vdda 0 dac_drv",
         "XBd doutb dout vddd 0 sg13g2_buf_1"]
     for b in range(5):
         lines.append(f"Vh{b} h{b} 0 {'{vsup}' if (held_trim >> b) & 1 else '0'}")
     lines += [
-        "ASIN [h4 h3 h2 h1 h0 xafe.xc.sel doutb clk] [gh4 gh3 gh2 gh1 gh0 gsel gdout gclk] seq_a2d",
+        "ASIN [h4 h3 h2 h1 h0 sel doutb clk] [gh4 gh3 gh2 gh1 gh0 gsel gdout gclk] seq_a2d",
         f"ASEQ [gh4 gh3 gh2 gh1 gh0 gsel gdout gclk] [gfnand gfnor gtr4 gtr3 gtr2 gtr1 gtr0 "
         f"grst {gd} {gq}] seq_ctl",
         f"ASOUT [gfnand gfnor gtr4 gtr3 gtr2 gtr1 gtr0 grst {gd} {gq}] "
