@@ -11,7 +11,7 @@ def main():
     e = sb.env()
     vdd = e["vdd"]
     levels = [0.1, 0.35, 0.6, 0.85, 1.1]
-    got, _ = sb.dc_run(e, "demo", levels, per_level=1)
+    got, _ = sb.dc_run(e, "demo", levels)
     worst = 0.0
     print(f"# {'vin (V)':>8} {'code':>5} {'vin*256/VDD':>12}")
     for v, c in got:
