@@ -238,13 +238,16 @@ def seq_bench(plusargs, held_trim=16):
     for b in range(5):
         lines.append(f"Vh{b} h{b} 0 {'{vsup}' if (held_trim >> b) & 1 else '0'}")
     lines += [
+        # the detector's flip-flop has no unique DC state: sel on the bridge's threshold at the
+        # operating point stalls the analog/event iteration, so it starts low
+        ".nodeset v(sel)=0",
         "ASIN [h4 h3 h2 h1 h0 sel doutb clk] [gh4 gh3 gh2 gh1 gh0 gsel gdout gclk] seq_a2d",
         f"ASEQ [gh4 gh3 gh2 gh1 gh0 gsel gdout gclk] [gfnand gfnor gtr4 gtr3 gtr2 gtr1 gtr0 "
         f"grst {gd} {gq}] seq_ctl",
         f"ASOUT [gfnand gfnor gtr4 gtr3 gtr2 gtr1 gtr0 grst {gd} {gq}] "
         f"[fnand fnor tr4 tr3 tr2 tr1 tr0 rst {d} {q}] seq_d2a",
         ".model seq_a2d adc_bridge in_low={0.5*vsup} in_high={0.5*vsup} rise_delay=10p fall_delay=10p",
-        ".model seq_d2a dac_bridge out_low=0 out_high={vsup} t_rise=200p t_fall=200p",
+        ".model seq_d2a dac_bridge out_low=0 out_high={vsup} out_undef=0 t_rise=200p t_fall=200p",
         f'.model seq_ctl d_cosim simulation="ivlng" '
         f'sim_args=["{ROOT}/build/rtl/blk_seq.vvp" {args}]']
     return "\n".join(lines)

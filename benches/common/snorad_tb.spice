@@ -28,6 +28,6 @@ ACTRL [gt4 gt3 gt2 gt1 gt0 gch1 gch0 glean gdout grstn gclk]
 AOUT [gtr4 gtr3 gtr2 gtr1 gtr0 gvalid gc7 gc6 gc5 gc4 gc3 gc2 gc1 gc0 grst gd9 gd8 gd7 gd6 gd5 gd4 gd3 gd2 gd1 gd0]
 + [tr4 tr3 tr2 tr1 tr0 valid c7 c6 c5 c4 c3 c2 c1 c0 rsttop d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] tb_d2a
 .model tb_a2d adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=10p fall_delay=10p
-.model tb_d2a dac_bridge out_low=0 out_high={vddd} t_rise=200p t_fall=200p
+.model tb_d2a dac_bridge out_low=0 out_high={vddd} out_undef=0 t_rise=200p t_fall=200p
 .model tb_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl_cosim.vvp"]
 .ends snorad_tb

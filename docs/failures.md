@@ -103,3 +103,7 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
    is the way for the char bench's two conditions.
 18. **ngspice hung with a d_cosim (Icarus) output vector wider than 32 bits.** The bench
    sequencer's output is 32 bits (vin as a 14-bit code).
+19. **The decision bench's operating point failed once the sequencer read sel.** Cause: the
+   detector's flip-flop has no unique DC state; sel sat at mid-rail, on the logic bridge's
+   threshold, and the analog/event iteration of the operating point did not settle. Fix in
+   the bench: `.nodeset v(sel)=0` (as in failures.md 6, a latch needs a defined start).
