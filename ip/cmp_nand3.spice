@@ -37,6 +37,9 @@
 * 40 mV but not vdac, and this latch then trips some 30 mV off: the figures above need vdac
 * fed to the latches through a 5 kOhm rppd matched to vin's (a cmp_core change, not in here).
 * Not run: fast corner, mismatch at slow, noise.
+* The latch-run figures above were taken with one inverter a side before the SR latch; the
+* three-inverter buffers (docs/failures.md 20) came later; the benches of signoff/snorad.toml
+* (memory, decision, char and the converter benches) judge the present circuit.
 .subckt cmp_nand3 vin vdac clk dn vdda vssa
 XMi1 clkb clk vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ clkb inverter NMOS: drives 2 NMOS + 2 PMOS gates, edge ~50 ps
 XMi2 clkb clk vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ clkb inverter PMOS, 2x the NMOS for a balanced edge
@@ -54,11 +57,26 @@ XM4 xn outp mn vssa sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 XM6 outn clkb xn vssa sg13_lv_nmos w=8u l=0.52u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ as XM5
 XM8 outn clkb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ as XM7
 XM10 outn outp vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ as XM9
-* output inverters: the same load on outp and outn whatever the SR state
-XB1 sp outp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ small, so the latch nodes stay light
-XB2 sp outp vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XB3 sn outn vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ as XB1
-XB4 sn outn vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* output buffers: three minimum inverters from each latch node to the SR latch. With one
+* inverter, the SR latch's flip (while both latch nodes still move together, before they
+* split) kicked back through the inverter onto the latch node, so the held decision moved
+* the next trip point: cmp_nor3 +4.5 mV after a 1, -0.5 mV after a 0 at CM 0.3 V, tt (memory
+* set-up of benches/latch_memory.py before the fix, docs/failures.md 20). Three stages put two
+* inverters' gain between the SR latch and the latch node: after a 1 against after a 0, NOR3
+* 0 / -0.03 / -0.52 mV at CM 0.1 / 0.3 / 0.6 V, NAND3 -0.016 mV at 0.7 to 1.1 V (memory
+* bench at tt). The same load on outp and outn whatever the SR state.
+XB1 pa outp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ small, so the latch node stays light
+XB2 pa outp vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XB1b pb pa vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ isolating stage: its input load never changes
+XB2b pb pa vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XB1c sp pb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ drives the SR latch (2 gates, 1 fF)
+XB2c sp pb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XB3 na outn vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ as XB1
+XB4 na outn vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XB3b nb na vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ as XB1b
+XB4b nb na vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XB3c sn nb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ as XB1c
+XB4c sn nb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * NOR SR latch: sp high (outp low: vin > vdac) sets dn = 1, sn high sets dn = 0, both low holds
 XS1 dn sn vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum NOR2: 4 fF of mux input and wire to drive
 XS2 dn dnb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -41,6 +41,9 @@
 *   with cmp_nand3 on the same vin and vdac, tt, CM 0.6 V: trip -1.05 mV with the matching
 *     5 kOhm on vdac; +33.0 mV with vdac straight on the cap ("plan")
 * Not run: mismatch at slow and fast, noise.
+* The latch-run figures above were taken with one inverter a side before the SR latch; the
+* three-inverter buffers (docs/failures.md 20) came later; the benches of signoff/snorad.toml
+* (memory, decision, char and the converter benches) judge the present circuit.
 .subckt cmp_nor3 vin vdac clk trim4 trim3 trim2 trim1 trim0 dn vdda vssa
 * vin side NOR3 gate (output outp): input PMOS at the vdda end, then cross, then clk
 XM1a mp vin vdda vdda sg13_lv_pmos w=1.5u l=1.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ input finger: 2 x 1.5u x 1.5u = 4.5 um^2 >= 4.3 um^2 (sigma budget); long L: saturates early and sets the stack current
@@ -66,11 +69,26 @@ XTI3n tb3 trim3 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p p
 XTI3p tb3 trim3 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XTI4n tb4 trim4 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ trim4 inverter (static)
 XTI4p tb4 trim4 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* output inverters: the same load on outp and outn whatever the SR state
-XB1 sp outp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XB2 sp outp vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XB3 sn outn vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XB4 sn outn vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* output buffers: three minimum inverters from each latch node to the SR latch. With one
+* inverter, the SR latch's flip (while both latch nodes still move together, before they
+* split) kicked back through the inverter onto the latch node, so the held decision moved
+* the next trip point: cmp_nor3 +4.5 mV after a 1, -0.5 mV after a 0 at CM 0.3 V, tt (memory
+* set-up of benches/latch_memory.py before the fix, docs/failures.md 20). Three stages put two
+* inverters' gain between the SR latch and the latch node: after a 1 against after a 0, NOR3
+* 0 / -0.03 / -0.52 mV at CM 0.1 / 0.3 / 0.6 V, NAND3 -0.016 mV at 0.7 to 1.1 V (memory
+* bench at tt). The same load on outp and outn whatever the SR state.
+XB1 pa outp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ small, so the latch node stays light
+XB2 pa outp vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XB1b pb pa vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ isolating stage: its input load never changes
+XB2b pb pa vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XB1c sp pb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ drives the SR latch (2 gates, 1 fF)
+XB2c sp pb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XB3 na outn vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ as XB1
+XB4 na outn vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XB3b nb na vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ as XB1b
+XB4b nb na vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XB3c sn nb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ as XB1c
+XB4c sn nb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * NAND SR latch: sn low (outn high: vin > vdac) sets dn = 1, sp low sets dn = 0, both high holds
 XS1 dn sn vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XS2 dn dnb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -107,3 +107,19 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
    detector's flip-flop has no unique DC state; sel sat at mid-rail, on the logic bridge's
    threshold, and the analog/event iteration of the operating point did not settle. Fix in
    the bench: `.nodeset v(sel)=0` (as in failures.md 6, a latch needs a defined start).
+
+## Comparator latches, found by the decision bench
+
+20. **One inverter between a latch node and its SR latch still left the NOR3 path with a
+   5 mV memory** (decision bench, tt, schematic: at CM 0.3 V and 0.5 V a probe 2 mV below the
+   trip point just found decided 1; tdec_ns 20.83, counted as failed decisions). The set-up of
+   benches/latch_memory.py (cmp_nor3 alone, vin and vdac through 5 kOhm, a +-20 mV decision,
+   then the probe), swept in 0.5 mV steps before the fix: trip +4.5 mV after a 1 and -0.5 mV
+   after a 0 at CM 0.3 V, tt; with the SR latch removed +2.0 mV after either. Cause: the NOR3
+   latch nodes rise together to about 0.65 V before they split, past the inverters'
+   threshold; the SR latch starts to flip while the decision is still open and kicks back
+   through the inverter's gate-drain capacitance. Item 14's inverters had been judged at
+   CM 0.6 V only. Fix, both latches: three minimum inverters a side. After it
+   (`signoff sim signoff/snorad.toml memory --corner tt`, schematic, trip after a 1 minus
+   after a 0): NOR3 0 mV at CM 0.1 V, -0.03 mV at 0.3 V, -0.52 mV at 0.6 V; NAND3 -0.016 mV at
+   0.7, 0.9 and 1.1 V. The 0.5 mV left near V_SW is open (0.1 LSB).
