@@ -22,7 +22,12 @@ import sys
 
 import snorad_bench as sb
 
-WIN, NPROBE, GAIN_PPM = 2048, 12, 45000      # +-150 mV window, 1 code (73 uV at 1.2 V) steps
+# +-300 mV about the ideal trip in 2-code steps (0.15 mV at 1.2 V): NOR3 offsets of -58 mV and
+# beyond -150 mV came out of the first tt samples
+WIN, NPROBE, GAIN_PPM = 4096, 12, 45000
+# reltol 1e-3: against 1e-4 the six offsets of the nominal tt run moved by 0.075 mV at most,
+# and a cycle costs about 40 % less
+OPTIONS = "reltol=1e-3 method=gear"
 
 
 def search_header(path, out):
@@ -51,9 +56,9 @@ def char_run(e, name, vsup, plusargs, held_trim=16):
     # eight bisections; a margin of 10 cycles
     tstop = sb.posedge_ns(2 + 16 + 5 * 2 + 8 * NPROBE + 10)
     body = [f".param vsup={vsup}", sb.seq_bench(args, held_trim=held_trim),
-            f".tran 0.5n {tstop:.3f}n", ".control", "set num_threads=1", "run",
+            f".tran 0.5n {tstop:.3f}n uic", ".control", "set num_threads=1", "run",
             "wrdata top.txt v(top)", ".endc"]
-    out = sb.run(e, name, sb.deck(e, name, "\n".join(body), options="reltol=1e-4 method=gear"))
+    out = sb.run(e, name, sb.deck(e, name, "\n".join(body), options=OPTIONS))
     sb.seq_check(out)
     if "seq edge" in out:
         raise sb.BenchError(f"{name}: a trip point at the edge of the +-{WIN} code window: "

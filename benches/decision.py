@@ -42,7 +42,7 @@ def main():
                         f"fall=1 targ v(dout) val={vdd / 2:.4f} td={tf - 0.5:.3f}n {edge}=1")
             meas.append(f"meas tran e_{i}_{j} find v(dout) at={tf + 19:.3f}n")
             meas.append(f"meas tran b_{i}_{j} find v(dout) at={tf - 0.5:.3f}n")
-    body = [".param vsup={vdd}", sb.seq_bench(args), f".tran 0.5n {tstop:.3f}n",
+    body = [".param vsup={vdd}", sb.seq_bench(args), f".tran 0.5n {tstop:.3f}n uic",
             ".control", "set num_threads=1", "run"] + meas + [".endc"]
     out = sb.run(e, "decision", sb.deck(e, "decision", "\n".join(body),
                                         options="reltol=1e-4 method=gear"))

@@ -39,7 +39,7 @@ def deck(e, path, cms):
                       f"let lo = {-SPAN}", f"let hi = {SPAN}", "let k = 0",
                       f"while k < {NPROBE}",
                       "let mid = (lo + hi) / 2", "alterparam dd = $&mid", "reset",
-                      f"tran 0.1n {2 * P + 20:.3f}n",
+                      f"tran 0.1n {2 * P + 20:.3f}n uic",   # from 0 V: the SR latch has no unique DC state
                       f"meas tran first find v(dn) at={P + 15:.3f}n",
                       f"meas tran second find v(dn) at={2 * P + 15:.3f}n",
                       f"if second > {vdd / 2:.4f}", "let hi = mid", "else", "let lo = mid", "end",

@@ -161,7 +161,7 @@ def ideal_code(vin_at, lean_dir):
 def converter_run(e, name, pwl, tstop_ns, meas=(), **stim):
     """One transient of the converter (snorad_tb) with vin from `pwl`; also measures vdac's
     range after the first reset (finding R2). Returns the run's output."""
-    body = [stimulus(pwl, **stim), f".tran 0.5n {tstop_ns:.3f}n",
+    body = [stimulus(pwl, **stim), f".tran 0.5n {tstop_ns:.3f}n uic",
             ".control", "set num_threads=1", "run",
             "meas tran vdac_min_v min v(xtb.xafe.top) from=60n",
             "meas tran vdac_max_v max v(xtb.xafe.top) from=60n", *meas, ".endc"]
@@ -238,9 +238,8 @@ def seq_bench(plusargs, held_trim=16):
     for b in range(5):
         lines.append(f"Vh{b} h{b} 0 {'{vsup}' if (held_trim >> b) & 1 else '0'}")
     lines += [
-        # the detector's flip-flop has no unique DC state: sel on the bridge's threshold at the
-        # operating point stalls the analog/event iteration, so it starts low
-        ".nodeset v(sel)=0",
+        # no operating point: the transient starts from every node at 0 V with the supplies
+        # on (UIC, as at power-up; docs/failures.md 21), so no nodeset is needed
         "ASIN [h4 h3 h2 h1 h0 sel doutb clk] [gh4 gh3 gh2 gh1 gh0 gsel gdout gclk] seq_a2d",
         f"ASEQ [gh4 gh3 gh2 gh1 gh0 gsel gdout gclk] [gfnand gfnor gtr4 gtr3 gtr2 gtr1 gtr0 "
         f"grst {gd} {gq}] seq_ctl",

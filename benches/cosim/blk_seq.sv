@@ -28,8 +28,10 @@ module blk_seq (
     assign out = {fnand, fnor, c_trim, use_ctrl ? c_rst : rst_b,
                   use_ctrl ? c_bot : bot_b, vcode};
 
+    // The benches start without an operating point (uic): the clock buffer's output can
+    // glitch high in the first picoseconds. Edges before 1 ns are not counted or used.
     int unsigned ncyc = 0;
-    always @(posedge clk) ncyc <= ncyc + 1;
+    always @(posedge clk) if ($time >= 1) ncyc <= ncyc + 1;
 
     // ---- steps, each on rising edges -------------------------------------------------------
     task automatic cycles(input int n);
@@ -104,6 +106,7 @@ module blk_seq (
     initial begin
         vcode = '0; bot_b = '0; rst_b = 1'b1; trim = 5'd16; fnand = 0; fnor = 0;
         use_ctrl = 0; c_rstn = 0;
+        #1;
         if ($test$plusargs("decision")) prog_sel = 1;
         else if ($test$plusargs("char")) prog_sel = 2;
         else prog_sel = 0;
@@ -165,10 +168,12 @@ module blk_seq (
     // "seq found <code> <step_x100>" (x: the trip as a vin code, lowest code deciding 1).
     task automatic os_trip(input int t, input int win, input int np, input int gain_ppm,
                            output int x);
-        int centre;
+        int centre, lo, hi;
         centre = (t * 64 * 64'd1000000) / (1000000 + gain_ppm);
-        trip(centre - win, centre + win, np, x);
-        if (x <= centre - win + 1 || x >= centre + win)
+        lo = (centre - win < 0) ? 0 : centre - win;                 // vin from 0 to VDD only
+        hi = (centre + win > 16383) ? 16383 : centre + win;
+        trip(lo, hi, np, x);
+        if (x <= lo + 1 || x >= hi)
             $display("seq edge %0d %0d", t, x);
     endtask
 

@@ -37,9 +37,9 @@ and the datasheet come in later stages (signoff/pending lists what is not met or
 
 Files: ip/ (one block a file: cmp_nand3, cmp_nor3, range_det, mux_tg, cdac, dac_drv; the
 parents cmp_core and snorad_afe), rtl/snorad_ctrl.sv (the controller), sizing/size.py (the
-first-cut sizes from the budgets and kit tables), benches/ (the transistor benches: ramp, dc9,
-decision, power, demo; the bench wiring in benches/common and the d_cosim Verilog in
-benches/cosim), measure/fit.py (gain and offset fit), tests/ (the project's own tests),
+first-cut sizes from the budgets and kit tables), benches/ (the transistor benches: char,
+decision, ramp, dc9, power, memory, demo; the bench wiring in benches/common and the d_cosim
+Verilog in benches/cosim: the controller's wrapper and the block benches' sequencer), measure/fit.py (gain and offset fit), tests/ (the project's own tests),
 signoff/ (the sign-off configuration, the locked limits and the pending list), docs/
 (review.md: the review findings and their runs; failures.md: design failures, cause and fix).
 

@@ -123,3 +123,9 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
    (`signoff sim signoff/snorad.toml memory --corner tt`, schematic, trip after a 1 minus
    after a 0): NOR3 0 mV at CM 0.1 V, -0.03 mV at 0.3 V, -0.52 mV at 0.6 V; NAND3 -0.016 mV at
    0.7, 0.9 and 1.1 V. The 0.5 mV left near V_SW is open (0.1 LSB).
+21. **No operating point at slow** (decision, dc9 and char at slow, and five of the first
+   thirty tt mismatch samples of char: gmin and source stepping failed). At t = 0 the clock
+   is low and every latch evaluates with its inputs at 0 V: balanced bistables that the DC
+   solution cannot pick. Fix in the benches: every converter and block transient starts
+   without an operating point (`uic`: all nodes at 0 V, the supplies on, as at power-up);
+   each program's first cycles reset the DAC and the controller before anything is judged.
