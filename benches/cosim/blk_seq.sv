@@ -145,8 +145,11 @@ module blk_seq (
                 void'($value$plusargs(key, f));
                 t = tsw + f;
             end
-            set_dac(t);
+            // vin goes to the expected trip before the DAC is set, so the first probe does
+            // not follow a step of vin (docs/failures.md 22)
             centre = (t * 64 * 64'd1000000) / (1000000 + gain_ppm);
+            #0.05 vcode = centre[13:0];
+            set_dac(t);
             trip(centre - win, centre + win, np, x);
             $display("seq trip %0d %0d %0d", t, x, ncyc);
             for (int j = 0; j < 2; j++) begin
@@ -177,6 +180,14 @@ module blk_seq (
             $display("seq edge %0d %0d", t, x);
     endtask
 
+    // a new DAC level: vin to its expected trip first (as in run_decision), then the level
+    task automatic level(input int t, input int gain_ppm);
+        int centre;
+        centre = (t * 64 * 64'd1000000) / (1000000 + gain_ppm);
+        #0.05 vcode = centre[13:0];
+        set_dac(t);
+    endtask
+
     task automatic run_char();
         int win, np, tbot, ttop, gain_ppm, tsw, x, xn, x16, x2, t2, tf, step100, held;
         bit search, full;
@@ -194,14 +205,14 @@ module blk_seq (
         if (full) begin
             // NAND3 path: top, midway, then at the switch-over (below)
             fnand = 1; fnor = 0;
-            set_dac(ttop); os_trip(ttop, win, np, gain_ppm, x);
+            level(ttop, gain_ppm); os_trip(ttop, win, np, gain_ppm, x);
             $display("seq os nand top %0d %0d %0d", ttop, x, ncyc);
-            set_dac((tsw + ttop) / 2); os_trip((tsw + ttop) / 2, win, np, gain_ppm, x);
+            level((tsw + ttop) / 2, gain_ppm); os_trip((tsw + ttop) / 2, win, np, gain_ppm, x);
             $display("seq os nand mid %0d %0d %0d", (tsw + ttop) / 2, x, ncyc);
         end
         // both paths at the switch-over, on one DAC level
         fnand = 1; fnor = 0;
-        set_dac(tsw); os_trip(tsw, win, np, gain_ppm, xn);
+        level(tsw, gain_ppm); os_trip(tsw, win, np, gain_ppm, xn);
         $display("seq os nand sw %0d %0d %0d", tsw, xn, ncyc);
         fnand = 0; fnor = 1; trim = 5'd16;
         os_trip(tsw, win, np, gain_ppm, x16);
@@ -231,9 +242,9 @@ module blk_seq (
             $display("seq os nor held %0d %0d %0d", tsw, x, ncyc);
             // NOR3 path: midway and bottom, trim back at 16 (offsets before trim)
             trim = 5'd16;
-            set_dac((tbot + tsw) / 2); os_trip((tbot + tsw) / 2, win, np, gain_ppm, x);
+            level((tbot + tsw) / 2, gain_ppm); os_trip((tbot + tsw) / 2, win, np, gain_ppm, x);
             $display("seq os nor mid %0d %0d %0d", (tbot + tsw) / 2, x, ncyc);
-            set_dac(tbot); os_trip(tbot, win, np, gain_ppm, x);
+            level(tbot, gain_ppm); os_trip(tbot, win, np, gain_ppm, x);
             $display("seq os nor bot %0d %0d %0d", tbot, x, ncyc);
         end
         fnand = 0; fnor = 0; trim = 5'd16;

@@ -129,3 +129,15 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
    solution cannot pick. Fix in the benches: every converter and block transient starts
    without an operating point (`uic`: all nodes at 0 V, the supplies on, as at power-up);
    each program's first cycles reset the DAC and the controller before anything is judged.
+22. **The decision bench missed at fast by one wrong first probe** (tdec_ns 20.83 at fast,
+   0.1 V). Its bisection's first probe came half a cycle after vin stepped 98 mV (from the
+   previous level) and decided 1 at 1.3 mV below vdac; every later probe, after ordinary
+   history, needed more than +0.8 mV, so the bisection never came back and the timed probes
+   about its "trip" did not move. At fast and 0.1 V the NOR3 latch nodes sit balanced at
+   0.65 V for over a nanosecond at 1 mV of overdrive while the clock edge kicks vin and vdk
+   down 26 mV together; their recovery differed by 0.3 to 0.4 mV after the step. The
+   isolated NOR3 latch (the memory set-up at fast, the first decision from -100 mV to
+   +20 mV) showed no memory at 0.25 mV. In a conversion vin does not step between cycles.
+   Fix in the bench sequencer: vin goes to the level's expected trip before the DAC level is
+   set (decision and char). Open: how far the slow recovery moves decisions in a conversion
+   at fast (the model stage's noise and delay terms).
