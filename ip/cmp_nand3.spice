@@ -56,6 +56,14 @@ XM2b mn vdac vssa vssa sg13_lv_nmos w=1.75u l=4u ng=1 as=0.595p ad=0.595p ps=4.1
 XM4 xn outp mn vssa sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ as XM3
 XM6 outn clkb xn vssa sg13_lv_nmos w=8u l=0.52u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ as XM5
 XM8 outn clkb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ as XM7
+* inner-node reset: xp and xn (and through the cross NMOS, mp and mn) to vssa in the high
+* half. Below V_SW the inputs are off and cmp_core holds this latch in reset; without these
+* the inner nodes floated at the last decision's levels, the input devices' gate charge on vin
+* and vdk differed with them, and the NOR3 path's decisions at 0.1 V, fast, depended on the
+* NAND3 latch's history (docs/failures.md 23). No static current: in the high half the
+* inputs pull mp and mn to vssa anyway.
+XRx1 xp clk vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ small: a node of 8u-wide junctions, a whole half period to discharge
+XRx2 xn clk vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ as XRx1
 XM10 outn outp vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ as XM9
 * output buffers: three minimum inverters from each latch node to the SR latch. With one
 * inverter, the SR latch's flip (while both latch nodes still move together, before they

@@ -58,6 +58,14 @@ XM2b mn vdac vdda vdda sg13_lv_pmos w=1.5u l=1.5u ng=1 as=0.51p ad=0.51p ps=3.68
 XM4 xn outp mn vdda sg13_lv_pmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ as XM3
 XM6 outn clk xn vdda sg13_lv_pmos w=8u l=0.52u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ as XM5
 XM8 outn clk vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ as XM7
+* inner-node reset, the dual of cmp_nand3's: xp and xn (and through the cross PMOS, mp and
+* mn) to vdda in the high half, so that above about 0.9 V, where the inputs are off, the inner
+* nodes do not keep the last decision's levels and load vin and vdk unequally while the
+* NAND3 path decides (docs/failures.md 23). clkr is clk inverted, for the PMOS gates.
+XRi1 clkr clk vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum inverter: two 0.3u gates to drive
+XRi2 clkr clk vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRx1 xp clkr vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ small, as cmp_nand3's XRx1
+XRx2 xn clkr vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ as XRx1
 XM10 outn outp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ as XM9
 XTI0n tb0 trim0 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ trim0 inverter (static)
 XTI0p tb0 trim0 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

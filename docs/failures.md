@@ -141,3 +141,16 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
    Fix in the bench sequencer: vin goes to the level's expected trip before the DAC level is
    set (decision and char). Open: how far the slow recovery moves decisions in a conversion
    at fast (the model stage's noise and delay terms).
+23. **The NOR3 path's decisions at 0.1 V, fast, depended on the idle NAND3 latch's history**
+   (decision bench at fast after item 22's bench fix: still 20.83 ns; the first two decisions
+   after a 98 mV one said 1 at 1.3 mV below vdac, the later ones 0 at 0.7 mV above). Cause:
+   below V_SW the NAND3 latch is held in reset and its inputs are off, so its inner nodes
+   (xp, xn, mp, mn) floated at the levels of the last active decision and leaked away over
+   many cycles; the big input devices' gate charge on vin and vdk differed with those levels,
+   and so did the recovery of the 26 mV kick that the clock edge puts on both nodes while the
+   NOR3 latch resolves. A copy of the run with two reset NMOS on the NAND3 inner nodes decided
+   consistently. Fix: cmp_nand3 resets xp and xn to vssa in the high half, and cmp_nor3, the
+   dual case above about 0.9 V, resets its xp and xn to vdda. The same copy showed the NOR3
+   path's trip at fast and 0.1 V at +13.6 mV from vdac (tt: about +3 mV): a systematic offset
+   that the gain and offset fit absorbs at the ends of the range, but that enters the
+   hand-over at V_SW through the trim (char at fast).
