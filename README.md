@@ -48,12 +48,43 @@ signoff/ (the sign-off configuration, the locked limits and the pending list), d
 Every figure comes from the schematic (kit devices, estimated wire loads as kit capacitors),
 not from an extracted layout, and from the run named beside it.
 
-RESULTS_TABLE
+All figures below come from one run: `.ci/run` on a clean clone of commit cb05ad1 (the CI
+run of 2026-12-24, `signoff run signoff/snorad.toml`), on the schematic. "Met" and "pending"
+are signoff's verdicts on the specification's rows; signoff/pending says why each open row is
+open.
+
+| row (limit) | tt | slow | fast | status |
+|---|---|---|---|---|
+| decision_time, clock edge to decision, mux included (<= 10 ns) | 3.51 ns | 9.17 ns | 2.46 ns | met |
+| dc_function, nine DC levels, worst \|code - fit\| (<= 1.5 LSB) | 0.70 LSB | 0.44 LSB | 0.71 LSB | met |
+| ramp_tracking, rising and falling ramps (<= 2.5 LSB, tt) | 1.38 LSB (rise 1.38, fall 1.38; the ideal controller's worst at the same phase: 1.38, 1.38) | - | - | met |
+| power, converting at 2 MS/s (<= 80 uW, tt) | 28.3 uW | - | - | met |
+| offset_sigma_* (<= 3 mV, 30 samples a corner) | not measured: 76 of 90 char runs had a path that did not decide within reach (52 at 0.1 V on NOR3); over the complete samples NAND3 sigma 11 to 46 mV, NOR3 43 to 147 mV | | | pending |
+| offset_diff_trimmed (<= 1.5 mV) | not measured (same runs); complete samples up to 55.9 mV after the held trim; nominal tt 1.39 mV | | | pending |
+| model, logic and flow rows | not built (third stage) | | | pending |
+
+Other figures of the same run: V_SW 623.5 / 532.9 / 730.3 mV (decision, tt / slow / fast);
+sel 0 at 0.1 V and 1 at VDD - 0.1 V at every corner (R3); DC gain 223.9 / 247.0 / 206.1 codes
+a volt and offset -2.0 / -1.8 / -2.9 codes; code at VDD - 0.1 V 244 / 240 / 248 (R4); the
+nine codes identical with the controller's clock shifted by -2 and +2 ns at every corner (R7);
+vdac from -15.4 mV to 1237 mV over the conversions (fast, the widest; R2); range detector
+with vdac parked at V_SW 2.61 uW (R12); ramp slope 61.9 mV/us, 0.58 LSB a cycle. The char
+bench's nominal samples (`signoff sim signoff/snorad.toml char --samples 0`, schematic): NAND3
+offsets -0.16 / -0.97 / -1.39 mV at V_SW / midway / VDD - 0.1 V, NOR3 +3.33 / +1.86 / +1.18 mV
+at 0.1 V / midway / V_SW, trim step 2.91 mV a code (tt); slow 3.22 mV a code.
+
+Run times of that CI run (8 cores, benches and samples in parallel): 52 min wall time in all;
+summed run time a bench: char 335 min (90 runs), dc9 26 min (3), decision 25 min (3), ramp
+9 min (1), power 1.4 min (1). The plan's aim of 30 minutes (R9) is missed, by char.
 
 ## Commands
 
-- `make demo`: one conversion run at the typical corner (`signoff sim signoff/snorad.toml
-  demo --corner tt`), printing the codes against the input.
+- `make demo`: a conversion run at the typical corner (`signoff sim signoff/snorad.toml
+  demo --corner tt`), printing the codes against the input. The codes run about 4.5 % above
+  vin * 256 / VDD by design: the top plate's load p scales every trial (ip/cdac.spice); the
+  DC bench's gain and offset fit takes it out. At tt: 0.1 V gives 21, 0.6 V 132, 1.1 V 244.
+- `signoff sim signoff/snorad.toml memory --corner tt`: the latches' memory bench (how far a
+  decision moves the next trip point); no row judges it, so `signoff run` leaves it out.
 - `make test`: what CI runs: the project's own tests (pytest: the fit, the sizing check, the
   controller in Icarus), then `signoff run signoff/snorad.toml`, whole.
 
