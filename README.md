@@ -59,7 +59,7 @@ open.
 | dc_function, nine DC levels, worst \|code - fit\| (<= 1.5 LSB) | 0.70 LSB | 0.44 LSB | 0.71 LSB | met |
 | ramp_tracking, rising and falling ramps (<= 2.5 LSB, tt) | 1.38 LSB (rise 1.38, fall 1.38; the ideal controller's worst at the same phase: 1.38, 1.38) | - | - | met |
 | power, converting at 2 MS/s (<= 80 uW, tt) | 28.3 uW | - | - | met |
-| offset_sigma_* (<= 3 mV, 30 samples a corner) | not measured: 76 of 90 char runs had a path that did not decide within reach (52 at 0.1 V on NOR3); over the complete samples NAND3 sigma 11 to 46 mV, NOR3 43 to 147 mV | | | pending |
+| offset_sigma_* (<= 3 mV, 30 samples a corner) | not measured: 76 of 90 char runs had a path that did not decide within reach (52 at 0.1 V on NOR3); over the 14 complete samples NAND3 sigma 6 to 46 mV, NOR3 14 to 147 mV (tt, slow, fast) | | | pending |
 | offset_diff_trimmed (<= 1.5 mV) | not measured (same runs); complete samples up to 55.9 mV after the held trim; nominal tt 1.39 mV | | | pending |
 | model, logic and flow rows | not built (third stage) | | | pending |
 
