@@ -83,6 +83,12 @@ def vtop_at(top, t_s):
     raise sb.BenchError(f"no top-plate voltage at {t_s * 1e9:.1f} ns")
 
 
+def t_level_s(cyc):
+    """A time inside the bisection that ended at printed cycle cyc: the falling edge before
+    its last probe, less 1 ns (the DAC level is static while the bisection runs)."""
+    return (sb.posedge_ns(cyc + 1) - sb.PERIOD_NS / 2 - 1.0) * 1e-9
+
+
 def offsets(out, top, vsup):
     """{(path, point): offset in V} from the 'seq os' lines: trip minus vdac, vdac read at
     the falling edge before the bisection's last probe (the level is static while it runs)."""
@@ -92,8 +98,7 @@ def offsets(out, top, vsup):
         if not m:
             continue
         path, point, _t, x, cyc = m.group(1), m.group(2), *map(int, m.groups()[2:])
-        t_fall = (sb.posedge_ns(cyc + 1) - sb.PERIOD_NS / 2 - 1.0) * 1e-9
-        res[(path, point)] = x * vsup / 2 ** sb.VBITS - vtop_at(top, t_fall)
+        res[(path, point)] = x * vsup / 2 ** sb.VBITS - vtop_at(top, t_level_s(cyc))
     return res
 
 
@@ -127,7 +132,7 @@ def main():
     tsw = sb.seq_lines(out, "vsw")[0][0]
     # V_SW: vdac at the lowest level that gives sel = 1, read during that level's bisection
     cyc = [int(l.split()[6]) for l in out.splitlines() if l.startswith("seq os nand sw ")][0]
-    vsw = vtop_at(top, (sb.posedge_ns(cyc + 1) - sb.PERIOD_NS / 2 - 1.0) * 1e-9)
+    vsw = vtop_at(top, t_level_s(cyc))
     step_mv = step100 / 100 * 1.2 / 2 ** sb.VBITS * 1e3
     for p, q in need[:-1]:
         print(f"os_{p}_{q}_mv = {os_[(p, q)] * 1e3:.4g}")

@@ -45,6 +45,11 @@ module blk_seq (
         for (int k = 0; k < 10; k++) if (wts[k] <= left) begin pattern[9-k] = 1'b1; left -= wts[k]; end
     endfunction
 
+    // the expected trip of DAC level t as a vin code: t * 2^14 / (256 (1 + p)), p in ppm
+    function automatic int centre_of(input int t, input int gain_ppm);
+        return (t * 64 * 64'd1000000) / (1000000 + gain_ppm);
+    endfunction
+
     // reset the top plate (one cycle, bottoms at VSSA), then apply T units
     task automatic set_dac(input int t);
         bot_b = '0; rst_b = 1'b1;
@@ -147,7 +152,7 @@ module blk_seq (
             end
             // vin goes to the expected trip before the DAC is set, so the first probe does
             // not follow a step of vin (docs/failures.md 22)
-            centre = (t * 64 * 64'd1000000) / (1000000 + gain_ppm);
+            centre = centre_of(t, gain_ppm);
             #0.05 vcode = centre[13:0];
             set_dac(t);
             trip(centre - win, centre + win, np, x);
@@ -172,7 +177,7 @@ module blk_seq (
     task automatic os_trip(input int t, input int win, input int np, input int gain_ppm,
                            output int x);
         int centre, lo, hi;
-        centre = (t * 64 * 64'd1000000) / (1000000 + gain_ppm);
+        centre = centre_of(t, gain_ppm);
         lo = (centre - win < 0) ? 0 : centre - win;                 // vin from 0 to VDD only
         hi = (centre + win > 16383) ? 16383 : centre + win;
         trip(lo, hi, np, x);
@@ -183,7 +188,7 @@ module blk_seq (
     // a new DAC level: vin to its expected trip first (as in run_decision), then the level
     task automatic level(input int t, input int gain_ppm);
         int centre;
-        centre = (t * 64 * 64'd1000000) / (1000000 + gain_ppm);
+        centre = centre_of(t, gain_ppm);
         #0.05 vcode = centre[13:0];
         set_dac(t);
     endtask
