@@ -82,9 +82,9 @@ XTI4p tb4 trim4 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p p
 * split) kicked back through the inverter onto the latch node, so the held decision moved
 * the next trip point: cmp_nor3 +4.5 mV after a 1, -0.5 mV after a 0 at CM 0.3 V, tt (memory
 * set-up of benches/latch_memory.py before the fix, docs/failures.md 20). Three stages put two
-* inverters' gain between the SR latch and the latch node: after a 1 against after a 0, NOR3
-* 0 / -0.03 / -0.52 mV at CM 0.1 / 0.3 / 0.6 V, NAND3 -0.016 mV at 0.7 to 1.1 V (memory
-* bench at tt). The same load on outp and outn whatever the SR state.
+* inverters' gain between the SR latch and the latch node: after a 1 against after a 0, at
+* most 0.016 mV on every point of the memory bench at tt, slow and fast, with the inner-node
+* resets below. The same load on outp and outn whatever the SR state.
 XB1 pa outp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ small, so the latch node stays light
 XB2 pa outp vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XB1b pb pa vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ isolating stage: its input load never changes

@@ -69,9 +69,11 @@ a volt and offset -2.0 / -1.8 / -2.9 codes; code at VDD - 0.1 V 244 / 240 / 248 
 nine codes identical with the controller's clock shifted by -2 and +2 ns at every corner (R7);
 vdac from -15.4 mV to 1237 mV over the conversions (fast, the widest; R2); range detector
 with vdac parked at V_SW 2.61 uW (R12); ramp slope 61.9 mV/us, 0.58 LSB a cycle. The char
-bench's nominal samples (`signoff sim signoff/snorad.toml char --samples 0`, schematic): NAND3
-offsets -0.16 / -0.97 / -1.39 mV at V_SW / midway / VDD - 0.1 V, NOR3 +3.33 / +1.86 / +1.18 mV
-at 0.1 V / midway / V_SW, trim step 2.91 mV a code (tt); slow 3.22 mV a code.
+bench's nominal sample at the final commit (`signoff sim signoff/snorad.toml char --corner tt
+--samples 0`, schematic): NAND3 offsets -0.26 / -0.95 / -1.40 mV at V_SW / midway / VDD - 0.1 V,
+NOR3 +3.27 / +1.93 / +1.07 mV
+at 0.1 V / midway / V_SW, trim step 3.02 mV a code, residue after the search 1.36 mV (tt);
+slow 3.22 mV a code (run before the inner-node resets of docs/failures.md 23).
 
 Run times of that CI run (8 cores, benches and samples in parallel): 52 min wall time in all;
 summed run time a bench: char 335 min (90 runs), dc9 26 min (3), decision 25 min (3), ramp

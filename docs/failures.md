@@ -107,6 +107,8 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
    detector's flip-flop has no unique DC state; sel sat at mid-rail, on the logic bridge's
    threshold, and the analog/event iteration of the operating point did not settle. Fix in
    the bench: `.nodeset v(sel)=0` (as in failures.md 6, a latch needs a defined start).
+   Superseded by item 21: the benches now start without an operating point, and the nodeset
+   is gone.
 
 ## Comparator latches, found by the decision bench
 
@@ -122,7 +124,9 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
    CM 0.6 V only. Fix, both latches: three minimum inverters a side. After it
    (`signoff sim signoff/snorad.toml memory --corner tt`, schematic, trip after a 1 minus
    after a 0): NOR3 0 mV at CM 0.1 V, -0.03 mV at 0.3 V, -0.52 mV at 0.6 V; NAND3 -0.016 mV at
-   0.7, 0.9 and 1.1 V. The 0.5 mV left near V_SW is open (0.1 LSB).
+   0.7, 0.9 and 1.1 V. With item 23's inner-node resets added, the same bench
+   (`signoff sim ... memory`, tt and slow, at the final commit) gives at most 0.016 mV on
+   every point, and fast (run after item 23) at most 0.016 mV.
 21. **No operating point at slow** (decision, dc9 and char at slow, and five of the first
    thirty tt mismatch samples of char: gmin and source stepping failed). At t = 0 the clock
    is low and every latch evaluates with its inputs at 0 V: balanced bistables that the DC
