@@ -1,20 +1,30 @@
 """char: each comparator path's offset before trim at three points of its own common-mode
 range, the switch-over V_SW, the NOR3 trim's step and its search at 1.2 V and 27 C, and the
-held trim's residue at the corner (transistors: the schematic).
+held trim's residue at the corner (transistors: the netlist signoff gives, schematic or
+extracted).
 
-The circuit is decision's: cmp_core, the real cdac and dac_drv, vin from the bench
-sequencer's 14-bit source through 5 kOhm (finding R8), the sequencer
-(benches/cosim/blk_seq.sv, program "char") setting the DAC level and the force pins and
-bisecting vin, one probe a clock cycle, inside one ngspice session (finding R9). An offset
-is the trip point (the lowest vin that decides 1) minus vdac, read on the top plate during
-the same bisection. The NAND3 path is forced with fnand, the NOR3 path with fnor.
+The circuit is the core alone (issue D: the array and the controller cost three times the
+core a cycle): cmp_core with XRk, vdac on one cap_cmim of the array's C_tot driven through
+about 250 Ohm of kit poly (the drivers' settling, tau about 2 ns) from a bench source, vin
+from a bench source through 5 kOhm of kit poly (finding R8), the clock from a kit buffer,
+dout read through a kit buffer. One ngspice session runs the whole program: it stops the
+transient 1 ns after each rising clock edge, reads the held decision, sets the sources for
+the next probe and resumes (ngspice's stop / alter / resume), one probe a clock cycle
+(finding R9); the program is written into the deck's control section by this script. Each
+bisection starts from a coarse estimate and covers a window about it, widened once by 8
+when the trip lies at its edge. An offset is the trip point (the lowest vin that decides 1)
+minus vdac, read on the top plate at the bisection's last probe. The NAND3 path is forced
+with fnand, the NOR3 path with fnor.
 
 The trim search runs at 1.2 V and 27 C on the corner's process and the same mismatch sample
 (the corner's header with its temperature and supply replaced; the seed and the netlist are
-the same, so the draws are): the NOR3 trip at codes 16 and 8 or 24 gives the step, the code
-nearest the NAND3 trip is taken. At tt that is this run; at another corner it is a run of
-its own before the corner's, whose code is then held. The search uses dout, an inner pin of
-snorad_afe: the user's search through the code pins (review case C1) is not built.
+the same, so the draws are), through the force pins and the core's decision (review E1): a
+bisection on vin for the NAND3 trip at V_SW, then one forced NOR3 decision a trim bit with
+vin half a nominal step above that trip, so the code left is the one whose trip lies within
+half a step of the NAND3 trip. At tt that is this run; at another corner it is a session of
+its own before the corner's, whose code is then held. The trim's step (mV a code) comes from
+the NOR3 trip at code 16 and at code 8 or 24, at the search conditions and at the corner; at
+the corner both paths are measured again at the search conditions' V_SW level (review D2).
 """
 import os
 import re
@@ -22,12 +32,177 @@ import sys
 
 import snorad_bench as sb
 
-# +-300 mV about the ideal trip in 2-code steps (0.15 mV at 1.2 V): NOR3 offsets of -58 mV and
-# beyond -150 mV came out of the first tt samples
-WIN, NPROBE, GAIN_PPM = 4096, 12, 45000
-# reltol 1e-3: against 1e-4 the six offsets of the nominal tt run moved by 0.075 mV at most,
-# and a cycle costs about 40 % less
-OPTIONS = "reltol=1e-3 method=gear"
+# trapezoidal: gear stopped with 'timestep too small' at a clock edge after a resume (the
+# stop / resume loses the source's breakpoints); trap gave the same trips as gear at reltol
+# 1e-4 within 0.06 mV on the nominal tt sample, at 40 % of its cost
+OPTIONS = "reltol=1e-3 method=trap"
+VSW_FRAC = 0.52            # coarse V_SW estimate, a fraction of VDD (tt 0.519, ss 0.497, ff 0.552)
+VSW_HALF_V = 0.048         # V_SW bisection: +-48 mV about the estimate, 6 probes of 2 cycles
+STEP_NOM_V = 0.55e-3       # the trim's nominal step at 1.2 V (scales with VDD): SAR margin
+STOP_NS = 1.0              # stops 1 ns after each rising edge of the bench clock
+C_TOT_UM = sb.C_TOT_UM
+
+
+class Program:
+    """The control-section program: straight-line ngspice control code with runtime
+    bisections. Every probe is one clock cycle; cycles counts them (the deck's bound)."""
+
+    def __init__(self, vdd):
+        self.vdd, self.half = vdd, vdd / 2
+        self.cycles = 0
+        self.lines = [f"let per = {sb.PERIOD_NS:.6f}n",
+                      f"let tk = {sb.posedge_ns(3) + STOP_NS:.6f}n",
+                      "stop when time = $&tk", "run"]
+
+    def emit(self, *lines):
+        self.lines.extend(lines)
+
+    def statics(self, **pins):
+        """fnand, fnor and trim bits (t0..t4) as 0/1, or as runtime vectors (strings)."""
+        for pin, v in pins.items():
+            src = {"fnand": "vfnand", "fnor": "vfnor"}.get(pin, "vtr" + pin[1:])
+            val = f"{v * self.vdd:.6f}" if isinstance(v, int) else f"$&{v}"
+            self.emit(f"alter {src} dc = {val}")
+
+    def trim(self, code):
+        self.statics(**{f"t{b}": (code >> b) & 1 for b in range(5)})
+
+    def cycle(self, n=1):
+        for _ in range(n):
+            self.emit("let tk = tk + per", "stop when time = $&tk", "resume")
+        self.cycles += n
+
+    def read(self, node, var):
+        self.emit(f"let {var} = v({node})[length(time)-1]")
+
+    def bisect(self, name, src, node, centre, half_v, nprobe, cycles_each=1):
+        """The lowest value of source src giving node = 1, about centre (a control-language
+        expression) +- half_v, then once more over +- 8 half_v if it lies at the edge.
+        Leaves x_<name> and vt_<name> (the top plate at the last probe)."""
+        self.emit(f"let c_{name} = {centre}", f"let w_{name} = {half_v:.6e}",
+                  f"let edge_{name} = 0")
+        for p, (np_, widen) in enumerate(((nprobe, 1), (nprobe + 3, 8))):
+            body = [f"let lo0 = c_{name} - {widen} * w_{name}",
+                    f"let hi0 = c_{name} + {widen} * w_{name}",
+                    "let lo = lo0", "let hi = hi0", f"repeat {np_}",
+                    "let mid = (lo + hi) / 2", f"alter {src} dc = $&mid"]
+            body += ["let tk = tk + per", "stop when time = $&tk", "resume"] * cycles_each
+            body += [f"let d = v({node})[length(time)-1]",
+                     f"if d > {self.half:.4f}", "let hi = mid", "else", "let lo = mid", "end",
+                     "end",
+                     "let atedge = 0", "if lo = lo0", "let atedge = 1", "end",
+                     "if hi = hi0", "let atedge = 1", "end"]
+            if p == 0:
+                self.emit(*body, f"let x_{name} = hi", f"let e_{name} = atedge")
+            else:
+                # the wide pass runs only when the first trip lay at its window's edge
+                self.emit(f"if e_{name} > 0", *body, f"let x_{name} = hi",
+                          f"let edge_{name} = atedge", "end")
+            self.cycles += np_ * cycles_each
+        # vdac 1 ns before the last probe's evaluating edge (the level is static by then)
+        self.emit(f"let tfm = tk - {STOP_NS + 1.0:.3f}n - per / 2",
+                  f"meas tran vt_{name} find v(top) at=$&tfm")
+        self.emit(f'echo "char bisect {name} $&x_{name} $&vt_{name} $&edge_{name}"')
+
+    def sar_trim(self, vin_expr):
+        """One forced NOR3 decision a trim bit, MSB first, with vin at vin_expr: a bit stays
+        set while the NOR3 trip lies below vin (dout = 1). Leaves b0..b4 and code."""
+        self.emit(f"let vsar = {vin_expr}", "alter vvin dc = $&vsar")
+        self.statics(fnand=0, fnor=1)
+        self.trim(0)
+        for b in range(4, -1, -1):
+            self.emit(f"let b{b} = 1")
+            self.statics(**{f"t{b}": 1})
+            self.cycle()
+            self.read("dout", "d")
+            self.emit(f"if d < {self.half:.4f}", f"let b{b} = 0",
+                      f"alter vtr{b} dc = 0", "end")
+        self.emit("let code = b4 * 16 + b3 * 8 + b2 * 4 + b1 * 2 + b0",
+                  'echo "char found $&code"')
+
+
+def deck_body(e, vsup, prog, held_trim):
+    v0 = VSW_FRAC * vsup
+    lines = [
+        f".param vsup={vsup}",
+        "Vdda vdda 0 {vsup}", "Vddd vddd 0 {vsup}",
+        f"Vclk clksrc 0 pulse(0 {{vsup}} {sb.PERIOD_NS / 2 - 0.1:.4f}n 0.2n 0.2n "
+        f"{sb.PERIOD_NS / 2 - 0.2:.4f}n {sb.PERIOD_NS:.4f}n)",
+        "XBclk clk clksrc vddd 0 sg13g2_buf_4",
+        f"Vvin vsrc 0 dc {v0:.6f}", "XRs vsrc vin 0 rppd w=1u l=18.5u",
+        f"Vdac vset 0 dc {v0:.6f}", "XRd vset top 0 rppd w=4u l=3.6u",
+        f"XCt top 0 cap_cmim w={C_TOT_UM}u l={C_TOT_UM}u",
+        "XRk top vdk 0 rppd w=1u l=18.5u",
+        "XC vin vdk top clk tr4 tr3 tr2 tr1 tr0 fnand fnor dout sel dnand dnor vdda 0 cmp_core",
+        "XBd doutb dout vddd 0 sg13g2_buf_1",
+        "Vfnand fnand 0 dc 0", "Vfnor fnor 0 dc 0"]
+    lines += [f"Vtr{b} tr{b} 0 dc {vsup if (held_trim >> b) & 1 else 0}" for b in range(5)]
+    # the transient's length bounds the program by count: its cycles and a margin of 4
+    tstop = sb.posedge_ns(3 + prog.cycles + 4) + STOP_NS
+    lines += [f".tran 0.5n {tstop:.3f}n uic", ".control", "set num_threads=1",
+              "save v(dout) v(sel) v(top)", *prog.lines, ".endc"]
+    return "\n".join(lines)
+
+
+def program(vsup, search, full, held_trim=16, ttlevel=None):
+    """The char program. search: V_SW, the NAND3 trip there, the trim search and the trim's
+    step; full: the six offsets, the held trim's residue and the step at this corner (the
+    held code from held_trim unless the search ran in this session); ttlevel: a vdac level
+    (V) at which both paths are measured again."""
+    P = Program(vsup)
+    step = STEP_NOM_V * vsup / 1.2
+    # V_SW: the lowest vdac with sel = 1 (two cycles a probe: sel is captured at the
+    # falling edge, and det is slow within a few mV of V_SW)
+    P.bisect("vsw", "vdac", "sel", f"{VSW_FRAC * vsup:.6f}", VSW_HALF_V, 6, cycles_each=2)
+    P.emit("let lsw = x_vsw", "alter vdac dc = $&lsw")
+    # both paths at the switch-over
+    P.statics(fnand=1, fnor=0)
+    P.bisect("nand_sw", "vvin", "dout", "lsw", 0.012, 8)
+    if search:
+        P.sar_trim(f"x_nand_sw + {step / 2:.6e}")
+        held = None
+    else:
+        held = held_trim
+    P.statics(fnand=0, fnor=1)
+    P.trim(16)
+    P.bisect("nor_sw", "vvin", "dout", "lsw", 0.012, 8)
+    # the step: code 8 when the untrimmed NOR3 trip lies above the NAND3 trip, else 24
+    P.emit("let t2up = 1", "if x_nor_sw > x_nand_sw", "let t2up = 0", "end")
+    P.emit("if t2up > 0")
+    P.trim(24)
+    P.emit("else")
+    P.trim(8)
+    P.emit("end")
+    P.bisect("nor_t2", "vvin", "dout", f"x_nor_sw + (t2up * 16 - 8) * {step:.6e}", 0.004, 7)
+    if full:
+        # the held trim's residue at the switch-over
+        if held is None:
+            for b in range(5):
+                P.emit(f"let vb{b} = b{b} * {vsup:.6f}")
+            P.statics(**{f"t{b}": f"vb{b}" for b in range(5)})
+        else:
+            P.trim(held)
+        P.bisect("nor_held", "vvin", "dout", "x_nand_sw", 0.002, 6)
+        if ttlevel is not None:
+            P.emit(f"alter vdac dc = {ttlevel:.6f}")
+            P.statics(fnand=1, fnor=0)
+            P.bisect("nand_ttsw", "vvin", "dout", f"{ttlevel:.6f} + x_nand_sw - vt_nand_sw",
+                     0.003, 6)
+            P.statics(fnand=0, fnor=1)
+            P.bisect("nor_ttsw", "vvin", "dout", "x_nand_ttsw", 0.003, 6)
+        # NAND3 path: midway and top; NOR3 path (trim 16): midway and bottom
+        top, bot = vsup - 0.1, 0.1
+        P.statics(fnand=1, fnor=0)
+        for name, lvl in (("nand_mid", f"(lsw + {top:.6f}) / 2"), ("nand_top", f"{top:.6f}")):
+            P.emit(f"let l_{name} = {lvl}", f"alter vdac dc = $&l_{name}")
+            P.bisect(name, "vvin", "dout", f"l_{name} + x_nand_sw - vt_nand_sw", 0.004, 7)
+        P.statics(fnand=0, fnor=1)
+        P.trim(16)
+        for name, lvl in (("nor_mid", f"(lsw + {bot:.6f}) / 2"), ("nor_bot", f"{bot:.6f}")):
+            P.emit(f"let l_{name} = {lvl}", f"alter vdac dc = $&l_{name}")
+            P.bisect(name, "vvin", "dout", f"l_{name} + x_nor_sw - vt_nor_sw", 0.004, 7)
+    P.emit('echo "char done"')
+    return P
 
 
 def search_header(path, out):
@@ -46,67 +221,23 @@ def search_header(path, out):
     return out
 
 
-def char_run(e, name, vsup, plusargs, held_trim=16):
-    """One session of the char program; returns the sequencer's lines and the top plate."""
-    def dac_units(v):
-        return round(v / vsup * 256 * (1 + GAIN_PPM / 1e6))
-    args = ["char", f"win={WIN}", f"nprobe={NPROBE}", f"gain_ppm={GAIN_PPM}",
-            f"tbot={dac_units(0.1)}", f"ttop={dac_units(vsup - 0.1)}"] + plusargs
-    # the program's length: V_SW (16 cycles), at most five DAC levels (2 each), at most
-    # eight bisections; a margin of 10 cycles
-    tstop = sb.posedge_ns(2 + 16 + 5 * 2 + 8 * NPROBE + 10)
-    body = [f".param vsup={vsup}", sb.seq_bench(args, held_trim=held_trim),
-            f".tran 0.5n {tstop:.3f}n uic", ".control", "set num_threads=1", "run",
-            "wrdata top.txt v(top)", ".endc"]
-    out = sb.run(e, name, sb.deck(e, name, "\n".join(body), options=OPTIONS))
-    sb.seq_check(out)
-    if "seq edge" in out:
-        raise sb.BenchError(f"{name}: a trip point at the edge of the +-{WIN} code window: "
-                            + out[out.index("seq edge"):].splitlines()[0])
-    top = []
-    with open(os.path.join(e["SIGNOFF_DIR"], "top.txt")) as f:
-        for line in f:
-            p = line.split()
-            if len(p) >= 2:
-                top.append((float(p[0]), float(p[1])))
-    if not top:
-        raise sb.BenchError(f"{name}: no top-plate voltage written")
-    os.replace(os.path.join(e["SIGNOFF_DIR"], "top.txt"),
-               os.path.join(e["SIGNOFF_DIR"], name + "_top.txt"))
-    return out, top
-
-
-def vtop_at(top, t_s):
-    for (t0, v0), (t1, v1) in zip(top, top[1:]):
-        if t0 <= t_s <= t1:
-            return v0 if t1 == t0 else v0 + (v1 - v0) * (t_s - t0) / (t1 - t0)
-    raise sb.BenchError(f"no top-plate voltage at {t_s * 1e9:.1f} ns")
-
-
-def t_level_s(cyc):
-    """A time inside the bisection that ended at printed cycle cyc: the falling edge before
-    its last probe, less 1 ns (the DAC level is static while the bisection runs)."""
-    return (sb.posedge_ns(cyc + 1) - sb.PERIOD_NS / 2 - 1.0) * 1e-9
-
-
-def offsets(out, top, vsup):
-    """{(path, point): offset in V} from the 'seq os' lines: trip minus vdac, vdac read at
-    the falling edge before the bisection's last probe (the level is static while it runs)."""
+def char_run(e, name, vsup, **kw):
+    """One session of the char program; returns {bisection: (trip, top, edge)}, the code."""
+    prog = program(vsup, **kw)
+    out = sb.run(e, name, sb.deck(e, name, deck_body(e, vsup, prog, kw.get("held_trim", 16)),
+                                  options=OPTIONS))
+    if not re.search(r"^char done\s*$", out, re.M):
+        raise sb.BenchError(f"{name}: the program did not finish")
     res = {}
-    for line in out.splitlines():
-        m = re.match(r"^seq os (nand|nor) (\w+) (\d+) (\d+) (\d+)\s*$", line)
-        if not m:
-            continue
-        path, point, _t, x, cyc = m.group(1), m.group(2), *map(int, m.groups()[2:])
-        res[(path, point)] = x * vsup / 2 ** sb.VBITS - vtop_at(top, t_level_s(cyc))
-    return res
-
-
-def found(out):
-    m = re.search(r"^seq found (\d+) (-?\d+)\s*$", out, re.M)
-    if not m:
-        raise sb.BenchError("the trim search printed no code")
-    return int(m.group(1)), int(m.group(2))
+    for n, x, vt, edge in re.findall(r"^char bisect (\w+) (\S+) (\S+) (\S+)\s*$", out, re.M):
+        res[n] = (float(x), float(vt), float(edge))
+    edges = [n for n, (_, _, ed) in res.items() if ed > 0]
+    if edges:
+        raise sb.BenchError(f"{name}: a trip at the edge of its widened window: "
+                            + ", ".join(edges))
+    m = re.search(r"^char found (\S+)\s*$", out, re.M)
+    code = int(round(float(m.group(1)))) if m else None
+    return res, code
 
 
 def main():
@@ -114,35 +245,45 @@ def main():
     vdd, temp = e["vdd"], e["temp"]
     at_search = abs(vdd - 1.2) < 1e-9 and abs(temp - 27) < 1e-9
     if at_search:
-        out, top = char_run(e, "char", vdd, ["search", "full"])
-        code, step100 = found(out)
+        res, code = char_run(e, "char", vdd, search=True, full=True)
+        sres = res
     else:
         hdr = search_header(e["SIGNOFF_HEADER"], os.path.join(e["SIGNOFF_DIR"], "search_header.spice"))
-        es = dict(e, SIGNOFF_HEADER=hdr)
-        sout, _ = char_run(es, "char_search", 1.2, ["search"])
-        code, step100 = found(sout)
-        print(f"# trim search at 1.2 V, 27 C: code {code}")
-        out, top = char_run(e, "char", vdd, ["full"], held_trim=code)
-    os_ = offsets(out, top, vdd)
-    need = [("nand", "sw"), ("nand", "mid"), ("nand", "top"), ("nor", "bot"), ("nor", "mid"),
-            ("nor", "sw"), ("nor", "held")]
-    missing = [f"{p}_{q}" for p, q in need if (p, q) not in os_]
+        sres, code = char_run(dict(e, SIGNOFF_HEADER=hdr), "char_search", 1.2, search=True,
+                              full=False)
+        print(f"# trim search at 1.2 V, 27 C: code {code}, V_SW {sres['vsw'][0] * 1e3:.2f} mV")
+    if code is None:
+        raise sb.BenchError("the trim search printed no code")
+    lsw_search = sres["vsw"][0]
+    if not at_search:
+        # the search conditions' V_SW level, as the same fraction of this corner's VDD
+        res, _ = char_run(e, "char", vdd, search=False, full=True, held_trim=code,
+                          ttlevel=lsw_search * vdd / 1.2)
+    need = ["vsw", "nand_sw", "nand_mid", "nand_top", "nor_bot", "nor_mid", "nor_sw",
+            "nor_held", "nor_t2"] + ([] if at_search else ["nand_ttsw", "nor_ttsw"])
+    missing = [n for n in need if n not in res]
     if missing:
-        raise sb.BenchError("offsets not printed: " + ", ".join(missing))
-    tsw = sb.seq_lines(out, "vsw")[0][0]
-    # V_SW: vdac at the lowest level that gives sel = 1, read during that level's bisection
-    cyc = [int(l.split()[6]) for l in out.splitlines() if l.startswith("seq os nand sw ")][0]
-    vsw = vtop_at(top, t_level_s(cyc))
-    step_mv = step100 / 100 * 1.2 / 2 ** sb.VBITS * 1e3
-    for p, q in need[:-1]:
-        print(f"os_{p}_{q}_mv = {os_[(p, q)] * 1e3:.4g}")
-    print(f"vsw_mv = {vsw * 1e3:.4g}")
-    print(f"# V_SW at DAC level {tsw}; trim code {code}, step {step_mv:.3f} mV a code "
-          f"(at 1.2 V, 27 C)")
+        raise sb.BenchError("bisections not printed: " + ", ".join(missing))
+
+    def os_mv(n):
+        return (res[n][0] - res[n][1]) * 1e3
+
+    def step_mv(r):
+        t2 = 24 if r["nor_t2"][0] > r["nor_sw"][0] else 8
+        return (r["nor_t2"][0] - r["nor_sw"][0]) / (t2 - 16) * 1e3
+
+    for n in ("nand_sw", "nand_mid", "nand_top", "nor_bot", "nor_mid", "nor_sw"):
+        print(f"os_{n}_mv = {os_mv(n):.4g}")
+    print(f"vsw_mv = {res['vsw'][0] * 1e3:.4g}")
     print(f"trim_code = {code}")
-    print(f"trim_step_mv = {step_mv:.4g}")
-    print(f"dos_untrimmed_mv = {abs(os_[('nand', 'sw')] - os_[('nor', 'sw')]) * 1e3:.4g}")
-    print(f"dos_trim_mv = {abs(os_[('nand', 'sw')] - os_[('nor', 'held')]) * 1e3:.4g}")
+    print(f"trim_step_mv = {step_mv(sres):.4g}")
+    print(f"trim_step_corner_mv = {step_mv(res):.4g}")
+    print(f"dos_untrimmed_mv = {abs(os_mv('nand_sw') - os_mv('nor_sw')):.4g}")
+    print(f"dos_trim_mv = {abs(os_mv('nand_sw') - os_mv('nor_held')):.4g}")
+    if not at_search:
+        print(f"os_nand_ttsw_mv = {os_mv('nand_ttsw'):.4g}")
+        print(f"os_nor_ttsw_held_mv = {os_mv('nor_ttsw'):.4g}")
+        print(f"dos_trim_ttsw_mv = {abs(os_mv('nand_ttsw') - os_mv('nor_ttsw')):.4g}")
 
 
 if __name__ == "__main__":

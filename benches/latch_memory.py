@@ -1,5 +1,5 @@
 """latch_memory: how far one decision moves the next trip point of each latch (transistors:
-the schematic). No row judges it; it guards docs/failures.md item 20.
+the schematic). No row judges it; it guards doc/failures.md item 20.
 
 Each latch alone (cmp_nand3, cmp_nor3 at trim code 16), vin and vdac from sources through
 5 kOhm of kit poly, 60 fF of input load on each, clk through real edges. Cycle 1 decides with

@@ -7,11 +7,10 @@ SIGNOFF_TEMP and SIGNOFF_CORNER. Any failure raises BenchError; the bench exits 
 """
 import os
 import re
+import resource
 import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-STDCELL = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                       "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 PERIOD_NS = 1e3 / 24.0          # 24 MHz
 CYCLES = 12                     # a conversion
 WEIGHTS = [110, 64, 32, 16, 16, 8, 4, 2, 2, 1]
@@ -19,6 +18,19 @@ WEIGHTS = [110, 64, 32, 16, 16, 8, 4, 2, 2, 1]
 
 class BenchError(RuntimeError):
     pass
+
+
+def kit():
+    """The IHP SG13G2 kit under $PDK_ROOT; unset or without the kit is an error."""
+    root = os.environ.get("PDK_ROOT", "")
+    pdk = os.path.join(root, "ihp-sg13g2")
+    if not root or not os.path.isdir(pdk):
+        raise BenchError(f"PDK_ROOT ({root or 'unset'}) holds no ihp-sg13g2 kit")
+    return pdk
+
+
+def stdcell():
+    return os.path.join(kit(), "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 
 def env():
@@ -47,7 +59,7 @@ def deck(e, title, body, options="reltol=1e-3 method=gear"):
     parts = [f"* {title}",
              f".include {e['SIGNOFF_HEADER']}",
              f".include {e['SIGNOFF_NETLIST']}",
-             f".include {STDCELL}",
+             f".include {stdcell()}",
              _inline("ip/cmp_core.spice"),
              _inline("ip/snorad_afe.spice"),
              _inline("benches/common/snorad_tb.spice"),
@@ -57,16 +69,20 @@ def deck(e, title, body, options="reltol=1e-3 method=gear"):
     return "\n".join(parts) + "\n"
 
 
-def run(e, name, text, timeout_s=3000):
-    """Write the deck into the run folder and run ngspice on it; return its output."""
+def run(e, name, text):
+    """Write the deck into the run folder and run ngspice on it; return its output. The
+    deck's own length (its cycle count) bounds the run; signoff bounds the bench."""
     path = os.path.join(e["SIGNOFF_DIR"], name + ".sp")
     with open(path, "w") as f:
         f.write(text)
-    try:
-        p = subprocess.run(["ngspice", "-b", path], cwd=e["SIGNOFF_DIR"], capture_output=True,
-                           text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {timeout_s} s")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    p = subprocess.run(["ngspice", "-b", path], cwd=e["SIGNOFF_DIR"], capture_output=True,
+                       text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    # the simulator's own CPU time, summed a bench by .ci/run
+    with open(os.path.join(e["SIGNOFF_DIR"], "cpu_seconds.txt"), "a") as f:
+        f.write(f"{name} {cpu:.2f}\n")
     out = p.stdout + p.stderr
     with open(os.path.join(e["SIGNOFF_DIR"], name + ".log"), "w") as f:
         f.write(out)
@@ -211,6 +227,9 @@ def nine_levels(vdd):
 
 VBITS = 14     # the sequencer's vin code: VDD / 2^14 a step (73 uV at 1.2 V)
 
+C_TOT_UM = 71.2    # one cap_cmim of the array's C_tot: 1.5 fF/um^2 x 71.2^2 + perimeter ~ 7.61 pF
+
+
 def seq_bench(plusargs, held_trim=16):
     """snorad_afe's three parts (cmp_core, cdac, dac_drv, wired as in ip/snorad_afe.spice, so
     that sel is a net the sequencer can read: an inner node in a port list would be a new,
@@ -231,15 +250,16 @@ def seq_bench(plusargs, held_trim=16):
         # the bench's vin source: VDD * code / 2^14, through 5 kOhm of kit poly
         f"Bvin vsrc 0 V = ({vin}) / {2 ** VBITS}",
         "XRs vsrc vin 0 rppd w=1u l=18.5u",
-        "XC vin top clk tr4 tr3 tr2 tr1 tr0 fnand fnor dout sel dnand dnor vdda 0 cmp_core",
-        "XA top bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 rst 0 cdac",
-        f"XDRV {d} bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 vdda 0 dac_drv",
+        "XRk top vdk 0 rppd w=1u l=18.5u",
+        "XC vin vdk top clk tr4 tr3 tr2 tr1 tr0 fnand fnor dout sel dnand dnor vdda 0 cmp_core",
         "XBd doutb dout vddd 0 sg13g2_buf_1"]
+    lines += ["XA top bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 rst 0 cdac",
+              f"XDRV {d} bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 vdda 0 dac_drv"]
     for b in range(5):
         lines.append(f"Vh{b} h{b} 0 {'{vsup}' if (held_trim >> b) & 1 else '0'}")
     lines += [
         # no operating point: the transient starts from every node at 0 V with the supplies
-        # on (UIC, as at power-up; docs/failures.md 21), so no nodeset is needed
+        # on (UIC, as at power-up; doc/failures.md 21), so no nodeset is needed
         "ASIN [h4 h3 h2 h1 h0 sel doutb clk] [gh4 gh3 gh2 gh1 gh0 gsel gdout gclk] seq_a2d",
         f"ASEQ [gh4 gh3 gh2 gh1 gh0 gsel gdout gclk] [gfnand gfnor gtr4 gtr3 gtr2 gtr1 gtr0 "
         f"grst {gd} {gq}] seq_ctl",

@@ -1,31 +1,21 @@
-* cmp_core: the hybrid comparator of SNORAD (parent; drawn as one cell in the next stage).
-* Ports: vin vdac clk trim4 trim3 trim2 trim1 trim0 fnand fnor dout sel dnand dnor vdda vssa
+* cmp_core: SNORAD's hybrid comparator: both latches, the V_LO gate, the range detector, the mux.
+* Ports: vin vdk vdac clk trim4 trim3 trim2 trim1 trim0 fnand fnor dout sel dnand dnor vdda vssa
 *   vin    analog input (fed through 5 kOhm by the user's source)
-*   vdac   DAC top plate
+*   vdk    the latches' reference input: vdac through XRk (5 kOhm, in snorad_afe, review E5)
+*   vdac   DAC top plate: range detector and V_LO gate only
 *   clk    24 MHz; both latches evaluate while clk is low
 *   trim<4:0> static NOR3-path offset trim, offset binary, 16 = no correction
 *   fnand, fnor  static test inputs: fnand = 1 forces sel = 1 (NAND3 path), fnor = 1 forces
-*          sel = 0 (NOR3 path); both 0 in use. They let a user find the trim from codes alone.
+*          sel = 0 (NOR3 path); both 0 in use
 *   dout   decision, 1 when vin > vdac; valid within 10 ns of the falling edge, held to the next
 *   sel    1 when vdac > V_SW (range detector, captured at the falling edge)
 *   dnand, dnor  each path's held decision (observation only)
-* Kickback (finding R8): the evaluate edge kicks each latch input by tens of mV through its
-* source impedance. vin comes through the user's 5 kOhm, while the DAC array (7.6 pF) barely
-* moves, so with vdac wired straight to the latches both paths tripped about +32 mV off
-* (latch benches, tt). vdac therefore reaches the latches through a kit resistor equal to
-* vin's source (XRk): both inputs see the same impedance and the same kick. The detector is
-* static and stays on the array side.
-* Idle latch (found in the converter at tt, vin 0.16 V): with vdac and vin low, the NAND3
-* latch's NMOS inputs are off, its stack nodes float, and its evaluate edge kicks vin and
-* vdac unequally, so the NOR3 path decided wrongly by 30 to 90 mV at CM 0.2 to 0.3 V; with
-* the NAND3 latch taken out it was right everywhere. The NAND3 latch is therefore held in
-* reset while vdac is below V_LO (about 0.4 V, well under V_SW, where only the NOR3 path is
-* used): a current-starved threshold gate on vdac (a series-PMOS NOR3, its trip below
-* mid-rail) gates that latch's clock.
-* Wire loads are estimates (cparasitic) until the core is drawn and extracted.
-.subckt cmp_core vin vdac clk trim4 trim3 trim2 trim1 trim0 fnand fnor dout sel dnand dnor vdda vssa
-* 5 kOhm of rppd, the same device as the bench's vin source, so the two inputs match
-XRk vdac vdk vssa rppd w=1u l=18.5u
+* Kickback (review R8): the evaluate edge kicks each latch input through its source impedance;
+* vin comes through the user's 5 kOhm, so vdac reaches the latches through an equal kit
+* resistor outside this cell (XRk in snorad_afe), and both inputs see the same kick.
+* The NAND3 latch is held in reset while vdac is below V_LO (about 0.4 V): its NMOS inputs
+* are off there and its floating stack kicked vin and vdk unequally (doc/failures.md).
+.subckt cmp_core vin vdk vdac clk trim4 trim3 trim2 trim1 trim0 fnand fnor dout sel dnand dnor vdda vssa
 XN  vin vdk clkn3 dnand vdda vssa cmp_nand3
 * V_LO gate: g2 is high while vdac < V_LO. Long, narrow devices starve its crowbar current
 * (a few uA at V_LO, and vdac passes V_LO only while it settles); 3 x 0.15 um of 1 um gate on vdac

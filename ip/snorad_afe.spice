@@ -7,7 +7,11 @@
 *   the rest as in cmp_core. VDDA is the only reference.
 .subckt snorad_afe vin clk rst d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 trim0
 + fnand fnor dout vdda vssa
-XC   vin top clk trim4 trim3 trim2 trim1 trim0 fnand fnor dout sel dnand dnor vdda vssa cmp_core
+* XRk: 5 kOhm of rppd from the top plate to the latches' reference input, the same device as
+* the user's source on vin, so both latch inputs see the same impedance and kick (R8); outside
+* cmp_core so that a replica channel of an input mux can go in series with it (review E5)
+XRk  top vdk vssa rppd w=1u l=18.5u
+XC   vin vdk top clk trim4 trim3 trim2 trim1 trim0 fnand fnor dout sel dnand dnor vdda vssa cmp_core
 XA   top bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 rst vssa cdac
 XDRV d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 vdda vssa
 + dac_drv

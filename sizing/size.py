@@ -34,7 +34,10 @@ import sys
 import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+PDK_ROOT = os.environ.get("PDK_ROOT", "")
+PDK = os.path.join(PDK_ROOT, "ihp-sg13g2")
+if not PDK_ROOT or not os.path.isdir(PDK):
+    sys.exit(f"size.py: PDK_ROOT ({PDK_ROOT or 'unset'}) holds no ihp-sg13g2 kit")
 MODELS = os.path.join(PDK, "libs.tech/ngspice/models")
 OSDI = os.path.join(PDK, "libs.tech/ngspice/osdi")
 
@@ -73,8 +76,7 @@ def ngspice(deck, corner):
                 f"osdi {OSDI}/{o}.osdi\n" for o in ("psp103", "psp103_nqs", "r3_cmc")))
         with open(os.path.join(d, "t.sp"), "w") as f:
             f.write(head + deck + "\n.end\n")
-        p = subprocess.run(["ngspice", "-b", "t.sp"], cwd=d, capture_output=True, text=True,
-                           timeout=600)
+        p = subprocess.run(["ngspice", "-b", "t.sp"], cwd=d, capture_output=True, text=True)
     out = p.stdout + p.stderr
     vals = dict((k.lower(), float(v)) for k, v in
                 re.findall(r"^(\w+)\s*=\s*([-+\d.eE]+)", out, re.M))

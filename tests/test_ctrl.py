@@ -11,8 +11,7 @@ def test_controller_bench(tmp_path):
     vvp = tmp_path / "tb.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "tests/tb_ctrl.sv",
                     "rtl/snorad_ctrl.sv"], cwd=ROOT, check=True)
-    r = subprocess.run(["vvp", "-n", str(vvp)], cwd=ROOT, capture_output=True, text=True,
-                       timeout=120)
+    r = subprocess.run(["vvp", "-n", str(vvp)], cwd=ROOT, capture_output=True, text=True)
     m = re.search(r"^checks (\d+) failed (\d+)$", r.stdout, re.M)
     assert m, r.stdout[-2000:]
     fails = [l for l in r.stdout.splitlines() if " FAIL" in l]

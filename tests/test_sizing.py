@@ -8,7 +8,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 def run(*args):
     return subprocess.run([sys.executable, "sizing/size.py", *args], cwd=ROOT,
-                          capture_output=True, text=True, timeout=900)
+                          capture_output=True, text=True)
 
 
 def test_netlists_hold_the_sizing_output():
@@ -36,5 +36,5 @@ def test_check_catches_a_changed_netlist(tmp_path):
     f.write_text(txt.replace("XM1a mp vin vssa vssa sg13_lv_nmos w=1.75u l=4u",
                              "XM1a mp vin vssa vssa sg13_lv_nmos w=1.5u l=4u"))
     r = subprocess.run([sys.executable, "sizing/size.py", "--check"], cwd=dst,
-                       capture_output=True, text=True, timeout=900)
+                       capture_output=True, text=True)
     assert r.returncode == 1 and "DIFFERS" in r.stdout

@@ -1,4 +1,4 @@
-// blk_seq: the bench sequencer of the block-level benches (decision, char). Not part of the IP.
+// blk_seq: the bench sequencer of the decision bench. Not part of the IP.
 // Runs in ngspice through d_cosim beside the transistor blocks; one clock cycle per probe.
 // Drives: vin as a 14-bit code (vin = VDD * vcode / 16384, a bench source through 5 kOhm),
 // the DAC's bottom pattern and top reset, the trim and the force pins. Reads: dout, sel.
@@ -113,12 +113,10 @@ module blk_seq (
         use_ctrl = 0; c_rstn = 0;
         #1;
         if ($test$plusargs("decision")) prog_sel = 1;
-        else if ($test$plusargs("char")) prog_sel = 2;
         else prog_sel = 0;
         cycles(2);
         case (prog_sel)
             1: run_decision();
-            2: run_char();
             default: $display("seq error no program");
         endcase
         $display("seq done %0d", ncyc);
@@ -166,92 +164,4 @@ module blk_seq (
         end
     endtask
 
-    // char: each path's offset by bisection over vin at fixed DAC levels, V_SW, the trim's
-    // step and its search. Forced paths (fnand or fnor), the DAC as set_dac leaves it, vdac
-    // read by the bench at the printed cycles. Plusargs: +win, +nprobe, +tbot, +ttop (DAC
-    // units of 0.1 V and VDD - 0.1 V), +gain_ppm; +search: find the trim here (at 1.2 V,
-    // 27 C); +full: the six offsets and the held trim's residue (the trim from the hold input
-    // unless +search found one in this run).
-    // Lines: "seq vsw T cyc", "seq os <path> <point> T x cyc", "seq trim <code> x cyc",
-    // "seq found <code> <step_x100>" (x: the trip as a vin code, lowest code deciding 1).
-    task automatic os_trip(input int t, input int win, input int np, input int gain_ppm,
-                           output int x);
-        int centre, lo, hi;
-        centre = centre_of(t, gain_ppm);
-        lo = (centre - win < 0) ? 0 : centre - win;                 // vin from 0 to VDD only
-        hi = (centre + win > 16383) ? 16383 : centre + win;
-        trip(lo, hi, np, x);
-        if (x <= lo + 1 || x >= hi)
-            $display("seq edge %0d %0d", t, x);
-    endtask
-
-    // a new DAC level: vin to its expected trip first (as in run_decision), then the level
-    task automatic level(input int t, input int gain_ppm);
-        int centre;
-        centre = centre_of(t, gain_ppm);
-        #0.05 vcode = centre[13:0];
-        set_dac(t);
-    endtask
-
-    task automatic run_char();
-        int win, np, tbot, ttop, gain_ppm, tsw, x, xn, x16, x2, t2, tf, step100, held;
-        bit search, full;
-        void'($value$plusargs("win=%d", win));
-        void'($value$plusargs("nprobe=%d", np));
-        void'($value$plusargs("tbot=%d", tbot));
-        void'($value$plusargs("ttop=%d", ttop));
-        void'($value$plusargs("gain_ppm=%d", gain_ppm));
-        search = $test$plusargs("search");
-        full = $test$plusargs("full");
-        held = hold;
-        set_dac(128);
-        vsw(64, 192, tsw);
-        $display("seq vsw %0d %0d", tsw, ncyc);
-        if (full) begin
-            // NAND3 path: top, midway, then at the switch-over (below)
-            fnand = 1; fnor = 0;
-            level(ttop, gain_ppm); os_trip(ttop, win, np, gain_ppm, x);
-            $display("seq os nand top %0d %0d %0d", ttop, x, ncyc);
-            level((tsw + ttop) / 2, gain_ppm); os_trip((tsw + ttop) / 2, win, np, gain_ppm, x);
-            $display("seq os nand mid %0d %0d %0d", (tsw + ttop) / 2, x, ncyc);
-        end
-        // both paths at the switch-over, on one DAC level
-        fnand = 1; fnor = 0;
-        level(tsw, gain_ppm); os_trip(tsw, win, np, gain_ppm, xn);
-        $display("seq os nand sw %0d %0d %0d", tsw, xn, ncyc);
-        fnand = 0; fnor = 1; trim = 5'd16;
-        os_trip(tsw, win, np, gain_ppm, x16);
-        $display("seq os nor sw %0d %0d %0d", tsw, x16, ncyc);
-        $display("seq trim 16 %0d %0d", x16, ncyc);
-        if (search) begin
-            // two measured codes give the step; the code that meets the NAND3 trip is taken
-            // from them (a code above 16 raises the NOR3 trip)
-            t2 = (x16 > xn) ? 8 : 24;
-            trim = t2[4:0];
-            os_trip(tsw, win, np, gain_ppm, x2);
-            $display("seq trim %0d %0d %0d", t2, x2, ncyc);
-            if (x2 == x16) begin
-                held = 16; step100 = 0;
-            end else begin
-                step100 = ((x2 - x16) * 100) / (t2 - 16);          // vin codes x 100 a code
-                tf = 16 + $rtoi($floor(real'(xn - x16) * real'(t2 - 16) / real'(x2 - x16) + 0.5));
-                held = (tf < 0) ? 0 : (tf > 31) ? 31 : tf;
-            end
-            $display("seq found %0d %0d", held, step100);
-        end
-        if (full) begin
-            // the held trim's residue at the switch-over (NOR3 path, the same DAC level)
-            trim = held[4:0];
-            os_trip(tsw, win, np, gain_ppm, x);
-            $display("seq trim %0d %0d %0d", held, x, ncyc);
-            $display("seq os nor held %0d %0d %0d", tsw, x, ncyc);
-            // NOR3 path: midway and bottom, trim back at 16 (offsets before trim)
-            trim = 5'd16;
-            level((tbot + tsw) / 2, gain_ppm); os_trip((tbot + tsw) / 2, win, np, gain_ppm, x);
-            $display("seq os nor mid %0d %0d %0d", (tbot + tsw) / 2, x, ncyc);
-            level(tbot, gain_ppm); os_trip(tbot, win, np, gain_ppm, x);
-            $display("seq os nor bot %0d %0d %0d", tbot, x, ncyc);
-        end
-        fnand = 0; fnor = 0; trim = 5'd16;
-    endtask
 endmodule

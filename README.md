@@ -73,7 +73,7 @@ bench's nominal sample at the final commit (`signoff sim signoff/snorad.toml cha
 --samples 0`, schematic): NAND3 offsets -0.26 / -0.95 / -1.40 mV at V_SW / midway / VDD - 0.1 V,
 NOR3 +3.27 / +1.93 / +1.07 mV
 at 0.1 V / midway / V_SW, trim step 3.02 mV a code, residue after the search 1.36 mV (tt);
-slow 3.22 mV a code (run before the inner-node resets of docs/failures.md 23).
+slow 3.22 mV a code (run before the inner-node resets of doc/failures.md 23).
 
 Run times of that CI run (8 cores, benches and samples in parallel): 52 min wall time in all;
 summed run time a bench: char 335 min (90 runs), dc9 26 min (3), decision 25 min (3), ramp
