@@ -5,8 +5,8 @@
 *   vdac   DAC top plate: range detector and V_LO gate only
 *   clk    24 MHz; both latches evaluate while clk is low
 *   trim<4:0> static NOR3-path offset trim, offset binary, 16 = no correction
-*   fnand, fnor  static test inputs: fnand = 1 forces sel = 1 (NAND3 path), fnor = 1 forces
-*          sel = 0 (NOR3 path); both 0 in use
+*   fnand, fnor  static test inputs: fnand = 1 forces sel = 1 (NAND3 path) while vdac is
+*          above V_LO, fnor = 1 forces sel = 0 (NOR3 path); both 0 in use
 *   dout   decision, 1 when vin > vdac; valid within 10 ns of the falling edge, held to the next
 *   sel    1 when vdac > V_SW (range detector, captured at the falling edge)
 *   dnand, dnor  each path's held decision (observation only)
@@ -39,13 +39,15 @@ XLn8 ln7 lob vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 XLp7 clkn3 clkx vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XLp8 clkn3 lob vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XR  vin vdk clk trim4 trim3 trim2 trim1 trim0 dnor vdda vssa cmp_nor3
-XD  vdac clk fnand fnor sel vdda vssa range_det
+* fnand forces the NAND3 path only while vdac is above V_LO (review D3): below it the NAND3
+* latch is held in reset and would pass a stale decision. fnq = fnand AND lob (NAND2 and an
+* inverter, minimum devices: static pins, lob moves only while vdac settles)
+XFn1 fnx fnand fn1 vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XFn2 fn1 lob vssa vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XFp1 fnx fnand vdda vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XFp2 fnx lob vdda vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XFn3 fnq fnx vssa vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XFp3 fnq fnx vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XD  vdac clk fnq fnor sel vdda vssa range_det
 XM  dnand dnor sel dout vdda vssa mux_tg
-* estimated routing: vin and vdac run as a matched pair over both latches and the detector
-* (~150 um of Metal2 each at ~0.08 fF/um), the decisions and sel ~30 um each
-XCwi vin   vssa cparasitic c=12f
-XCwd vdk   vssa cparasitic c=12f
-XCwn dnand vssa cparasitic c=3f
-XCwr dnor  vssa cparasitic c=3f
-XCws sel   vssa cparasitic c=3f
 .ends cmp_core

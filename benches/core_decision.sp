@@ -1,0 +1,194 @@
+* core_decision: cmp_core alone, falling clock edge to dout 2 mV past the trip, CM 0.1 V to VDD - 0.1 V
+*
+* The core as the converter wires it: vin through 5 kOhm of kit poly from a bench source; vdac
+* from a bench source through about 250 Ohm of kit poly (the drivers' settling) onto one
+* cap_cmim of the array's C_tot (7.6 pF), then through XRk (5 kOhm) to vdk; the clock from a
+* kit buffer; dout loaded by a kit buffer as the controller's input; trim at its zero code,
+* force pins low (the range detector live). One ngspice session: the transient stops 1 ns
+* after each rising edge, the control section reads the held decision and sets the sources
+* for the next probe, one probe a clock cycle.
+* Program: V_SW by bisection on vdac (sel); then at each vdac level (0.1, 0.3, 0.5, 0.7,
+* 0.9 V, VDD - 0.1 V, and V_SW -18 .. +18 mV) the trip of vin by an 8-probe bisection over
+* +-12 mV (once more over +-96 mV when it lies at the edge), then four probes alternating
+* 2 mV below and above it. Probes 2 to 4 are timed from clk falling (50 %) to dout's last
+* crossing of VDD/2 (review D6); a probe whose dout is wrong after the half period, did not
+* move, or crossed more than once counts as the whole half period (20.8 ns).
+* Prints tdec_ns (the worst), vsw_mv, sel at 0.1 V and VDD - 0.1 V (review R3).
+
+Vdda vdda 0 {vdd}
+Vclk clksrc 0 pulse(0 {vdd} 20.7333n 0.2n 0.2n 20.6333n 41.6667n)
+XBclk clk clksrc vdda 0 sg13g2_buf_4
+Vvin vsrc 0 dc 0.6
+XRs vsrc vin 0 rppd w=1u l=18.5u
+Vdac vset 0 dc 0.6
+XRd vset top 0 rppd w=4u l=3.6u
+XCt top 0 cap_cmim w=71.2u l=71.2u
+XRk top vdk 0 rppd w=1u l=18.5u
+Vt4 t4 0 {vdd}
+Vt3 t3 0 0
+Vt2 t2 0 0
+Vt1 t1 0 0
+Vt0 t0 0 0
+Vfnand fnand 0 0
+Vfnor fnor 0 0
+XC vin vdk top clk t4 t3 t2 t1 t0 fnand fnor dout sel dnand dnor vdda 0 cmp_core
+XBd doutb dout vdda 0 sg13g2_buf_1
+
+* trapezoidal: gear stopped with 'timestep too small' at a clock edge after a resume
+.option reltol=1e-3 method=trap
+* the program's length bounds the transient: 2 + 12 + 13 x (8 + 11 + 4) = 313 cycles at most
+.tran 0.5n 13100n uic
+
+.control
+set num_threads=1
+save v(dout) v(sel) v(clk) v(top)
+let per = 41.6667n
+let half = @vdda[dc] / 2
+let vdd = @vdda[dc]
+let tk = 105.1667n
+stop when time = $&tk
+run
+* --- V_SW: the lowest vdac with sel = 1, two cycles a probe (sel is captured at the falling edge)
+let lo = 0.52 * vdd - 0.048
+let hi = 0.52 * vdd + 0.048
+repeat 6
+  let mid = (lo + hi) / 2
+  alter vdac dc = $&mid
+  let tk = tk + 2 * per
+  stop when time = $&tk
+  resume
+  let s = v(sel)[length(time)-1]
+  if s > half
+    let hi = mid
+  else
+    let lo = mid
+  end
+end
+let vsw = hi
+let vsw_mv = vsw * 1e3
+print vsw_mv
+* --- the levels
+let lv = vector(13)
+let lv[0] = 0.1
+let lv[1] = 0.3
+let lv[2] = 0.5
+let lv[3] = 0.7
+let lv[4] = 0.9
+let lv[5] = vdd - 0.1
+let lv[6] = vsw - 0.018
+let lv[7] = vsw - 0.009
+let lv[8] = vsw - 0.0045
+let lv[9] = vsw
+let lv[10] = vsw + 0.0045
+let lv[11] = vsw + 0.009
+let lv[12] = vsw + 0.018
+let worst = 0
+let i = 0
+repeat 13
+  let l = lv[i]
+  alter vdac dc = $&l
+  * trip of vin: the lowest vin deciding 1
+  let w = 0.012
+  let pass = 0
+  let again = 1
+  while again > 0
+    let lo0 = l - w
+    let hi0 = l + w
+    let lo = lo0
+    let hi = hi0
+    repeat 8
+      let mid = (lo + hi) / 2
+      alter vvin dc = $&mid
+      let tk = tk + per
+      stop when time = $&tk
+      resume
+      let d = v(dout)[length(time)-1]
+      if d > half
+        let hi = mid
+      else
+        let lo = mid
+      end
+    end
+    let again = 0
+    if pass = 0
+      if lo = lo0
+        let again = 1
+      end
+      if hi = hi0
+        let again = 1
+      end
+    end
+    let w = 8 * w
+    let pass = pass + 1
+  end
+  let trip = hi
+  * four probes, 2 mV below and above the trip; probe 1 follows the bisection (unknown start)
+  let j = 0
+  let wl = 0
+  repeat 4
+    let want = 1
+    if j = 0
+      let want = 0
+    end
+    if j = 2
+      let want = 0
+    end
+    let vp = trip - 0.002 + want * 0.004
+    alter vvin dc = $&vp
+    let tk = tk + per
+    stop when time = $&tk
+    resume
+    if j > 0
+      let tf = tk - 1n - per / 2
+      let tb = tf - 0.5n
+      let tc = tf - 2n
+      let d = v(dout)[length(time)-1]
+      meas tran b find v(dout) at=$&tb
+      let ok = 0
+      if want > 0
+        if d > half
+          if b < half
+            let ok = 1
+          end
+        end
+      else
+        if d < half
+          if b > half
+            let ok = 1
+          end
+        end
+      end
+      let dl = per / 2
+      if ok > 0
+        meas tran t1 trig v(clk) val=$&half fall=1 td=$&tc targ v(dout) val=$&half cross=1 td=$&tb
+        meas tran tl trig v(clk) val=$&half fall=1 td=$&tc targ v(dout) val=$&half cross=LAST td=$&tb
+        if tl - t1 < 1p
+          let dl = tl
+        end
+      end
+      if dl > wl
+        let wl = dl
+      end
+    end
+    if i = 0
+      let sel_at_bottom = v(sel)[length(time)-1] / vdd
+    end
+    if i = 5
+      let sel_at_top = v(sel)[length(time)-1] / vdd
+    end
+    let j = j + 1
+  end
+  let wl_ns = wl * 1e9
+  let trip_mv = (trip - l) * 1e3
+  echo "# level $&l V: trip $&trip_mv mV from vdac, worst $&wl_ns ns"
+  if wl > worst
+    let worst = wl
+  end
+  let i = i + 1
+end
+print sel_at_bottom
+print sel_at_top
+let tdec_ns = worst * 1e9
+print tdec_ns
+.endc
+.end
