@@ -8,8 +8,10 @@ core a cycle): cmp_core with XRk, vdac on one cap_cmim of the array's C_tot driv
 about 250 Ohm of kit poly (the drivers' settling, tau about 2 ns) from a bench source, vin
 from a bench source through 5 kOhm of kit poly (finding R8), the clock from a kit buffer,
 dout read through a kit buffer. One ngspice session runs the whole program: it stops the
-transient 1 ns after each rising clock edge, reads the held decision, sets the sources for
-the next probe and resumes (ngspice's stop / alter / resume), one probe a clock cycle
+transient at its first step past 1 ns after each rising clock edge (a 'stop when time = t'
+was stepped over on the extracted core and the run went on to its end), reads the held
+decision, sets the sources for the next probe and resumes (ngspice's stop / alter / resume),
+one probe a clock cycle
 (finding R9); the program is written into the deck's control section by this script. Each
 bisection starts from a coarse estimate and covers a window about it, widened once by 8
 when the trip lies at its edge. An offset is the trip point (the lowest vin that decides 1)
@@ -25,7 +27,13 @@ half a step of the NAND3 trip. At tt that is this run; at another corner it is a
 its own before the corner's, whose code is then held. The trim's step (mV a code) comes from
 the NOR3 trip at code 16 and at code 8 or 24, at the search conditions and at the corner; at
 the corner both paths are measured again at the search conditions' V_SW level (review D2).
+
+Command line: `--vin-source rsil` makes the bench's 5 kOhm vin source resistor (XRs) a kit
+rsil of 5.0 kOhm at 27 C instead of rppd, for the crossing of a user's source that does not
+track XRk (review, lesser points; `make crossings`): the trim is still set at 1.2 V and 27 C,
+and the path difference is judged at the corner's temperature. The default is rppd.
 """
+import argparse
 import os
 import re
 import sys
@@ -41,6 +49,11 @@ VSW_HALF_V = 0.048         # V_SW bisection: +-48 mV about the estimate, 6 probe
 STEP_NOM_V = 0.55e-3       # the trim's nominal step at 1.2 V (scales with VDD): SAR margin
 STOP_NS = 1.0              # stops 1 ns after each rising edge of the bench clock
 C_TOT_UM = sb.C_TOT_UM
+# the bench's vin source resistor: rppd as XRk (4.82 kOhm at tt, 27 C), or rsil at its least
+# width (7 Ohm/sq, +3100 ppm/K against rppd's +170): 5.00 kOhm at tt, 27 C (3.97 at -40 C, 5.90
+# at 85 C) and 35 fF to the substrate along it (rppd 2.8 fF)
+VIN_SOURCE = {"rppd": "XRs vsrc vin 0 rppd w=1u l=18.5u",
+              "rsil": "XRs vsrc vin 0 rsil w=0.5u l=370u"}
 
 
 class Program:
@@ -52,7 +65,7 @@ class Program:
         self.cycles = 0
         self.lines = [f"let per = {sb.PERIOD_NS:.6f}n",
                       f"let tk = {sb.posedge_ns(3) + STOP_NS:.6f}n",
-                      "stop when time = $&tk", "run"]
+                      "delete all", "stop when time > $&tk", "run"]
 
     def emit(self, *lines):
         self.lines.extend(lines)
@@ -69,7 +82,7 @@ class Program:
 
     def cycle(self, n=1):
         for _ in range(n):
-            self.emit("let tk = tk + per", "stop when time = $&tk", "resume")
+            self.emit("let tk = tk + per", "delete all", "stop when time > $&tk", "resume")
         self.cycles += n
 
     def read(self, node, var):
@@ -86,7 +99,7 @@ class Program:
                     f"let hi0 = c_{name} + {widen} * w_{name}",
                     "let lo = lo0", "let hi = hi0", f"repeat {np_}",
                     "let mid = (lo + hi) / 2", f"alter {src} dc = $&mid"]
-            body += ["let tk = tk + per", "stop when time = $&tk", "resume"] * cycles_each
+            body += ["let tk = tk + per", "delete all", "stop when time > $&tk", "resume"] * cycles_each
             body += [f"let d = v({node})[length(time)-1]",
                      f"if d > {self.half:.4f}", "let hi = mid", "else", "let lo = mid", "end",
                      "end",
@@ -121,7 +134,7 @@ class Program:
                   'echo "char found $&code"')
 
 
-def deck_body(e, vsup, prog, held_trim):
+def deck_body(e, vsup, prog, held_trim, vin_source="rppd"):
     v0 = VSW_FRAC * vsup
     lines = [
         f".param vsup={vsup}",
@@ -129,7 +142,7 @@ def deck_body(e, vsup, prog, held_trim):
         f"Vclk clksrc 0 pulse(0 {{vsup}} {sb.PERIOD_NS / 2 - 0.1:.4f}n 0.2n 0.2n "
         f"{sb.PERIOD_NS / 2 - 0.2:.4f}n {sb.PERIOD_NS:.4f}n)",
         "XBclk clk clksrc vddd 0 sg13g2_buf_4",
-        f"Vvin vsrc 0 dc {v0:.6f}", "XRs vsrc vin 0 rppd w=1u l=18.5u",
+        f"Vvin vsrc 0 dc {v0:.6f}", VIN_SOURCE[vin_source],
         f"Vdac vset 0 dc {v0:.6f}", "XRd vset top 0 rppd w=4u l=3.6u",
         f"XCt top 0 cap_cmim w={C_TOT_UM}u l={C_TOT_UM}u",
         "XRk top vdk 0 rppd w=1u l=18.5u",
@@ -224,7 +237,8 @@ def search_header(path, out):
 def char_run(e, name, vsup, **kw):
     """One session of the char program; returns {bisection: (trip, top, edge)}, the code."""
     prog = program(vsup, **kw)
-    out = sb.run(e, name, sb.deck(e, name, deck_body(e, vsup, prog, kw.get("held_trim", 16)),
+    out = sb.run(e, name, sb.deck(e, name, deck_body(e, vsup, prog, kw.get("held_trim", 16),
+                                                     e.get("vin_source", "rppd")),
                                   options=OPTIONS))
     if not re.search(r"^char done\s*$", out, re.M):
         raise sb.BenchError(f"{name}: the program did not finish")
@@ -241,7 +255,10 @@ def char_run(e, name, vsup, **kw):
 
 
 def main():
-    e = sb.env()
+    ap = argparse.ArgumentParser(description="char: offsets, V_SW and the trim")
+    ap.add_argument("--vin-source", choices=sorted(VIN_SOURCE), default="rppd",
+                    help="the vin source resistor's kit device (default rppd)")
+    e = dict(sb.env(), vin_source=ap.parse_args().vin_source)
     vdd, temp = e["vdd"], e["temp"]
     at_search = abs(vdd - 1.2) < 1e-9 and abs(temp - 27) < 1e-9
     if at_search:

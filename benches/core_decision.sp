@@ -4,9 +4,10 @@
 * from a bench source through about 250 Ohm of kit poly (the drivers' settling) onto one
 * cap_cmim of the array's C_tot (7.6 pF), then through XRk (5 kOhm) to vdk; the clock from a
 * kit buffer; dout loaded by a kit buffer as the controller's input; trim at its zero code,
-* force pins low (the range detector live). One ngspice session: the transient stops 1 ns
-* after each rising edge, the control section reads the held decision and sets the sources
-* for the next probe, one probe a clock cycle.
+* force pins low (the range detector live). One ngspice session: the transient stops at its
+* first step past 1 ns after each rising edge (an exact 'time =' stop was stepped over on the
+* extracted core), the control section reads the held decision and sets the sources for the
+* next probe, one probe a clock cycle.
 * Program: V_SW by bisection on vdac (sel); then at each vdac level (0.1, 0.3, 0.5, 0.7,
 * 0.9 V, VDD - 0.1 V, and V_SW -18 .. +18 mV) the trip of vin by an 8-probe bisection over
 * +-12 mV (once more over +-96 mV when it lies at the edge), then four probes alternating
@@ -46,7 +47,8 @@ let per = 41.6667n
 let half = @vdda[dc] / 2
 let vdd = @vdda[dc]
 let tk = 105.1667n
-stop when time = $&tk
+delete all
+stop when time > $&tk
 run
 * --- V_SW: the lowest vdac with sel = 1, two cycles a probe (sel is captured at the falling edge)
 let lo = 0.52 * vdd - 0.048
@@ -55,7 +57,8 @@ repeat 6
   let mid = (lo + hi) / 2
   alter vdac dc = $&mid
   let tk = tk + 2 * per
-  stop when time = $&tk
+  delete all
+stop when time > $&tk
   resume
   let s = v(sel)[length(time)-1]
   if s > half
@@ -100,7 +103,8 @@ repeat 13
       let mid = (lo + hi) / 2
       alter vvin dc = $&mid
       let tk = tk + per
-      stop when time = $&tk
+      delete all
+stop when time > $&tk
       resume
       let d = v(dout)[length(time)-1]
       if d > half
@@ -136,7 +140,8 @@ repeat 13
     let vp = trip - 0.002 + want * 0.004
     alter vvin dc = $&vp
     let tk = tk + per
-    stop when time = $&tk
+    delete all
+stop when time > $&tk
     resume
     if j > 0
       let tf = tk - 1n - per / 2
