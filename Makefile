@@ -53,3 +53,45 @@ contrib:
 	signoff sim signoff/snorad.toml contrib --corner tt,slow --samples 0 -j 2
 	mkdir -p doc
 	$(PYTHON) benches/contrib.py --doc $(CONTRIB)/tt $(CONTRIB)/slow doc/offset_contributions.md
+
+# the crossings of the specification's ranges (no row, not in CI's run; its own configuration
+# outside signoff/): core_decision and step3 at the six process crossings and at tt, slow and
+# fast for comparison, char with an rsil vin source (and with rppd, the control) at -40 and
+# 85 C; at most three simulations at once; doc/crossings.md (a run that fails is recorded
+# there, and fails make). About 30 CPU-minutes, 10 minutes' wall time (first-cut latches).
+XBUILD := $(BUILD)/crossings
+XPROC  := ss_cold_bcs ff_hot_wcs sf_cold sf_hot fs_cold fs_hot tt slow fast
+XRUNS  := $(foreach c,$(XPROC),step3.$(c)) $(foreach c,$(XPROC),core_decision.$(c)) \
+          char.rsil_cold char.rsil_hot char_rppd.rsil_cold char_rppd.rsil_hot
+.PHONY: crossings crossings-runs $(addprefix crossing-,$(XRUNS))
+crossings: rtl
+	rm -rf $(XBUILD)
+	mkdir -p $(XBUILD) doc
+	git log -1 --format=%h > $(XBUILD)/commit.txt
+	git status --short ip/ benches/ crossings/ > $(XBUILD)/status.txt
+	md5sum ip/*.spice benches/*.sp benches/*.py > $(XBUILD)/start.md5
+	$(MAKE) -j 3 crossings-runs
+	md5sum ip/*.spice benches/*.sp benches/*.py > $(XBUILD)/end.md5
+	$(PYTHON) crossings/report.py $(XBUILD) doc/crossings.md
+crossings-runs: $(addprefix crossing-,$(XRUNS))
+# one bench at one corner, each in its own folder; its failure is the report's to record
+$(addprefix crossing-,$(XRUNS)): crossing-%:
+	-signoff sim crossings/crossings.toml $(word 1,$(subst ., ,$*)) \
+	  --corner $(word 2,$(subst ., ,$*)) --schematic --samples 0 --out $(XBUILD)/$* \
+	  > $(XBUILD)/$*.txt 2>&1
+
+# the user's trim procedure by codes against char's search (review C1; not in CI): three
+# seeds at tt, the nominal samples of ss and ff, all at the search conditions 1.2 V, 27 C
+SEARCH_AT := --at vdd=1.2 --at vddd=1.2 --at temp=27
+.PHONY: usertrim forced
+usertrim: rtl layout
+	signoff sim signoff/snorad.toml usertrim --corner tt --samples 3
+	signoff sim signoff/snorad.toml usertrim --corner slow --samples 0 $(SEARCH_AT)
+	signoff sim signoff/snorad.toml usertrim --corner fast --samples 0 $(SEARCH_AT)
+
+# conversions with a force pin give the free codes (review D3; not in CI), each process at
+# the search conditions
+forced: rtl layout
+	signoff sim signoff/snorad.toml forced --corner tt
+	signoff sim signoff/snorad.toml forced --corner slow $(SEARCH_AT)
+	signoff sim signoff/snorad.toml forced --corner fast $(SEARCH_AT)

@@ -85,10 +85,12 @@ module blk_seq (
         t = hi;
     endtask
 
-    // one conversion by the controller at vcode; returns its code
+    // one whole conversion by the controller at vcode; returns its code. vin is set in the
+    // output cycle (11) of the conversion before, so the converted one sees it from its reset
+    // on; the first call waits for that cycle.
     task automatic convert(input int v, output int c);
+        if (u_ctrl.cyc != 4'd11) wait (u_ctrl.cyc == 4'd11);
         #0.05 vcode = v[13:0];
-        @(posedge c_valid or negedge c_valid or posedge clk);
         wait (u_ctrl.cyc == 4'd10);
         @(posedge clk); #0.1 c = c_code;
     endtask
@@ -113,10 +115,12 @@ module blk_seq (
         use_ctrl = 0; c_rstn = 0;
         #1;
         if ($test$plusargs("decision")) prog_sel = 1;
+        else if ($test$plusargs("usertrim")) prog_sel = 3;
         else prog_sel = 0;
         cycles(2);
         case (prog_sel)
             1: run_decision();
+            3: run_usertrim();
             default: $display("seq error no program");
         endcase
         $display("seq done %0d", ncyc);
@@ -164,4 +168,40 @@ module blk_seq (
         end
     endtask
 
+    // usertrim: the user's trim procedure through the pins alone (review C1): force pins,
+    // vin and the code. The controller converts (lean = 0). With fnand = 1 the input at which
+    // the code steps from c - 1 to c (+c, near V_SW) is found by bisection over whole
+    // conversions (+nprobe, +-win vin codes about c's expected input); then with fnor = 1, vin
+    // at that input plus +hs codes (half a nominal trim step), one conversion a trim bit, MSB
+    // first: a bit stays set while the code reaches c (the NOR3 path's step lies below vin);
+    // then the NOR3 path's step at the code found, by bisection (+rprobe, +-rwin).
+    // Lines: "seq utrip nand c x cyc", "seq ufound code", "seq utrip nor c x cyc".
+    task automatic run_usertrim();
+        int c, np, win, rnp, rwin, hs, gain_ppm, centre, x, xr, got, held;
+        void'($value$plusargs("c=%d", c));
+        void'($value$plusargs("nprobe=%d", np));
+        void'($value$plusargs("win=%d", win));
+        void'($value$plusargs("rprobe=%d", rnp));
+        void'($value$plusargs("rwin=%d", rwin));
+        void'($value$plusargs("hs=%d", hs));
+        void'($value$plusargs("gain_ppm=%d", gain_ppm));
+        centre = centre_of(c, gain_ppm);
+        trim = 5'd16; fnand = 1; fnor = 0;
+        #0.05 vcode = centre[13:0];
+        use_ctrl = 1; c_rstn = 1;
+        convert(centre, got); convert(centre, got);      // two conversions: valid, settled
+        code_trip(c, centre - win, centre + win, np, x);
+        $display("seq utrip nand %0d %0d %0d", c, x, ncyc);
+        fnand = 0; fnor = 1; held = 0;
+        for (int b = 4; b >= 0; b--) begin
+            trim = held | (1 << b);
+            convert(x + hs, got);
+            if (got >= c) held = held | (1 << b);
+        end
+        trim = held[4:0];
+        $display("seq ufound %0d", held);
+        code_trip(c, x - rwin, x + rwin, rnp, xr);
+        $display("seq utrip nor %0d %0d %0d", c, xr, ncyc);
+        fnand = 0; fnor = 0; trim = 5'd16;
+    endtask
 endmodule

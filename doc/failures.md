@@ -158,3 +158,41 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
    path's trip at fast and 0.1 V at +13.6 mV from vdac (tt: about +3 mV): a systematic offset
    that the gain and offset fit absorbs at the ends of the range, but that enters the
    hand-over at V_SW through the trim (char at fast).
+
+## Second stage: CI cost, the drawn core, the force pins
+
+24. **char cost 1.1 CPU-s a cycle on the core alone, twice the circuit's own cost** (profile of
+    the char deck at tt, schematic, 20 cycles: 22 s with the d_cosim sequencer and its 48
+    bridges, 10.8 s with the same circuit driven by plain sources; 4,800 against 2,775
+    accepted time points). Cause: the event-driven coupling to the Icarus sequencer forced
+    extra time points and rejections every cycle. With the array, the drivers and the whole
+    converter it was 335 CPU-minutes a CI run (issue D). Fix: char and core_decision drive the
+    core from plain sources and run their bisections in ngspice's own control language, one
+    probe a clock cycle (stop after each rising edge, read the held decision, alter the
+    sources, resume); the array is its equal cap_cmim driven through 250 Ohm of kit poly;
+    the trim search is the E1 search (a NAND3 bisection, then one forced NOR3 decision a trim
+    bit). char at tt: 39 CPU-s for the whole nominal program (94 cycles) on the schematic.
+25. **Gear integration stopped with 'timestep too small' at a clock edge after a resume**
+    (char at tt, schematic, trouble at the clock buffer's inner node, 668 ns). Cause: a resumed
+    transient restarts its step control and loses the sources' breakpoints. Fix: trapezoidal
+    integration (reltol 1e-3): the same trips as gear at reltol 1e-4 within 0.06 mV on the
+    nominal tt program, at 40 % of its cost.
+26. **A 'stop when time = t' was stepped over on the extracted core** and the transient ran to
+    its end, so the next resume started a new run whose plot had none of the program's
+    vectors (char at tt, extracted first-cut core). Fix: 'delete all' and 'stop when time > t'
+    before each resume: the stop falls on the first step past t, within the 0.5 ns step cap,
+    19 ns before the next evaluating edge.
+27. **LVS refused the schematic's estimated wire loads** (cparasitic, "ideal elements, which
+    can't be drawn"; `signoff run signoff/cmp_core.toml --only lvs`). Fix: the drawn blocks
+    (cmp_core and its four children) carry no estimated loads; the extraction gives the real
+    ones (vin 13.7 fF, vdk 13.4 fF against the 12 fF estimates; dnand 69 fF against 3 fF).
+28. **fnand forced a stale NAND3 decision below V_LO** (review D3, found by reading: with fnand
+    = 1 a trial below V_LO used the NAND3 latch held in reset). Fix: cmp_core gates fnand with
+    the V_LO gate's output (fnq = fnand AND lob, a NAND2 and an inverter), so the force acts
+    only where its path works; benches/forced.py (`make forced`) converts with each pin.
+29. **The first-cut NOR3 path did not trip within +-96 mV on the extracted core** (core_decision
+    at tt, extracted, first-cut latches: trips at the window's edge at 0.3 and 0.5 V and near
+    V_SW; NAND3 trips 23 to 30 mV off). Cause: the first-cut latches move their trip 7 to 22 mV
+    for each mV of a cross device's threshold (first-cut offset contributions), and the drawn
+    routing is not mirrored: cmp_nor3's outp carries 33.2 fF against outn's 28.6 fF. Fix: the
+    new latches, whose input pairs steer (items below), and balanced latch routing.
