@@ -1,11 +1,11 @@
 * cdac: SNORAD 8-bit charge-redistribution capacitor DAC with its top-plate reset
-*
 * Ports: top bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 rst vssa
 *   top        DAC top plate (vdac), floating after reset; 0 .. VDDA
 *   bot9..bot0 bottom plates, driven vssa..vdda by dac_drv (bot<k> = 1: plate k at VDDA)
 *   rst        digital, vssa..vdda; 1 in cycle 0 (every bot = 0) shorts top to vssa,
 *              released at mid-cycle 0, half a cycle before the first trial
 *   vssa       analog ground
+*
 * Weights (units of C_u): bot9 110, bot8 64, bot7 32, bot6 16, bot5 16, bot4 8, bot3 4,
 *   bot2 2, bot1 2, bot0 1, plus one dummy unit to vssa: 256 units.
 *   With rst = 1 and every bot = 0 the top is at vssa, so a trial of T units gives
@@ -13,22 +13,7 @@
 * Unit: cap_cmim w = l = 4.4 um, 1.5 fF/um^2 x 19.36 um^2 + 40 aF/um x 17.6 um = 29.74 fF;
 *   each unit its own instance (copies made with m= share one mismatch draw); PLUS on top,
 *   the plate with less parasitic to substrate.
-*
-* First-cut figures from the schematic (estimated wire loads, comparators as a 240 fF stand-in),
-* plain-ngspice decks of the DAC part's run: cap_tt.sp, conv_tt.sp, conv_fast.sp, conv_slow.sp,
-* droop_fast.sp, droop_tt.sp. tt unless named.
-*   C_u 29.74 fF, C_tot 7.614 pF (cap_tt.sp, AC; 6.873 pF at cap bcs, 8.356 pF at cap wcs)
-*   own top-plate load 102.7 fF = 1.35 % of C_tot: 100 fF estimated wiring, 2.7 fF of the reset
-*     switch; with the comparators' 240 fF, p = 4.50 % (cap_tt.sp, conv_tt.sp)
-*   vdac against T VDDA/(256 (1+p)) over three conversions: -0.074 LSB at every trial, the reset's
-*     charge injection (conv_tt.sp); injection -0.071 LSB tt, -0.080 fast, -0.067 slow
-*     (droop_tt.sp, droop_fast.sp, conv_slow.sp)
-*   droop of a held trial over ten cycles at fast (ff, 1.32 V, 85 C, cap bcs): -0.081 LSB at
-*     trial 255, -0.050 LSB at 128; tt -0.001 LSB (droop_fast.sp, droop_tt.sp)
-*   reset: residue at the end of cycle 0 below 0.001 LSB at tt, fast and slow in steady
-*     conversion; from a 0.3 V residue 0.025 LSB tt, 0.007 fast, 0.30 LSB slow (conv_*.sp)
-*   vdac stays within -1.3 mV and VDDA - 42 mV through the conversions at tt, fast, slow
-*
+* Measured figures: README (block figures of the first cut), with their runs.
 .subckt cdac top bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 rst vssa
 * bot9: 110 units, one instance each (separate mismatch draws)
 XC9_001 top bot9 cap_cmim w=4.4u l=4.4u

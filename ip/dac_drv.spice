@@ -1,9 +1,9 @@
 * dac_drv: SNORAD bottom-plate drivers for the cdac, one non-inverting driver a bit
-*
 * Ports: d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 vdda vssa
 *   d9..d0     digital inputs from the controller (through a kit buffer), vssa..vdda
 *   bot9..bot0 bottom plates of cdac, swing vssa..vdda; bot<k> = d<k> (non-inverting)
 *   vdda, vssa analog supply (VDDA is the DAC reference)
+*
 * Each bit: two inverters in cascade (x<k> the inner node), sized by weight.
 * Sizing rule: the trial must settle to 0.1 LSB within 15 ns of the rising edge at slow
 *   (ss, 1.08 V, -40 C, cap wcs). The largest step is the first trial after reset, up to
@@ -18,18 +18,7 @@
 * PMOS 2.75 x the NMOS width (ss: equal large-signal settle at 2.5 to 3 x).
 * The settling figures below were taken with the first cut's 4 um / 11 um MSB stage.
 * L = 0.13 um everywhere (speed; leakage of the drivers does not load the top plate).
-*
-* First-cut figures from the schematic, driving cdac (estimated wire loads, 240 fF comparator
-* stand-in) from sg13g2_buf_1 buffers; plain-ngspice decks of the DAC part's run:
-*   settling to 0.1 LSB after the clock edge at slow: 6.5 ns worst (127 -> 128, MSB flip, every
-*     plate toggles), 4.5 ns for 0 -> 164; tt 4.3 ns worst (settle_slow.sp, settle_tt.sp);
-*     the clock edge is the start of the buffers' input edge (controller clock-to-Q not included)
-*   energy from VDDA, drivers + DAC, a conversion at tt: 5.6 pJ (code 255) to 11.0 pJ
-*     (code 0, the largest by charge bookkeeping over all codes), 11.3 to 22.0 uW at 2 MS/s
-*     (conv_tt.sp); fast 12.1 pJ at code 0 (conv_fast.sp)
-*   drivers alone, unloaded (gates, junctions, shoot-through): 0.18 to 0.29 pJ a conversion
-*     at tt (drvonly_tt.sp)
-*
+* Measured figures: README (block figures of the first cut), with their runs.
 .subckt dac_drv d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 vdda vssa
 * bit 9: plate of 110 units (3271 fF)
 XN1_9 x9 d9 vssa vssa sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u ; first stage N, taper 3.5 to the last stage

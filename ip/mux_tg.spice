@@ -1,23 +1,14 @@
 * mux_tg: SNORAD transmission-gate 2:1 mux with output buffer (dout driver)
-*
-* What it is: two CMOS transmission gates into a common node ym, a local inverter
-* making selb from sel, and a two-inverter buffer (non-inverting) driving y.
-* y = a (NAND3 path dn) when sel = 1, y = b (NOR3 path dn) when sel = 0.
-*
 * Ports: a b sel y vdda vssa
 *   a, b   digital inputs, vssa..vdda (the SR latches' dn outputs)
 *   sel    digital input, vssa..vdda (range_det's sel; changes after falling edges)
 *   y      digital output, vssa..vdda (dout), sized for a kit buffer input + ~10 fF wire
 *   vdda, vssa  supplies (1.08 to 1.32 V)
 *
-* First-cut figures, from this schematic (no layout, no extraction), plain ngspice;
-* decks in the det run folder (/work/scratch/det), named in brackets. a and b driven
-* by two sg13g2_inv_1 in series, y loaded by sg13g2_buf_1 plus 10 fF cparasitic:
-*   a -> y (sel = 1), b -> y (sel = 0), 50 % to 50 %:
-*     tt 0.14 / 0.12 ns (rise / fall), slow 0.24 / 0.21 ns [mux_tt.sp, mux_slow.sp]
-*   load on a latch's dn (AC, 1 MHz), tt: 3.1 to 3.3 fF when selected, 0.53 fF when
-*     not selected; slow 3.1 to 3.3 fF selected [muxcap_tt.sp, muxcap_slow.sp]
-*
+* What it is: two CMOS transmission gates into a common node ym, a local inverter
+* making selb from sel, and a two-inverter buffer (non-inverting) driving y.
+* y = a (NAND3 path dn) when sel = 1, y = b (NOR3 path dn) when sel = 0.
+* Measured figures: README (block figures of the first cut), with their runs.
 .subckt mux_tg a b sel y vdda vssa
 * selb inverter, min size: drives only the two TG gates
 XNs selb sel vssa vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -1,4 +1,11 @@
 * range_det: SNORAD range detector with force inputs and falling-edge flip-flop
+* Ports: vdac clk fnand fnor sel vdda vssa
+*   vdac   analog, DAC top plate, 0 to VDDA; gate load only
+*   clk    digital, vssa..vdda; sel changes only after falling edges
+*   fnand  digital static test input, 1 forces sel = 1 (normal use 0)
+*   fnor   digital static test input, 1 forces sel = 0 (normal use 0; never both 1)
+*   sel    digital output, vssa..vdda: 1 when vdac > V_SW at the last falling edge
+*   vdda, vssa  supplies (1.08 to 1.32 V)
 *
 * What it is: a NAND3 threshold gate on vdac (all three inputs on vdac, so its
 * three-high NMOS stack pushes the trip above a plain inverter's) whose long, narrow
@@ -15,41 +22,9 @@
 * (race); the always-on gate's output stays where vdac puts it, and the flop alone
 * decides when sel moves.
 *
-* Ports: vdac clk fnand fnor sel vdda vssa
-*   vdac   analog, DAC top plate, 0 to VDDA; gate load only (see figures)
-*   clk    digital, vssa..vdda; sel changes only after falling edges
-*   fnand  digital static test input, 1 forces sel = 1 (normal use 0)
-*   fnor   digital static test input, 1 forces sel = 0 (normal use 0; never both 1)
-*   sel    digital output, vssa..vdda: 1 when vdac > V_SW at the last falling edge
-*   vdda, vssa  supplies (1.08 to 1.32 V)
 * No reset: at cycle 0 vdac is at vssa, so det = 0 and sel = 0 after the first
 * falling edge.
-*
-* First-cut figures, from this schematic (no layout, no extraction), plain ngspice;
-* decks in the det run folder (/work/scratch/det), named in brackets:
-*   V_SW (det 50 % point, DC sweep of vdac, 0.1 mV steps) [vsw_tt/slow/fast.sp]
-*     tt 0.623 V (0.519 VDD), slow 0.537 V (0.497 VDD), fast 0.729 V (0.552 VDD)
-*     tt with mismatch, seeds 1 to 10: 0.618 to 0.627 V, sigma ~2.8 mV [mc_vsw.sh]
-*   supply power, vdac held at V_SW, two-cycle transient average, tt: 2.60 uW
-*     (1.6 uW at V_SW -+ 5 mV, 0.12 uW far from V_SW: clock only) [pwr_tt.sp]
-*     static DC peak with clk high, tt: 3.47 uA (4.2 uW) in a 10 uV wide band
-*     at V_SW [vsw_tt.sp]; fast 6.1 uA (8.0 uW), slow 0.47 uA [vsw_fast/slow.sp]
-*   gate load on vdac (AC, 1 MHz), tt: 6.4 fF at 0.1 V, 12.1 fF at 0.6 V (at
-*     V_SW, Miller of stage 1), 7.4 fF at 1.1 V; fast <= 10.7 fF [vsw_*.sp]
-*   clk pin load, tt: 0.6 to 0.7 fF [clkcap_tt.sp]
-*   sel timing, slow, vdac stepped at the rising edge through 270 Ohm into 7.6 pF
-*     cap_cmim (settles a 0.6 V step to 0.1 LSB in 15 ns) [sel_slow.sp, an_sel.py]:
-*     det settled before the falling edge by 2.3 ns (+10 mV) and 3.2 ns (-10 mV),
-*     6.8 / 7.5 ns at -+20 mV, >= 13.5 ns at -+100 mV; at -+2 mV and -+5 mV det
-*     is NOT settled at the edge (sel late by one cycle, inside the row overlap).
-*     tt: settled >= 3.1 ns before the edge from -+5 mV on [sel_tt.sp].
-*   flip-flop, slow: clk-to-sel 0.38 ns (sel rising), 0.76 ns (sel falling);
-*     setup (det rising, forced through fnand) between 0.13 and 0.33 ns;
-*     tt: 0.22 / 0.51 ns, setup between 0.09 and 0.29 ns [force_slow/tt.sp, an_force.py]
-*   power-up with sel = 1 and vdac = 0: sel = 0 after the first falling edge;
-*     fnand = 1 gives sel = 1 at vdac = 0.1 V, fnor = 1 gives sel = 0 at vdac = 1.0 V,
-*     each only after a falling edge (slow and tt) [force_slow/tt.sp]
-*
+* Measured figures: README (block figures of the first cut), with their runs.
 .subckt range_det vdac clk fnand fnor sel vdda vssa
 *
 * --- stage 1: NAND3 threshold gate on vdac, output g (g = 0 when vdac > V_SW)
