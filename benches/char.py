@@ -4,19 +4,23 @@ held trim's residue at the corner (transistors: the netlist signoff gives, schem
 extracted).
 
 The circuit is the core alone (issue D: the array and the controller cost three times the
-core a cycle): cmp_core with XRk, vdac on one cap_cmim of the array's C_tot driven through
-about 250 Ohm of kit poly (the drivers' settling, tau about 2 ns) from a bench source, vin
-from a bench source through 5 kOhm of kit poly (finding R8), the clock from a kit buffer,
-dout read through a kit buffer. One ngspice session runs the whole program: it stops the
-transient at its first step past 1 ns after each rising clock edge (a 'stop when time = t'
-was stepped over on the extracted core and the run went on to its end), reads the held
-decision, sets the sources for the next probe and resumes (ngspice's stop / alter / resume),
-one probe a clock cycle
-(finding R9); the program is written into the deck's control section by this script. Each
+core a cycle): cmp_core with XRk; the array as the drivers drive it, one cap_cmim of its
+C_tot whose bottom plate a bench source drives through about 250 Ohm of kit poly (the
+drivers' settling, tau about 2 ns) and whose top plate (vdac) floats, so the latches' kick
+moves it as it moves the real array's; vin from a bench source through 5 kOhm of kit poly
+(finding R8); the clock from a kit buffer; dout read through a kit buffer. One ngspice
+session runs the whole program: it stops the transient at its first step past 1 ns after
+each rising clock edge (a 'stop when time = t' was stepped over on the extracted core and
+the run went on to its end), reads the held decision, sets the sources for the next probe
+and resumes (ngspice's stop / alter / resume), one probe a clock cycle (finding R9); the
+program is written into the deck's control section by this script. The program starts
+with the V_SW search (the NOR3 trim's well bias settles from the start meanwhile), gives each new DAC
+level one cycle to settle before reading its top plate (and one more after correcting the
+source by what the top plate missed its level by), and each trim change two. Each
 bisection starts from a coarse estimate and covers a window about it, widened once by 8
 when the trip lies at its edge. An offset is the trip point (the lowest vin that decides 1)
-minus vdac, read on the top plate at the bisection's last probe. The NAND3 path is forced
-with fnand, the NOR3 path with fnor.
+minus vdac, read on the top plate 1 ns before the bisection's last evaluating edge. The NAND3
+path is forced with fnand, the NOR3 path with fnor.
 
 The trim search runs at 1.2 V and 27 C on the corner's process and the same mismatch sample
 (the corner's header with its temperature and supply replaced; the seed and the netlist are
@@ -48,6 +52,10 @@ VSW_FRAC = 0.52            # coarse V_SW estimate, a fraction of VDD (tt 0.519, 
 VSW_HALF_V = 0.048         # V_SW bisection: +-48 mV about the estimate, 6 probes of 2 cycles
 STEP_NOM_V = 0.55e-3       # the trim's nominal step at 1.2 V (scales with VDD): SAR margin
 STOP_NS = 1.0              # stops 1 ns after each rising edge of the bench clock
+TRIM_SETTLE_CYCLES = 2     # cycles after a trim change before its next probe (the well bias)
+INIT_CYCLES = 2            # cycles from the start before the program's first probe (the V_SW
+                           # search that follows does not use the trim: its 6 cycles and the
+                           # NAND3 bisection's 8 let the NOR3 well bias settle from the start)
 C_TOT_UM = sb.C_TOT_UM
 # the bench's vin source resistor: rppd as XRk (4.82 kOhm at tt, 27 C), or rsil at its least
 # width (7 Ohm/sq, +3100 ppm/K against rppd's +170): 5.00 kOhm at tt, 27 C (3.97 at -40 C, 5.90
@@ -66,6 +74,7 @@ class Program:
         self.lines = [f"let per = {sb.PERIOD_NS:.6f}n",
                       f"let tk = {sb.posedge_ns(3) + STOP_NS:.6f}n",
                       "delete all", "stop when time > $&tk", "run"]
+        self.cycle(INIT_CYCLES)
 
     def emit(self, *lines):
         self.lines.extend(lines)
@@ -84,6 +93,21 @@ class Program:
         for _ in range(n):
             self.emit("let tk = tk + per", "delete all", "stop when time > $&tk", "resume")
         self.cycles += n
+
+    def level(self, name, src_expr, target=None):
+        """A new DAC level: the bottom-plate source to src_expr, one cycle for the array to
+        settle (its decision is not used), the top plate read into lt_<name>. With a target
+        (a top-plate level), the source is corrected once by what the top plate missed it
+        by, and read again after another cycle."""
+        self.emit(f"let s_{name} = {src_expr}", f"alter vdac dc = $&s_{name}")
+        self.cycle()
+        self.read("top", f"lt_{name}")
+        if target is not None:
+            self.emit(f"let s_{name} = s_{name} + {target} - lt_{name}",
+                      f"alter vdac dc = $&s_{name}")
+            self.cycle()
+            self.read("top", f"lt_{name}")
+        self.emit(f'echo "char level {name} $&s_{name} $&lt_{name}"')
 
     def read(self, node, var):
         self.emit(f"let {var} = v({node})[length(time)-1]")
@@ -126,7 +150,7 @@ class Program:
         for b in range(4, -1, -1):
             self.emit(f"let b{b} = 1")
             self.statics(**{f"t{b}": 1})
-            self.cycle()
+            self.cycle(1 + TRIM_SETTLE_CYCLES)
             self.read("dout", "d")
             self.emit(f"if d < {self.half:.4f}", f"let b{b} = 0",
                       f"alter vtr{b} dc = 0", "end")
@@ -139,12 +163,16 @@ def deck_body(e, vsup, prog, held_trim, vin_source="rppd"):
     lines = [
         f".param vsup={vsup}",
         "Vdda vdda 0 {vsup}", "Vddd vddd 0 {vsup}",
-        f"Vclk clksrc 0 pulse(0 {{vsup}} {sb.PERIOD_NS / 2 - 0.1:.4f}n 0.2n 0.2n "
-        f"{sb.PERIOD_NS / 2 - 0.2:.4f}n {sb.PERIOD_NS:.4f}n)",
+        # the bench clock without corners (a pulse's corners lost their breakpoints after a
+        # resume: 'timestep too small' at fast), about 0.35 ns edges, 50 % at the pulse's times
+        f"Bclk clksrc 0 V = {{vsup}} / 2 * (1 + tanh(40 * sin(2 * pi * (time - "
+        f"{sb.PERIOD_NS / 2:.4f}n) / {sb.PERIOD_NS:.4f}n)))",
         "XBclk clk clksrc vddd 0 sg13g2_buf_4",
         f"Vvin vsrc 0 dc {v0:.6f}", VIN_SOURCE[vin_source],
-        f"Vdac vset 0 dc {v0:.6f}", "XRd vset top 0 rppd w=4u l=3.6u",
-        f"XCt top 0 cap_cmim w={C_TOT_UM}u l={C_TOT_UM}u",
+        # the array as the drivers drive it: its bottom plate from a source through the
+        # drivers' resistance, the top plate floating (its charge moves only with the latches')
+        f"Vdac vset 0 dc {v0:.6f}", "XRd vset bot 0 rppd w=4u l=3.6u",
+        f"XCt top bot cap_cmim w={C_TOT_UM}u l={C_TOT_UM}u",
         "XRk top vdk 0 rppd w=1u l=18.5u",
         "XC vin vdk top clk tr4 tr3 tr2 tr1 tr0 fnand fnor dout sel dnand dnor vdda 0 cmp_core",
         "XBd doutb dout vddd 0 sg13g2_buf_1",
@@ -160,17 +188,20 @@ def deck_body(e, vsup, prog, held_trim, vin_source="rppd"):
 def program(vsup, search, full, held_trim=16, ttlevel=None):
     """The char program. search: V_SW, the NAND3 trip there, the trim search and the trim's
     step; full: the six offsets, the held trim's residue and the step at this corner (the
-    held code from held_trim unless the search ran in this session); ttlevel: a vdac level
-    (V) at which both paths are measured again."""
+    held code from held_trim unless the search ran in this session); ttlevel: a top-plate
+    level (V) at which both paths are measured again."""
     P = Program(vsup)
     step = STEP_NOM_V * vsup / 1.2
-    # V_SW: the lowest vdac with sel = 1 (two cycles a probe: sel is captured at the
-    # falling edge, and det is slow within a few mV of V_SW)
-    P.bisect("vsw", "vdac", "sel", f"{VSW_FRAC * vsup:.6f}", VSW_HALF_V, 6, cycles_each=2)
-    P.emit("let lsw = x_vsw", "alter vdac dc = $&lsw")
+    # V_SW: the lowest bottom-plate level with sel = 1, one cycle a probe (sel is captured at
+    # the falling edge, 20 ns after the level; within a few mV of V_SW det may be a cycle late
+    # at slow, which moves the level found by less than the bisection's 1.5 mV step)
+    P.bisect("vsw", "vdac", "sel", f"{VSW_FRAC * vsup:.6f}", VSW_HALF_V, 6)
+    P.level("sw", "x_vsw")
+    # top-plate level -> bottom source: the offset between them at the switch-over
+    P.emit("let dsw = x_vsw - lt_sw")
     # both paths at the switch-over
     P.statics(fnand=1, fnor=0)
-    P.bisect("nand_sw", "vvin", "dout", "lsw", 0.012, 8)
+    P.bisect("nand_sw", "vvin", "dout", "lt_sw", 0.012, 8)
     if search:
         P.sar_trim(f"x_nand_sw + {step / 2:.6e}")
         held = None
@@ -178,7 +209,8 @@ def program(vsup, search, full, held_trim=16, ttlevel=None):
         held = held_trim
     P.statics(fnand=0, fnor=1)
     P.trim(16)
-    P.bisect("nor_sw", "vvin", "dout", "lsw", 0.012, 8)
+    P.cycle(TRIM_SETTLE_CYCLES)
+    P.bisect("nor_sw", "vvin", "dout", "lt_sw", 0.012, 8)
     # the step: code 8 when the untrimmed NOR3 trip lies above the NAND3 trip, else 24
     P.emit("let t2up = 1", "if x_nor_sw > x_nand_sw", "let t2up = 0", "end")
     P.emit("if t2up > 0")
@@ -186,6 +218,7 @@ def program(vsup, search, full, held_trim=16, ttlevel=None):
     P.emit("else")
     P.trim(8)
     P.emit("end")
+    P.cycle(TRIM_SETTLE_CYCLES)
     P.bisect("nor_t2", "vvin", "dout", f"x_nor_sw + (t2up * 16 - 8) * {step:.6e}", 0.004, 7)
     if full:
         # the held trim's residue at the switch-over
@@ -195,25 +228,26 @@ def program(vsup, search, full, held_trim=16, ttlevel=None):
             P.statics(**{f"t{b}": f"vb{b}" for b in range(5)})
         else:
             P.trim(held)
+        P.cycle(TRIM_SETTLE_CYCLES)
         P.bisect("nor_held", "vvin", "dout", "x_nand_sw", 0.002, 6)
         if ttlevel is not None:
-            P.emit(f"alter vdac dc = {ttlevel:.6f}")
+            P.level("ttsw", f"{ttlevel:.6f} + dsw", f"{ttlevel:.6f}")
             P.statics(fnand=1, fnor=0)
-            P.bisect("nand_ttsw", "vvin", "dout", f"{ttlevel:.6f} + x_nand_sw - vt_nand_sw",
-                     0.003, 6)
+            P.bisect("nand_ttsw", "vvin", "dout", "lt_ttsw + x_nand_sw - vt_nand_sw", 0.003, 6)
             P.statics(fnand=0, fnor=1)
             P.bisect("nor_ttsw", "vvin", "dout", "x_nand_ttsw", 0.003, 6)
         # NAND3 path: midway and top; NOR3 path (trim 16): midway and bottom
         top, bot = vsup - 0.1, 0.1
         P.statics(fnand=1, fnor=0)
-        for name, lvl in (("nand_mid", f"(lsw + {top:.6f}) / 2"), ("nand_top", f"{top:.6f}")):
-            P.emit(f"let l_{name} = {lvl}", f"alter vdac dc = $&l_{name}")
-            P.bisect(name, "vvin", "dout", f"l_{name} + x_nand_sw - vt_nand_sw", 0.004, 7)
+        for name, lvl in (("nand_mid", f"(lt_sw + {top:.6f}) / 2"), ("nand_top", f"{top:.6f}")):
+            P.level(name, f"{lvl} + dsw", f"({lvl})")
+            P.bisect(name, "vvin", "dout", f"lt_{name} + x_nand_sw - vt_nand_sw", 0.006, 7)
         P.statics(fnand=0, fnor=1)
         P.trim(16)
-        for name, lvl in (("nor_mid", f"(lsw + {bot:.6f}) / 2"), ("nor_bot", f"{bot:.6f}")):
-            P.emit(f"let l_{name} = {lvl}", f"alter vdac dc = $&l_{name}")
-            P.bisect(name, "vvin", "dout", f"l_{name} + x_nor_sw - vt_nor_sw", 0.004, 7)
+        P.cycle(TRIM_SETTLE_CYCLES)
+        for name, lvl in (("nor_mid", f"(lt_sw + {bot:.6f}) / 2"), ("nor_bot", f"{bot:.6f}")):
+            P.level(name, f"{lvl} + dsw", f"({lvl})")
+            P.bisect(name, "vvin", "dout", f"lt_{name} + x_nor_sw - vt_nor_sw", 0.006, 7)
     P.emit('echo "char done"')
     return P
 
@@ -245,6 +279,8 @@ def char_run(e, name, vsup, **kw):
     res = {}
     for n, x, vt, edge in re.findall(r"^char bisect (\w+) (\S+) (\S+) (\S+)\s*$", out, re.M):
         res[n] = (float(x), float(vt), float(edge))
+    for n, src, top in re.findall(r"^char level (\w+) (\S+) (\S+)\s*$", out, re.M):
+        res["level_" + n] = (float(src), float(top), 0.0)
     edges = [n for n, (_, _, ed) in res.items() if ed > 0]
     if edges:
         raise sb.BenchError(f"{name}: a trip at the edge of its widened window: "
@@ -268,15 +304,17 @@ def main():
         hdr = search_header(e["SIGNOFF_HEADER"], os.path.join(e["SIGNOFF_DIR"], "search_header.spice"))
         sres, code = char_run(dict(e, SIGNOFF_HEADER=hdr), "char_search", 1.2, search=True,
                               full=False)
-        print(f"# trim search at 1.2 V, 27 C: code {code}, V_SW {sres['vsw'][0] * 1e3:.2f} mV")
+        print(f"# trim search at 1.2 V, 27 C: code {code}, V_SW {sres['level_sw'][1] * 1e3:.2f} mV")
     if code is None:
         raise sb.BenchError("the trim search printed no code")
-    lsw_search = sres["vsw"][0]
+    if "level_sw" not in sres:
+        raise sb.BenchError("the trim search printed no V_SW level")
+    lsw_search = sres["level_sw"][1]        # the top plate at V_SW, search conditions
     if not at_search:
         # the search conditions' V_SW level, as the same fraction of this corner's VDD
         res, _ = char_run(e, "char", vdd, search=False, full=True, held_trim=code,
                           ttlevel=lsw_search * vdd / 1.2)
-    need = ["vsw", "nand_sw", "nand_mid", "nand_top", "nor_bot", "nor_mid", "nor_sw",
+    need = ["vsw", "level_sw", "nand_sw", "nand_mid", "nand_top", "nor_bot", "nor_mid", "nor_sw",
             "nor_held", "nor_t2"] + ([] if at_search else ["nand_ttsw", "nor_ttsw"])
     missing = [n for n in need if n not in res]
     if missing:
@@ -291,7 +329,7 @@ def main():
 
     for n in ("nand_sw", "nand_mid", "nand_top", "nor_bot", "nor_mid", "nor_sw"):
         print(f"os_{n}_mv = {os_mv(n):.4g}")
-    print(f"vsw_mv = {res['vsw'][0] * 1e3:.4g}")
+    print(f"vsw_mv = {res['level_sw'][1] * 1e3:.4g}")
     print(f"trim_code = {code}")
     print(f"trim_step_mv = {step_mv(sres):.4g}")
     print(f"trim_step_corner_mv = {step_mv(res):.4g}")

@@ -8,8 +8,10 @@
 * first step past 1 ns after each rising edge (an exact 'time =' stop was stepped over on the
 * extracted core), the control section reads the held decision and sets the sources for the
 * next probe, one probe a clock cycle.
-* Program: V_SW by bisection on vdac (sel); then at each vdac level (0.1, 0.3, 0.5, 0.7,
-* 0.9 V, VDD - 0.1 V, and V_SW -18 .. +18 mV) the trip of vin by an 8-probe bisection over
+* Program: V_SW by bisection on the bottom plate's source (sel); then at each vdac level
+* (0.1, 0.3, 0.5, 0.7, 0.9 V, VDD - 0.1 V, and V_SW -18 .. +18 mV, as top-plate levels; one
+* cycle to settle, the source corrected once by what the top plate missed, one more cycle,
+* then the top plate read) the trip of vin by an 8-probe bisection over
 * +-12 mV (once more over +-96 mV when it lies at the edge), then four probes alternating
 * 2 mV below and above it. Probes 2 to 4 are timed from clk falling (50 %) to dout's last
 * crossing of VDD/2 (review D6); a probe whose dout is wrong after the half period, did not
@@ -17,13 +19,17 @@
 * Prints tdec_ns (the worst), vsw_mv, sel at 0.1 V and VDD - 0.1 V (review R3).
 
 Vdda vdda 0 {vdd}
-Vclk clksrc 0 pulse(0 {vdd} 20.7333n 0.2n 0.2n 20.6333n 41.6667n)
+* the bench clock without corners (a pulse's corners lost their breakpoints after a resume:
+* 'timestep too small' at fast), about 0.35 ns edges, 50 % at 20.83 ns + k 41.67 ns
+Bclk clksrc 0 V = {vdd} / 2 * (1 + tanh(40 * sin(2 * pi * (time - 20.8333n) / 41.6667n)))
 XBclk clk clksrc vdda 0 sg13g2_buf_4
 Vvin vsrc 0 dc 0.6
 XRs vsrc vin 0 rppd w=1u l=18.5u
+* the array as the drivers drive it: the bottom plate from a source through the drivers'
+* resistance, the top plate (vdac) floating
 Vdac vset 0 dc 0.6
-XRd vset top 0 rppd w=4u l=3.6u
-XCt top 0 cap_cmim w=71.2u l=71.2u
+XRd vset bot 0 rppd w=4u l=3.6u
+XCt top bot cap_cmim w=71.2u l=71.2u
 XRk top vdk 0 rppd w=1u l=18.5u
 Vt4 t4 0 {vdd}
 Vt3 t3 0 0
@@ -37,8 +43,8 @@ XBd doutb dout vdda 0 sg13g2_buf_1
 
 * trapezoidal: gear stopped with 'timestep too small' at a clock edge after a resume
 .option reltol=1e-3 method=trap
-* the program's length bounds the transient: 2 + 12 + 13 x (8 + 11 + 4) = 313 cycles at most
-.tran 0.5n 13100n uic
+* the program's length bounds the transient: 2 + 12 + 1 + 13 x (2 + 8 + 11 + 4) = 340 cycles at most
+.tran 0.5n 14250n uic
 
 .control
 set num_threads=1
@@ -67,7 +73,14 @@ stop when time > $&tk
     let lo = mid
   end
 end
-let vsw = hi
+* the top plate at V_SW, and the offset between the bottom source and the top plate there
+alter vdac dc = $&hi
+let tk = tk + per
+delete all
+stop when time > $&tk
+resume
+let vsw = v(top)[length(time)-1]
+let dsw = hi - vsw
 let vsw_mv = vsw * 1e3
 print vsw_mv
 * --- the levels
@@ -88,8 +101,21 @@ let lv[12] = vsw + 0.018
 let worst = 0
 let i = 0
 repeat 13
-  let l = lv[i]
-  alter vdac dc = $&l
+  let sl = lv[i] + dsw
+  alter vdac dc = $&sl
+  let tk = tk + per
+  delete all
+  stop when time > $&tk
+  resume
+  let l = v(top)[length(time)-1]
+  * once more, the source corrected by what the top plate missed the level by
+  let sl = sl + lv[i] - l
+  alter vdac dc = $&sl
+  let tk = tk + per
+  delete all
+  stop when time > $&tk
+  resume
+  let l = v(top)[length(time)-1]
   * trip of vin: the lowest vin deciding 1
   let w = 0.012
   let pass = 0

@@ -1,27 +1,30 @@
 * kick: cmp_core alone, the evaluate edge's disturbance of vin and vdk through their 5 kOhm
 *
-* The core wired as in core_decision.sp (vin through 5 kOhm of kit poly, vdac through about
-* 250 Ohm onto the array's C_tot and XRk to vdk, clock from a kit buffer, dout into a kit
+* The core wired as in core_decision.sp (vin through 5 kOhm of kit poly, the array's C_tot
+* with its bottom plate driven through about 250 Ohm and its top plate (vdac) floating, XRk
+* to vdk, clock from a kit buffer, dout into a kit
 * buffer, trim at zero, force pins low). vin and vdac sit at one level for three cycles, with
 * vin 1 mV above vdac; levels 0.1 V, 0.36 V, 0.62 V (about V_SW at tt) and VDD - 0.1 V. On the
 * third cycle of each level, over 10 ns from the falling (evaluating) edge:
-*   kick_vin_K  peak deviation of vin from its level (mV), sign kept
-*   kick_vdk_K  peak deviation of vdk from its level (mV), sign kept
-*   kick_diff_K peak of (vin - vdk) less its 1 mV over the first 1 ns (mV), before the latch
+*   kick_vin_K  peak deviation of vin from its value 1 ns before the edge (mV), sign kept
+*   kick_vdk_K  peak deviation of vdk from its value 1 ns before the edge (mV), sign kept
+*   kick_diff_K peak change of (vin - vdk) over the first 1 ns (mV), before the latch
 *               resolves: what the inputs disagree by while the decision forms (after it, the
 *               regenerating nodes pull the two inputs apart by design)
 *   q_vin_K     charge drawn through the vin source over the first 2 ns (fC, into the core)
 * No row judges it; the figures go in the README and the datasheet.
 
 Vdda vdda 0 {vdd}
-Vclk clksrc 0 pulse(0 {vdd} 20.7333n 0.2n 0.2n 20.6333n 41.6667n)
+* the bench clock without corners (a pulse's corners lost their breakpoints after a resume:
+* 'timestep too small' at fast), about 0.35 ns edges, 50 % at 20.83 ns + k 41.67 ns
+Bclk clksrc 0 V = {vdd} / 2 * (1 + tanh(40 * sin(2 * pi * (time - 20.8333n) / 41.6667n)))
 XBclk clk clksrc vdda 0 sg13g2_buf_4
 * levels change 2 ns after a rising edge, three cycles each
 Vvin vsrc 0 pwl(0 0.101 147n 0.101 147.2n 0.361 272n 0.361 272.2n 0.621 397n 0.621 397.2n {vdd-0.099})
 XRs vsrc vin 0 rppd w=1u l=18.5u
 Vdac vset 0 pwl(0 0.1 147n 0.1 147.2n 0.36 272n 0.36 272.2n 0.62 397n 0.62 397.2n {vdd-0.1})
-XRd vset top 0 rppd w=4u l=3.6u
-XCt top 0 cap_cmim w=71.2u l=71.2u
+XRd vset bot 0 rppd w=4u l=3.6u
+XCt top bot cap_cmim w=71.2u l=71.2u
 XRk top vdk 0 rppd w=1u l=18.5u
 Vt4 t4 0 {vdd}
 Vt3 t3 0 0
@@ -57,9 +60,12 @@ repeat 4
   let t1 = tf[k] + 10n
   let t2 = tf[k] + 1n
   let t3 = tf[k] + 2n
-  let dvin = v(vin) - l - 1m
-  let dvdk = v(vdk) - l
-  let dd = v(vin) - v(vdk) - 1m
+  let tr = tf[k] - 1n
+  meas tran vin0 find v(vin) at=$&tr
+  meas tran vdk0 find v(vdk) at=$&tr
+  let dvin = v(vin) - vin0
+  let dvdk = v(vdk) - vdk0
+  let dd = v(vin) - v(vdk) - vin0 + vdk0
   let qin = -i(vvin)
   meas tran a1 max dvin from=$&t0 to=$&t1
   meas tran a2 min dvin from=$&t0 to=$&t1

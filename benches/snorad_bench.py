@@ -55,12 +55,13 @@ def _inline(path):
 
 
 def deck(e, title, body, options="reltol=1e-3 method=gear"):
-    """A whole deck: the corner's header, the blocks, the parents, the bench wiring, body."""
+    """A whole deck: the corner's header, the blocks (cmp_core, cdac, dac_drv from signoff:
+    the core extracted from its layout unless --schematic), the parent snorad_afe, the bench
+    wiring, body."""
     parts = [f"* {title}",
              f".include {e['SIGNOFF_HEADER']}",
              f".include {e['SIGNOFF_NETLIST']}",
              f".include {stdcell()}",
-             _inline("ip/cmp_core.spice"),
              _inline("ip/snorad_afe.spice"),
              _inline("benches/common/snorad_tb.spice"),
              f".option {options}",

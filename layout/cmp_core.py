@@ -8,11 +8,17 @@ devices go in rows: first the rows of PLACE (matched structures), then the block
 in rows of one type and bulk, in netlist order. Every row is centred on one vertical axis and its
 right half is mirrored, so both latches are mirror images about that axis. A row has a substrate
 tie strip (ptap1; ntap1 in its own NWell for PMOS) as its rail at the bottom; source and drain
-fingers on the rail's net drop to it on Metal1. Every other terminal rises on Metal2 into the
-routing channel above its row, where each net has one Metal3 track (left-edge algorithm); nets in
-more than one channel, and ports, get one Metal4 trunk. vdda and vssa run on wide Metal2 straps
-at the left and right edges. vin and vdk run as a matched pair: equal Metal3 tracks and Metal4
-trunks between vssa shields, symmetric about the axis. Ports are labelled on their Metal4 trunks.
+fingers on the rail's net drop to it on Metal1. A PMOS row of PLACE may hold two NWells of
+different nets side by side (4 um apart at the axis), each with its own rail. MIM capacitors
+(cmim) sit in rows of their own, their two plates brought up to Metal2 by a via stack above
+the MIM. Every other terminal rises on Metal2 into the routing channel above its row, where each
+net has one Metal3 track (left-edge algorithm); nets in more than one channel, and ports, get
+one Metal4 trunk. A latch's mirrored pairs of nets (outp/outn, mp/mn, ...) get tracks of
+mirror-image extent, nested as a block between two vssa shield tracks, stubs that all rise to
+the block's upper track of the two, and Metal4 trunks at mirror-image columns, kept 2.5 um from
+other nets' trunks. vdda and vssa run on wide Metal2 straps at the left and right edges. vin and
+vdk run as a matched pair: equal Metal3 tracks and Metal4 trunks between vssa shields, symmetric
+about the axis. Ports are labelled on their Metal4 trunks.
 """
 import json
 import os
@@ -25,25 +31,29 @@ ROOT = Path(__file__).resolve().parents[1]
 TOP = "cmp_core"
 FILES = ["cmp_core", "cmp_nand3", "cmp_nor3", "range_det", "mux_tg"]
 SUPPLY = {"vdda": "pmos", "vssa": "nmos"}  # supply net: the type whose bulk it is
+RES = ("rppd", "rhigh")  # straight poly resistors: ends left and right, a ptap1 rail below
 MATCHED = ("vin", "vdk")  # routed as a matched pair between vssa shields
 # Rows of matched structures, bottom to top in each block. 'XM3/1' is half of XM3 (w or ng
 # halved), 'dummy' a copy of its neighbour with every terminal on the bulk (shorted, LVS drops
 # it). A row's right half is drawn mirrored. Devices not named here fill rows of their own.
 PLACE = {
-    "XR": [  # cmp_nor3, under cmp_nand3: its SR latch next to the mux, its input pair on top
-        ["XB1", "XB1b", "XB1c", "XS3", "XS4", "XRi1", "XS8", "XS7", "XB3c", "XB3b", "XB3"],
-        ["XB2", "XB2b", "XB2c", "XS1", "XS2", "XRi2", "XS6", "XS5", "XB4c", "XB4b", "XB4"],
-        ["others"],
-        ["XM7", "dummy", "XM9/1", "XM10/1", "XM10/2", "XM9/2", "dummy", "XM8"],
-        ["XRx1", "dummy", "XM5/1", "XM6/1", "XM6/2", "XM5/2", "dummy", "XRx2"],
-        ["dummy", "XM3/1", "XM4/1", "XM4/2", "XM3/2", "dummy"],
-        ["dummy", "XM1a", "~XM2a", "~XM2b", "XM1b", "dummy"],
+    "XR": [  # cmp_nor3, under cmp_nand3: its trim and SR latch next to the mux, its input pair on top
+        ["others"],  # the trim: bit inverters, tap switches, ladder, well capacitors (a mirrored pair)
+        ["XBp1n", "XBp2n", "XBp3n", "XS8", "XS7", "XS3", "XS4", "XBn3n", "XBn2n", "XBn1n"],
+        ["XBp1p", "XBp2p", "XBp3p", "XS5", "XS6", "XS2", "XS1", "XBn3p", "XBn2p", "XBn1p"],
+        ["XR1", "XM7", "dummy", "XM10/1", "XM9/1", "XM9/2", "XM10/2", "dummy", "XM8", "XR2"],  # outn outer here, outp in the row above
+        ["XCi1", "XCi2"],  # integration capacitors, mirrored
+        ["dummy", "XM3/1", "XM4/1", "XM4/2", "XM3/2", "dummy"],  # cross PMOS ABBA
+        ["XT/1", "XT/2"],  # the tail on the axis, in a row of its own (beside a cross pair it coupled the clock to the inner side)
+        # input fingers: the vin pair's NWell (wp) left, the vdac pair's (wn) its mirror image right
+        ["dummy", "XM1a", "XM1b", "dummy", "dummy", "XM2b", "XM2a", "dummy"],
     ],
     "XN": [  # cmp_nand3: its input pair at the bottom, next to cmp_nor3's; its NMOS stack
-        ["dummy", "XM1a", "~XM2a", "~XM2b", "XM1b", "dummy"],  # input, cross, clock upwards
-        ["dummy", "XM3/1", "XM4/1", "XM4/2", "XM3/2", "dummy"],
-        ["XRx1", "dummy", "XM5/1", "XM6/1", "XM6/2", "XM5/2", "dummy", "XRx2"],
-        ["XM7", "dummy", "XM9/1", "XM10/1", "XM10/2", "XM9/2", "dummy", "XM8"],
+        ["dummy", "XM1a", "~XM2a", "~XM2b", "XM1b", "dummy"],  # input ABBA, the tail, the cross NMOS
+        ["XM0/1", "XM0/2"],  # the tail on the axis, in a row of its own
+        ["dummy", "XM4/1", "XM3/1", "XM3/2", "XM4/2", "dummy"],  # outn, mn outer (outp, mp in the rows next to it)
+        ["XCx1", "XCx2"],  # integration capacitors, mirrored
+        ["XM5", "XM7", "dummy", "XM9/1", "XM10/1", "XM10/2", "XM9/2", "dummy", "XM8", "XM6"],
         ["XB2", "XB2b", "XB2c", "XS4", "XS3", "XMi2", "XS7", "XS8", "XB4c", "XB4b", "XB4"],
         ["XB1", "XB1b", "XB1c", "XS1", "XS2", "XMi1", "XS6", "XS5", "XB3c", "XB3b", "XB3"],
     ],
@@ -51,18 +61,23 @@ PLACE = {
 # Groups of blocks, bottom to top ("" is cmp_core's own devices); a group's other devices share rows
 ORDER = [["XM", "XD", ""], ["XR"], ["XN"]]
 ROW_MAX = 72_000  # nm: longest automatic row
+ROW_MAX_RES = 86_000  # the same, of resistors: two 40 um pieces, within the width the latches need
 
 # Layers (GDS layer, datatype) and sizes in nm, from the kit's rules
 L = dict(activ=(1, 0), poly=(5, 0), cont=(6, 0), psd=(14, 0), m1=(8, 0), v1=(19, 0), m2=(10, 0),
-         v2=(29, 0), m3=(30, 0), v3=(49, 0), m4=(50, 0), nwell=(31, 0))
+         v2=(29, 0), m3=(30, 0), v3=(49, 0), m4=(50, 0), v4=(66, 0), m5=(67, 0), tv1=(125, 0), tm1=(126, 0), nwell=(31, 0))
 LABEL = {"m2": (10, 25), "m3": (30, 25), "m4": (50, 25)}
 COL = 500          # centre to centre of two terminal columns of different devices
 SS = 550           # the same, for two source/drain columns (their Activ 0.21 um apart)
 PAD = 145          # half a Via1 landing (0.19 um via, 0.05 um enclosure)
 HW = 100           # half a Metal2/3/4 wire
 TRACK = 410        # Metal3 track pitch, Metal4 trunk pitch 500
-TAP_GAP = {"nmos": 500, "pmos": 800, "rppd": 800}  # tap Activ to device (ntap1's nBuLay to P+: NBL.f)
-TAP_W = {"nmos": 600, "pmos": 1000, "rppd": 600}    # ntap1 1 um wide (NBL.a)
+TAP_GAP = {"nmos": 500, "pmos": 800, "rppd": 800, "rhigh": 800, "cmim": 1000}  # tap Activ to device (ntap1's nBuLay to P+: NBL.f)
+TAP_W = {"nmos": 600, "pmos": 1000, "rppd": 600, "rhigh": 600, "cmim": 0}    # ntap1 1 um wide (NBL.a); a MIM row has no rail
+WELL_GAP = 4000    # between two NWells of different nets in one row: 1.8 um of well space (NW.b1) and the taps
+MIM_C = 600        # Metal5 around the MIM (MIM.c)
+PAIR_KEEP = 2500   # a trunk of a latch's mirrored pair to one of another net
+PAIRS = [("outp", "outn"), ("mp", "mn"), ("sp", "sn"), ("pa", "na"), ("pb", "nb"), ("wp", "wn")]  # a latch's mirrored nets
 STRAP = 2_000      # supply strap width
 
 
@@ -111,11 +126,14 @@ def flatten(subckts, name, prefix="", nets=None):
         elif model in ("sg13_lv_nmos", "sg13_lv_pmos"):
             w, l, ng = round(number(values["w"]) * 1e9), round(number(values["l"]) * 1e9), int(values.get("ng", "1"))
             devices.append((prefix + element, model[-4:], dict(zip("dgsb", map(net, nodes))), w, l, ng))
-        elif model == "rppd":  # ends 1 and 2 as drain and source, bn (the substrate) as bulk
+        elif model in RES:  # ends 1 and 2 as drain and source, bn (the substrate) as bulk
             if number(values.get("b", "0")) != 0:
-                die(f"{prefix}{element}: a bent rppd (b > 0) is not drawn yet")
+                die(f"{prefix}{element}: a bent {model} (b > 0) is not drawn yet")
             w, l = round(number(values["w"]) * 1e9), round(number(values["l"]) * 1e9)
-            devices.append((prefix + element, "rppd", dict(zip("dsb", map(net, nodes))), w, l, 1))
+            devices.append((prefix + element, model, dict(zip("dsb", map(net, nodes))), w, l, 1))
+        elif model == "cap_cmim":  # top plate (PLUS, TopMetal1) first, bottom plate (MINUS, Metal5)
+            w, l = round(number(values["w"]) * 1e9), round(number(values["l"]) * 1e9)
+            devices.append((prefix + element, "cmim", dict(zip("pm", map(net, nodes))), w, l, 1))
         elif model != "cparasitic":  # the schematic's estimated wire loads are not drawn
             die(f"{prefix}{element}: no drawing for {model} yet")
     return devices
@@ -141,7 +159,7 @@ for name, pcell, params in jobs:
     one = db.Layout(); one.dbu = 0.001
     cell = one.create_cell(pcell, "SG13_dev", params)
     flat = one.create_cell(name); flat.copy_tree(cell); flat.flatten(True)
-    if pcell == "rppd":  # its ends left and right, as a transistor's source and drain
+    if pcell in ("rppd", "rhigh"):  # its ends left and right, as a transistor's source and drain
         flat.transform(db.Trans(db.Trans.R270))
         box = flat.bbox(); flat.transform(db.Trans(0, -box.bottom))
     target = layout.create_cell(name); target.copy_tree(flat)
@@ -160,12 +178,23 @@ def geometry(cell, kind, w, l, ng):
         (x0, y0), (x1, y1) = polygon.bounding_box()
         box = tuple(round(v * 1000) for v in (x0, y0, x1, y1))
         boxes.setdefault((polygon.layer, polygon.datatype), set()).add(box)
-    if kind == "rppd":  # the body (PolyRes) and its two contacted ends on Metal1
+    if kind == "cmim":  # MIM (36/0) from (0, 0) to (w, l); two pins above it: top plate (TopMetal1 tab down
+        # to a Metal5 island by TopVia1) at the middle, bottom plate (a Metal5 tab) 1.4 um to its left
+        mim = boxes[(36, 0)]
+        (b,) = mim
+        if w < 2300:  # the bottom plate's tab and the top plate's island side by side above it
+            die(f"a cmim narrower than 2.3 um (w={w} nm) is not drawn yet")
+        if abs((b[2] - b[0]) * (b[3] - b[1]) - w * l) > 0.01 * w * l:
+            die(f"the kit's cmim PCell drew a broken capacitor for w={w} l={l} nm")
+        y_pin = l + MIM_C + 600 + 310
+        return dict(strips=[], fingers=[], pins=[(w // 2, "p"), (w // 2 - 1400, "m")], pin_y=y_pin, top=y_pin + 630,
+                    box=(-MIM_C, -MIM_C, w + MIM_C, l + MIM_C), tm1=sorted(boxes[(126, 0)])[0])
+    if kind in RES:  # the body (PolyRes) and its two contacted ends on Metal1
         body = boxes[(128, 0)]
         ends = sorted(boxes[L["m1"]])
         (b,) = body
         if len(ends) != 2 or abs((b[2] - b[0]) * (b[3] - b[1]) - w * l) > 0.01 * w * l:
-            die(f"the kit's rppd PCell drew a broken resistor for w={w} l={l} nm")
+            die(f"the kit's {kind} PCell drew a broken resistor for w={w} l={l} nm")
         return dict(strips=[((e[0] + e[2]) // 2, e[1], e[3]) for e in ends], fingers=[], top=max(e[3] for e in ends),
                     box=(min(e[0] for e in ends) - 400, b[1], max(e[2] for e in ends) + 400, b[3]), via_y=[(e[1] + e[3]) // 2 for e in ends])
     activ = boxes[L["activ"]]
@@ -207,27 +236,31 @@ def expand(devices):
                     die(f"{name}: an odd ng cannot be halved")
                 items.append(((f"{name}/{half}", d[1], d[2], d[3] // 2, d[4], max(1, d[5] // 2)) if half else d) + (flip,))
                 placed.add(name)
-        for i, d in enumerate(items):  # a dummy copies its nearest device, every terminal on the bulk
-            if d is None:
-                near = next(items[j] for j in sorted(range(len(items)), key=lambda j: abs(j - i)) if items[j])
+        real = list(items)
+        for i, d in enumerate(items):  # a dummy copies its nearest device (of two, the one nearer the
+            if d is None:                # row's middle, so that the row stays its own mirror image), every terminal on the bulk
+                near = next(real[j] for j in sorted(range(len(items)), key=lambda j: (abs(j - i), abs(2 * j - len(items) + 1)))
+                            if real[j])
                 b = near[2]["b"]
                 items[i] = (f"dummy{len(rows)}_{i}", near[1], dict(d=b, g=b, s=b, b=b), near[3], near[4], near[5], False)
-        kinds = {(d[1], d[2]["b"]) for d in items}
-        if len(kinds) > 1:
-            die(f"a PLACE row of {block or TOP} mixes types or bulks: {sorted(kinds)}")
+        kinds = {d[1] for d in items}
+        bulks = [b for i, b in enumerate(d[2].get("b") for d in items) if not i or b != items[i - 1][2].get("b")]
+        if len(kinds) > 1 or len(bulks) != len(set(bulks)) or len(bulks) > 1 and kinds != {"pmos"}:
+            die(f"a PLACE row of {block or TOP} mixes types, or bulks other than PMOS wells side by side: {sorted(kinds)} {bulks}")
         if items:
-            rows.append((block, *kinds.pop(), items))
+            rows.append((block, kinds.pop(), bulks[0], items))
 
     def others(group, named):
         rest = {}
         for d in devices:
             if d[0] not in placed | named and (d[0].rsplit("/", 1)[0] if "/" in d[0] else "") in group:
-                rest.setdefault((d[1], d[2]["b"]), []).append(d)
-        for (kind, bulk), items in sorted(rest.items()):
-            row, width = [], 0
+                rest.setdefault((d[1], d[2].get("b")), []).append(d)
+        for (kind, bulk), items in sorted(rest.items(), key=lambda kv: (kv[0][0], kv[0][1] or "")):
+            row, width, most = [], 0, ROW_MAX_RES if kind in RES else ROW_MAX
             for d in items + [None]:
-                step = (COL + d[5] * (d[4] + 400) if d[1] != "rppd" else d[4] + 3000) if d else ROW_MAX
-                if row and width + step > ROW_MAX:
+                step = ((COL + d[5] * (d[4] + 400) if d[1] in ("nmos", "pmos") else d[4] + 2200 if d[1] in RES
+                         else d[3] + 2 * MIM_C + 1000) if d else most)
+                if row and width + step > most:
                     rows.append((group[0], kind, bulk, row))
                     placed.update(d[0] for d in row)
                     row, width = [], 0
@@ -256,7 +289,16 @@ def place_row(items, cells):
         mirrored = (i >= (len(items) + 1) // 2) != flip
         g = cells[pcell_name(kind, w, l, ng)]["geo"]
         sx = [s[0] for s in g["strips"]]
-        if kind == "rppd":  # no gate column; its ends' Metal1 far from the next one's
+        if i and items[i - 1][2].get("b") != nets.get("b"):  # two NWells of different nets
+            cursor += WELL_GAP
+        if kind == "cmim":  # mirrored like a transistor; 1 um of Metal5 space to the next
+            ox = cursor - g["box"][0] if not mirrored else cursor + g["box"][2]
+            xmap = (lambda x, ox=ox: ox + x) if not mirrored else (lambda x, ox=ox: ox - x)
+            placed.append(dict(name=name, kind=kind, nets=nets, cell=pcell_name(kind, w, l, ng), ox=ox, mirrored=mirrored, gx=None,
+                               xmap=xmap, geo=g))
+            cursor += g["box"][2] - g["box"][0] + 1000
+            continue
+        if kind in RES:  # no gate column; its ends' Metal1 far from the next one's
             ox = cursor - g["box"][0]
             placed.append(dict(name=name, kind=kind, nets=nets, cell=pcell_name(kind, w, l, ng), ox=ox, mirrored=False, gx=None,
                                xmap=lambda x, ox=ox: ox + x, geo=g))
@@ -274,23 +316,54 @@ def place_row(items, cells):
             gx = ox - sx[0] + COL
             cursor = gx + COL
         placed.append(dict(name=name, kind=kind, nets=nets, cell=pcell_name(kind, w, l, ng), ox=ox, mirrored=mirrored, gx=gx, xmap=xmap, geo=g))
-    shift = -(cursor - COL) // 2
+    shift = -(cursor - (COL if placed[-1]["kind"] != "cmim" else 1000)) // 2
     for p in placed:
         p["ox"] += shift
-        p["gx"] = p["gx"] + shift if p["gx"] is not None else p["xmap"](p["geo"]["strips"][0][0]) + shift
+        if p["kind"] == "cmim":
+            p["gx"] = p["xmap"]((p["geo"]["box"][0] + p["geo"]["box"][2]) // 2) + shift
+        else:
+            p["gx"] = p["gx"] + shift if p["gx"] is not None else p["xmap"](p["geo"]["strips"][0][0]) + shift
         p["xmap"] = (lambda f, s: (lambda x: f(x) + s))(p["xmap"], shift)
     return placed
 
 
 # ---------------------------------------------------------------- routing helpers
-def left_edge(intervals, first=0, reserved=()):
-    """Tracks for (net, lo, hi) intervals: the lowest free one for each, in order of lo."""
-    ends, found = {}, {}
-    for net, lo, hi in sorted(intervals, key=lambda t: (t[1], t[2])):
-        t = first
-        while ends.get(t, -10**12) + 2 * PAD + 210 > lo or t in reserved:
+def assign_tracks(ivals, pairs, reserved=()):
+    """Tracks for {net: (lo, hi)}. The mirrored pairs (a, b) first, nested as a block from the
+    lowest free track: a_m .. a_1 [c] b_1 .. b_m, the first pair innermost, so that each side
+    has the mirror image of the other's neighbours; [c] is one pair whose extents do not meet
+    (both on one track). A vssa shield track, one empty track away, below and above the block
+    ('vssa#s0', 'vssa#s1' in ivals; below, a reserved vssa track does), so that the outer two
+    see the same. The other nets by the left-edge rule, above."""
+    taken, found = {}, {}
+    gap = 2 * PAD + 210
+    overlap = [(a, b) for a, b in pairs if not (ivals[a][1] + gap <= ivals[b][0] or ivals[b][1] + gap <= ivals[a][0])]
+    apart = [(a, b) for a, b in pairs if (a, b) not in overlap]
+    m, c = len(overlap), 1 if apart else 0
+    block = set()
+    if pairs:
+        if reserved:
+            base = max(reserved) + 2
+        else:
+            base = 2
+            found["vssa#s0"] = 0
+        for i, (a, b) in enumerate(overlap):
+            found[a], found[b] = base + m - 1 - i, base + m + c + i
+        if apart:
+            found[apart[0][0]] = found[apart[0][1]] = base + m
+        found["vssa#s1"] = base + 2 * m + c + 1
+        block = set(range(0 if not reserved else base - 1, base + 2 * m + c + 2))
+    for net, t in found.items():
+        taken.setdefault(t, []).append(ivals[net])
+    fits = lambda t, lo, hi: t not in reserved and t not in block and all(hi + gap <= l or lo >= h + gap for l, h in taken.get(t, []))
+    for net, (lo, hi) in sorted(ivals.items(), key=lambda kv: (kv[1][0], kv[1][1], kv[0])):
+        if net in found:
+            continue
+        t = 0
+        while not fits(t, lo, hi):
             t += 1
-        ends[t], found[net] = hi, t
+        found[net] = t
+        taken.setdefault(t, []).append((lo, hi))
     return found
 
 
@@ -307,7 +380,8 @@ def main():
 
     # PCells, one cell a variant
     variants = {pcell_name(d[1], d[3], d[4], d[5]): (d[1], {"w": f"{d[3]}n", "l": f"{d[4]}n", "ng": str(d[5])}
-                                                      if d[1] != "rppd" else {"w": f"{d[3]}n", "l": f"{d[4]}n", "b": "0"})
+                                                      if d[1] in ("nmos", "pmos") else {"w": f"{d[3]}n", "l": f"{d[4]}n", "b": "0"}
+                                                      if d[1] in RES else {"w": f"{d[3]}n", "l": f"{d[4]}n"})
                 for r in rows for d in r[3]}
     taps = {}
     lib_path = out.with_name(out.stem + "_devices.gds")
@@ -331,11 +405,26 @@ def main():
     placed_rows = [(block, kind, bulk, place_row(items, cells)) for block, kind, bulk, items in rows]
 
     # pins a row: (net, x, source/drain, gate or rail, device); strips on the rail's net drop to it
+    def segments(placed):  # runs of devices on one bulk: one rail (and NWell) each
+        runs = []
+        for p in placed:
+            b = p["nets"].get("b")
+            if runs and runs[-1][0] == b:
+                runs[-1][1].append(p)
+            else:
+                runs.append((b, [p]))
+        return runs
+
     row_pins = []
     for block, kind, bulk, placed in placed_rows:
         pins = []
         for p in placed:
             g = p["geo"]
+            if kind == "cmim":
+                p["strip_nets"] = []
+                for x, t in g["pins"]:
+                    pins.append((p["nets"][t], p["xmap"](x), "cap", p))
+                continue
             strips = g["strips"] if not p["mirrored"] else g["strips"][::-1]
             names = ["s", "d"] * (len(g["strips"]) // 2 + 1)
             terminal = names[:len(g["strips"])]
@@ -343,13 +432,26 @@ def main():
                 terminal = terminal[::-1]
             p["strip_nets"] = [p["nets"][t] for t in terminal]
             for (x, y0, y1), net in zip(strips, p["strip_nets"]):
-                if net != bulk:
+                if net != p["nets"]["b"]:
                     pins.append((net, p["xmap"](x), "sd", p))
             if "g" in p["nets"]:
                 pins.append((p["nets"]["g"], p["gx"], "g", p))
-        if bulk not in SUPPLY:  # an NWell of its own net: the rail rises at the row's left end
-            pins.append((bulk, min(p["gx"] for p in placed) - 2 * COL, "rail", None))
+        runs = segments(placed)
+        for i, (b, run) in enumerate(runs):
+            if b is not None and b not in SUPPLY:  # an NWell of its own net: the rail rises at the row's outer end
+                right = i == len(runs) - 1 and i > 0
+                pins.append((b, max(p["gx"] for p in run) + 2 * COL if right else min(p["gx"] for p in run) - 2 * COL, "rail", None))
         row_pins.append(pins)
+
+    # mirrored pairs of nets: a latch's two sides, each pair within one block
+    all_nets = {n for pins in row_pins for n, *_ in pins}
+    mate = {}
+    for net in all_nets:
+        head, _, tail = net.rpartition("/")
+        for a, b in PAIRS:
+            if tail == a and (head + "/" + b if head else b) in all_nets:
+                other = head + "/" + b if head else b
+                mate[net], mate[other] = other, net
 
     # channels and trunks
     nrows = len(placed_rows)
@@ -375,31 +477,51 @@ def main():
         trunk_x[net] = (-1 if i == 0 else 1) * 750
         span[net] = (lo_m, hi_m)
     shields = [(x, (lo_m, hi_m)) for x in (-1500, 0, 1500)]
-    used += [(x, s) for x, s in shields] + [(trunk_x[n], span[n]) for n in MATCHED]
+    used += [(x, s, True) for x, s in shields] + [(trunk_x[n], span[n], True) for n in MATCHED]
+    for k, pins in enumerate(row_pins):  # a MIM's pin stack (Metal4 pad) in its row, under the trunks passing it
+        used += [(x, (k - 0.5, k - 0.5), True) for net, x, what, _ in pins if what == "cap"]
+    # a trunk of a mirrored pair and one of another net keep 2.5 um apart, so that no net runs
+    # close beside one side of a pair only; the first other net to pass a latch takes the axis
+    free_x = lambda x, lo, hi, sym: all(abs(x - ux) >= (500 if sym == usym else PAIR_KEEP) or s[1] < lo or s[0] > hi
+                                        for ux, s, usym in used)
     for net in sorted(span, key=lambda n: (-(span[n][1] - span[n][0]), n)):
         if net in trunk_x:
             continue
         xs = sorted(xs_of[net])
         want = xs[len(xs) // 2]
         lo, hi = span[net]
-        for step in range(0, 4000):
-            for x in (want + step * 500, want - step * 500):
+        other = mate.get(net) if mate.get(net) in span else None
+        for step in range(-1, 4000):
+            for x in (want + step * 500, want - step * 500) if step >= 0 else (0, 0):
                 x = round(x / 250) * 250
-                if all(abs(x - ux) >= 500 or s[1] < lo or s[0] > hi for ux, s in used):
+                if other:  # the mate's trunk at the mirror image, both free
+                    lo2, hi2 = span[other]
+                    if abs(x) >= 250 and free_x(x, lo, hi, True) and free_x(-x, lo2, hi2, True):
+                        break
+                elif free_x(x, lo, hi, False):
                     break
             else:
                 continue
             break
         trunk_x[net] = x
-        used.append((x, span[net]))
+        used.append((x, span[net], bool(other)))
+        if other:
+            trunk_x[other] = -x
+            used.append((-x, span[other], True))
 
     xmin = min(min(p["gx"] for p in placed) for *_, placed in placed_rows) - 3 * COL
     xmax = max(max(p["gx"] for p in placed) for *_, placed in placed_rows) + 3 * COL
+    for *_, placed in placed_rows:
+        for p in placed:
+            if p["kind"] == "cmim" or p["kind"] in RES:
+                xmin = min(xmin, p["xmap"](p["geo"]["box"][0]) - 1000, p["xmap"](p["geo"]["box"][2]) - 1000)
+                xmax = max(xmax, p["xmap"](p["geo"]["box"][0]) + 1000, p["xmap"](p["geo"]["box"][2]) + 1000)
     xmin = min(xmin, min(trunk_x.values()) - 3 * COL)
     xmax = max(xmax, max(trunk_x.values()) + 3 * COL)
     strap_l, strap_r = xmin - 1000 - STRAP, xmax + 1000 + STRAP
 
     # tracks a channel
+    seen_pairs = {}
     tracks = []
     for k, pins in enumerate(row_pins):
         ivals = {}
@@ -430,14 +552,39 @@ def main():
         for net, (lo, hi) in list(ivals.items()):
             if hi - lo < 500 and net not in fixed:
                 ivals[net] = (lo - 250, hi + 250)
-        free = left_edge([(n, lo, hi) for n, (lo, hi) in ivals.items() if n not in fixed], first=0, reserved=reserved)
+        pairs = []
+        for net in sorted(ivals):  # a mirrored pair: tracks of mirror-image extent, taken together
+            other = mate.get(net)
+            if other in ivals and net.rpartition("/")[2] in dict(PAIRS) and net not in fixed:
+                a, b = ivals[net], ivals[other]
+                lo, hi = min(a[0], -b[1]), max(a[1], -b[0])
+                ivals[net], ivals[other] = (lo, hi), (-hi, -lo)
+                pairs.append((net, other))
+        rank = lambda n: next(i for i, (a, b) in enumerate(PAIRS) if n.rpartition("/")[2] in (a, b))
+        pairs.sort(key=lambda ab: rank(ab[0]))  # outp/outn innermost
+        count = {}
+        for net, *_ in pins:
+            count[net] = count.get(net, 0) + 1
+        first = [a for a, _ in pairs]
+        for i, (a, b) in enumerate(pairs):  # the side that was the lower one so far (by its pins' track heights) goes above
+            if seen_pairs.get(a, 0) < 0:
+                pairs[i] = (b, a)
+        if pairs:  # the block's shields: as far left as any of it, to the vssa strap
+            r = max(max(-ivals[n][0], ivals[n][1]) for ab in pairs for n in ab)
+            if not reserved:
+                ivals["vssa#s0"] = (-r, strap_r)
+            ivals["vssa#s1"] = (-r, strap_r)
+        free = assign_tracks({n: v for n, v in ivals.items() if n not in fixed}, pairs, reserved)
+        for a in first:  # a's pins' track heights over its mate's, summed over the channels
+            seen_pairs[a] = seen_pairs.get(a, 0) + count.get(a, 0) * free[a] - count.get(mate[a], 0) * free[mate[a]]
         tracks.append({"ivals": ivals, "track": {**free, **fixed}, "matched": bool(fixed)})
 
     # vertical stacking
     y, well = 3000, None
     row_y = []
     for k, (block, kind, bulk, placed) in enumerate(placed_rows):
-        if kind == "pmos" and well and well[1] != bulk:  # NWells of two nets 1.8 um apart (NW.b1)
+        bulks = [b for b, _ in segments(placed)]
+        if kind == "pmos" and well and (well[1] != bulks or len(bulks) > 1):  # NWells of two nets 1.8 um apart (NW.b1)
             y = max(y, well[0] + 1800 + 240)
         base = y
         yd = base + TAP_W[kind] + TAP_GAP[kind]
@@ -448,32 +595,37 @@ def main():
         y = ch + n * TRACK + 600
         if kind == "pmos":
             y = max(y, top_dev + 310 + 1000)
-        well = (top_dev + 620, bulk) if kind == "pmos" else None
+        well = (top_dev + 620, bulks) if kind == "pmos" else None
     ytop, ybot = y + 1500, 1500
 
     # draw rows
     for k, (block, kind, bulk, placed) in enumerate(placed_rows):
         ry = row_y[k]
         yd = ry["yd"]
-        x0 = min(min(p["gx"], p["xmap"](p["geo"]["box"][0]), p["xmap"](p["geo"]["box"][2])) for p in placed) - 600
-        x1 = max(max(p["gx"], p["xmap"](p["geo"]["box"][0]), p["xmap"](p["geo"]["box"][2])) for p in placed) + 600
-        if bulk not in SUPPLY:
-            x0 = min(x0, min(p["gx"] for p in placed) - 2 * COL - 600)
-        # tap strip (kit PCell, rotated): its cell is made below; the rail covers it on Metal1
-        length = x1 - x0
-        tap = ("ntap1" if kind == "pmos" else "ptap1", TAP_W[kind], length)
-        taps.setdefault(tap, []).append((x0, ry["base"]))
-        rail_x0 = strap_l if bulk == "vdda" else x0
-        rail_x1 = strap_r if bulk == "vssa" else x1
-        rect(L["m1"], rail_x0, ry["base"], rail_x1, ry["base"] + TAP_W[kind])
-        if bulk in SUPPLY:
-            sx = strap_l + STRAP // 2 if bulk == "vdda" else strap_r - STRAP // 2
-            for i in (-1, 0, 1):
-                via("v1", sx + i * 480, ry["base"] + TAP_W[kind] // 2)
         ymax = max(yd + p["geo"]["top"] for p in placed)
-        if kind == "pmos":
-            rect(L["nwell"], x0 - 310, ry["base"] - 240, x1 + 310, ymax + 620)
-            rect(L["psd"], x0, yd - 300, x1, ymax + 180)
+        runs = segments(placed) if kind != "cmim" else []
+        for i, (bulk, run) in enumerate(runs):  # a rail (and an NWell) a run of one bulk
+            x0 = min(min(p["gx"], p["xmap"](p["geo"]["box"][0]), p["xmap"](p["geo"]["box"][2])) for p in run) - 600
+            x1 = max(max(p["gx"], p["xmap"](p["geo"]["box"][0]), p["xmap"](p["geo"]["box"][2])) for p in run) + 600
+            if bulk not in SUPPLY:
+                if i == len(runs) - 1 and i > 0:
+                    x1 = max(x1, max(p["gx"] for p in run) + 2 * COL + 600)
+                else:
+                    x0 = min(x0, min(p["gx"] for p in run) - 2 * COL - 600)
+            # tap strip (kit PCell, rotated): its cell is made below; the rail covers it on Metal1
+            length = x1 - x0
+            tap = ("ntap1" if kind == "pmos" else "ptap1", TAP_W[kind], length)
+            taps.setdefault(tap, []).append((x0, ry["base"]))
+            rail_x0 = strap_l if bulk == "vdda" else x0
+            rail_x1 = strap_r if bulk == "vssa" else x1
+            rect(L["m1"], rail_x0, ry["base"], rail_x1, ry["base"] + TAP_W[kind])
+            if bulk in SUPPLY:
+                sx = strap_l + STRAP // 2 if bulk == "vdda" else strap_r - STRAP // 2
+                for j in (-1, 0, 1):
+                    via("v1", sx + j * 480, ry["base"] + TAP_W[kind] // 2)
+            if kind == "pmos":
+                rect(L["nwell"], x0 - 310, ry["base"] - 240, x1 + 310, ymax + 620)
+                rect(L["psd"], x0, yd - 300, x1, ymax + 180)
         for p in placed:
             g = p["geo"]
             ref = gdstk.Reference(cells[p["cell"]]["cell"], (um(p["ox"]), um(yd)), rotation=3.141592653589793 if p["mirrored"] else 0,
@@ -481,14 +633,31 @@ def main():
             top.add(ref)
             st = yd + g["top"]
             p["st"], p["via_y"] = st, {}
+            if kind == "cmim":  # the two pins above the MIM, each a via stack down to Metal2
+                py = yd + g["pin_y"]
+                (xp, _), (xm, _) = g["pins"]
+                xp, xm = p["xmap"](xp), p["xmap"](xm)
+                tm = g["tm1"]
+                rect(L["tm1"], xp - 820, yd + tm[3] - 1000, xp + 820, py + 630)  # top plate tab (TM1.a 1.64 um)
+                rect(L["tv1"], xp - 210, py - 210, xp + 210, py + 210)
+                rect(L["m5"], xp - 310, py - 310, xp + 310, py + 310)  # island: 0.6 um from the bottom plate
+                rect(L["m5"], xm - 310, yd + g["box"][3] - 10, xm + 310, py + 310)  # bottom plate tab
+                for x in (xp, xm):
+                    p["via_y"][x] = py
+                    via("v4", x, py)
+                    rect(L["m4"], x - 150, py - 250, x + 150, py + 250)  # 0.15 um2 (M4.d)
+                    via("v3", x, py)
+                    rect(L["m3"], x - 150, py - 250, x + 150, py + 250)
+                    via("v2", x, py)
+                continue
             ends = list(zip(g["strips"], g["via_y"]))
             for ((sx, s0, s1), vy), net in zip(ends if not p["mirrored"] else ends[::-1], p["strip_nets"]):
                 x = p["xmap"](sx)
                 p["via_y"][x] = yd + vy
-                if net == bulk:
+                if net == p["nets"]["b"]:
                     rect(L["m1"], x - 80, ry["base"] + TAP_W[kind] - 10, x + 80, yd + s0 + 10)
                 else:
-                    if kind != "rppd":
+                    if kind not in RES:
                         rect(L["m1"], x - PAD, st - 2 * PAD - 70, x + PAD, st)  # 0.1 um2 (M1.d)
                     via("v1", x, yd + vy)
             if not g["fingers"]:
@@ -516,14 +685,14 @@ def main():
         for net, (lo, hi) in tr["ivals"].items():
             ty = track_y(k, tr["track"][net])
             rect(L["m3"], lo - PAD, ty - HW, hi + PAD, ty + HW)
-            base = net.rstrip("#")
+            base = net.split("#")[0]
             if base in SUPPLY:
                 sx = strap_r - STRAP // 2 if base == "vssa" else strap_l + STRAP // 2
                 for i in (-1, 0, 1):
                     via("v2", sx + i * 480, ty)
         for net, x, what, p in pins:
             ty = track_y(k, tr["track"][net])
-            if what == "sd":
+            if what in ("sd", "cap"):
                 y0 = p["via_y"][x]
             elif what == "g":
                 y0 = p["st"] + 310
@@ -531,7 +700,9 @@ def main():
                 y0 = row_y[k]["base"] + TAP_W[placed_rows[k][1]] // 2
                 rect(L["m1"], x - PAD, y0 - PAD, x + PAD, y0 + PAD)
                 via("v1", x, y0)
-            rect(L["m2"], x - HW, y0 - PAD, x + HW, ty + PAD)
+            # a pair's stubs all rise to the upper of its two tracks, so that both sides carry as much Metal2
+            top_y = max(ty, track_y(k, tr["track"][mate[net]])) if mate.get(net) in tr["track"] else ty
+            rect(L["m2"], x - HW, y0 - PAD, x + HW, top_y + PAD)
             via("v2", x, ty)
     for net, (lo, hi) in span.items():
         x = trunk_x[net]
@@ -546,7 +717,7 @@ def main():
             top.add(gdstk.Label(net, (um(x), um(y_hi - 200)), layer=LABEL["m4"][0], texttype=LABEL["m4"][1]))
     # shields of the matched trunks: vssa, tied to the vssa shield tracks of the pair's channels
     for x, (lo, hi) in shields:
-        ys = [track_y(k, t) for k in range(nrows) for n, t in tracks[k]["track"].items() if n.startswith("vssa") and tracks[k]["matched"]]
+        ys = [track_y(k, t) for k in range(nrows) for n, t in tracks[k]["track"].items() if n in ("vssa", "vssa#", "vssa##") and tracks[k]["matched"]]
         rect(L["m4"], x - HW, min(ys) - PAD, x + HW, max(ys) + PAD)
         for y in ys:
             via("v3", x, y)

@@ -10,10 +10,14 @@ Tables (each a small ngspice run in a scratch folder):
 The kit's Pelgrom constants are read from its mismatch model file.
 
 Rules (the plan's budgets, architecture.md):
-  input devices   pair sigma sqrt(2) A_VT / sqrt(W L) <= 1.5 mV of the 1.8 mV a path; L is
-                  a design choice (long, so the input saturates early and sets the stack
-                  current: NAND3 4 um, NOR3 1.5 um); W per finger rounded up to 0.25 um, two
-                  fingers a side (ABBA);
+  input devices   pair sigma sqrt(2) A_VT / sqrt(W L) <= 1.48 mV of the 1.8 mV a path (the
+                  non-input devices get 1.04 mV, summed in squares: review E2); L is a
+                  design choice of the shared-tail latches (short and wide, so that the
+                  inputs stay near weak inversion for pre-gain and still conduct at V_SW at
+                  slow: NAND3 0.5 um, NOR3 0.25 um); W per finger rounded up to 0.25 um,
+                  two fingers a side (ABBA). The latches' other sizes (tail, integration
+                  capacitors, cross devices) come from the contribution runs (make contrib)
+                  and the latch benches, not from this script;
   unit capacitor  vdac load p <= 4.5 % (5 % less 0.5 % held for extraction): C_tot >=
                   (comparator gates on vdac + estimated top-plate wire) / 0.045, with the
                   gates taken as Cox * gate area of the vdac-side inputs and detectors;
@@ -41,8 +45,8 @@ if not PDK_ROOT or not os.path.isdir(PDK):
 MODELS = os.path.join(PDK, "libs.tech/ngspice/models")
 OSDI = os.path.join(PDK, "libs.tech/ngspice/osdi")
 
-SIGMA_PAIR_MV = 1.5
-L_NAND_UM, L_NOR_UM = 4.0, 1.5
+SIGMA_PAIR_MV = 1.48
+L_NAND_UM, L_NOR_UM = 0.5, 0.25
 P_MAX = 0.045
 WIRE_TOP_FF = 100.0          # estimated routing over the array's top plate (cdac)
 DET_GATE_UM2 = 3 * 0.15 * 1.0 * 2   # range detector and V_LO gate: three 0.15 x 1 um each

@@ -32,9 +32,9 @@ def test_check_catches_a_changed_netlist(tmp_path):
     shutil.copytree(os.path.join(ROOT, "sizing"), dst / "sizing")
     f = dst / "ip" / "cmp_nand3.spice"
     txt = f.read_text()
-    assert "XM1a mp vin vssa vssa sg13_lv_nmos w=1.75u l=4u" in txt
-    f.write_text(txt.replace("XM1a mp vin vssa vssa sg13_lv_nmos w=1.75u l=4u",
-                             "XM1a mp vin vssa vssa sg13_lv_nmos w=1.5u l=4u"))
+    assert "XM1a mp vin tail vssa sg13_lv_nmos w=14u l=0.5u" in txt
+    f.write_text(txt.replace("XM1a mp vin tail vssa sg13_lv_nmos w=14u l=0.5u",
+                             "XM1a mp vin tail vssa sg13_lv_nmos w=13.5u l=0.5u"))
     r = subprocess.run([sys.executable, "sizing/size.py", "--check"], cwd=dst,
                        capture_output=True, text=True)
     assert r.returncode == 1 and "DIFFERS" in r.stdout

@@ -1,4 +1,4 @@
-// blk_seq: the bench sequencer of the decision bench. Not part of the IP.
+// blk_seq: the bench sequencer of the usertrim bench. Not part of the IP.
 // Runs in ngspice through d_cosim beside the transistor blocks; one clock cycle per probe.
 // Drives: vin as a 14-bit code (vin = VDD * vcode / 16384, a bench source through 5 kOhm),
 // the DAC's bottom pattern and top reset, the trim and the force pins. Reads: dout, sel.
@@ -38,52 +38,10 @@ module blk_seq (
         repeat (n) @(posedge clk);
     endtask
 
-    // the pattern of T units (greedy over the weights, as the controller's trials are)
-    function automatic logic [9:0] pattern(input int t);
-        int wts[10] = '{110, 64, 32, 16, 16, 8, 4, 2, 2, 1};
-        int left; pattern = '0; left = t;
-        for (int k = 0; k < 10; k++) if (wts[k] <= left) begin pattern[9-k] = 1'b1; left -= wts[k]; end
-    endfunction
-
     // the expected trip of DAC level t as a vin code: t * 2^14 / (256 (1 + p)), p in ppm
     function automatic int centre_of(input int t, input int gain_ppm);
         return (t * 64 * 64'd1000000) / (1000000 + gain_ppm);
     endfunction
-
-    // reset the top plate (one cycle, bottoms at VSSA), then apply T units
-    task automatic set_dac(input int t);
-        bot_b = '0; rst_b = 1'b1;
-        @(negedge clk); rst_b = 1'b0;
-        @(posedge clk); #0.05 bot_b = pattern(t);
-        @(posedge clk);
-    endtask
-
-    // trip point of dout against vin by bisection, one probe a cycle: the result is the
-    // lowest vcode that decides 1 (vin > vdac), within [lo, hi]
-    task automatic trip(input int lo0, input int hi0, input int nprobe, output int x);
-        int lo, hi, mid;
-        lo = lo0; hi = hi0;
-        for (int i = 0; i < nprobe; i++) begin
-            mid = (lo + hi) / 2;
-            #0.05 vcode = mid[13:0];
-            @(posedge clk);          // evaluated in the low half, held by the SR latches
-            if (dout) hi = mid; else lo = mid;
-        end
-        x = hi;
-    endtask
-
-    // V_SW in DAC units: the lowest T whose vdac gives sel = 1, by bisection over [lo, hi]
-    task automatic vsw(input int lo0, input int hi0, output int t);
-        int lo, hi, mid;
-        lo = lo0; hi = hi0;
-        while (hi - lo > 1) begin
-            mid = (lo + hi) / 2;
-            #0.05 bot_b = pattern(mid);  // the top floats: a new pattern moves it by charge
-            @(posedge clk); @(posedge clk);   // sel captured at the falling edge between
-            if (sel) hi = mid; else lo = mid;
-        end
-        t = hi;
-    endtask
 
     // one whole conversion by the controller at vcode; returns its code. vin is set in the
     // output cycle (11) of the conversion before, so the converted one sees it from its reset
@@ -114,59 +72,15 @@ module blk_seq (
         vcode = '0; bot_b = '0; rst_b = 1'b1; trim = 5'd16; fnand = 0; fnor = 0;
         use_ctrl = 0; c_rstn = 0;
         #1;
-        if ($test$plusargs("decision")) prog_sel = 1;
-        else if ($test$plusargs("usertrim")) prog_sel = 3;
+        if ($test$plusargs("usertrim")) prog_sel = 3;
         else prog_sel = 0;
         cycles(2);
         case (prog_sel)
-            1: run_decision();
             3: run_usertrim();
             default: $display("seq error no program");
         endcase
         $display("seq done %0d", ncyc);
     end
-
-    // decision: V_SW first (bisection over T with sel), then for each DAC level T (coarse
-    // points +t0=.. with +nt=N, then fine points t_sw + f_i with +f0=.. and +nf=M), the trip
-    // point by bisection (+nprobe probes, window +win codes about T*64/(1+gain_ppm/1e6)),
-    // then four timed probes at the trip -/+ +od codes, alternating so dout must move.
-    // Cycle count of a point: 2 (set_dac) + nprobe + 4; before the points: 2 + 2 + 14.
-    task automatic run_decision();
-        int nt, nf, np, win, od, gain_ppm, t, x, centre, tsw, f;
-        string key;
-        void'($value$plusargs("nt=%d", nt));
-        void'($value$plusargs("nf=%d", nf));
-        void'($value$plusargs("nprobe=%d", np));
-        void'($value$plusargs("win=%d", win));
-        void'($value$plusargs("od=%d", od));
-        void'($value$plusargs("gain_ppm=%d", gain_ppm));
-        set_dac(128);
-        vsw(64, 192, tsw);
-        $display("seq vsw %0d %0d", tsw, ncyc);
-        for (int i = 0; i < nt + nf; i++) begin
-            if (i < nt) begin
-                key = $sformatf("t%0d=%%d", i);
-                void'($value$plusargs(key, t));
-            end else begin
-                key = $sformatf("f%0d=%%d", i - nt);
-                void'($value$plusargs(key, f));
-                t = tsw + f;
-            end
-            // vin goes to the expected trip before the DAC is set, so the first probe does
-            // not follow a step of vin (docs/failures.md 22)
-            centre = centre_of(t, gain_ppm);
-            #0.05 vcode = centre[13:0];
-            set_dac(t);
-            trip(centre - win, centre + win, np, x);
-            $display("seq trip %0d %0d %0d", t, x, ncyc);
-            for (int j = 0; j < 2; j++) begin
-                #0.05 vcode = x - od; @(posedge clk);
-                $display("seq timed %0d 0 %0d %0d %0d", t, dout, sel, ncyc);
-                #0.05 vcode = x + od; @(posedge clk);
-                $display("seq timed %0d 1 %0d %0d %0d", t, dout, sel, ncyc);
-            end
-        end
-    endtask
 
     // usertrim: the user's trim procedure through the pins alone (review C1): force pins,
     // vin and the code. The controller converts (lean = 0). With fnand = 1 the input at which
