@@ -196,3 +196,55 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
     for each mV of a cross device's threshold (first-cut offset contributions), and the drawn
     routing is not mirrored: cmp_nor3's outp carries 33.2 fF against outn's 28.6 fF. Fix: the
     new latches, whose input pairs steer (items below), and balanced latch routing.
+30. **The NOR3 first-cut trim stepped 3 mV a code and followed the input's gm/ID** (review R6;
+    first cut). Cause: a current into the drain node acts through 1/gm. Fix: a back-gate trim:
+    each NOR3 input pair in an NWell of its own, the two wells biased a few taps below vdda from
+    a resistor ladder on vdda (a fixed fraction of VDDA a tap), so the step is the body
+    coefficient times a ratio of VDDA. Attempt 1 (all-rhigh ladder, 1 uA): 0.543 mV a code at
+    1.2 V, 27 C, but -13.7 % at slow and +15.2 % at fast against the plan's 11 % (n - 1 rises
+    with temperature and adds to VDDA's 10 %); without well capacitors it was not monotonic
+    (the stack nodes kicked the two wells apart through their junctions). Attempt 2 (the
+    present design): 28 % of the ladder in rppd, whose temperature slope cancels n - 1's, 3.5 uA
+    through 343 kOhm, 1u tap switches, 0.3 pF on each well: 0.542 mV a code at tt, -6.1 % at
+    slow, +2.0 % at fast (latch bench, schematic; codes 0 / 8 / 16 / 24 / 31 monotonic). It
+    rests on the resistor corner moving with the MOS corner: a slow MOS with fast resistors is
+    estimated near -13 %, not simulated. On the extracted core char measures 0.75 mV a code at tt
+    (nominal), over the 0.5 to 0.6 mV budget (pending: trim_step).
+31. **The trim's well bias settled in hundreds of ns** (attempt 1: the trip +1.24 mV after 10 ns,
+    -1.21 mV after 93 ns against +0.60 mV settled; every bench starts from uic). Fix: the lower
+    ladder impedance and smaller well capacitors of attempt 2: within 0.05 mV two evaluating
+    edges after a code change and seven after a uic start at tt, slow and fast (schematic);
+    char waits two cycles after each trim change, its SAR search three cycles a bit.
+32. **The shared-tail PMOS latch still leaves 2.4 to 3.4 mV of non-input sigma at 0.1 V** (NOR3
+    latch bench, schematic, delvto sum: 2.79 mV tt, 2.26 slow, 3.70 fast against the 1.8 mV
+    design target). Cause: with the gates at 0.1 V the tail node sits near 0.75 V; mp and mn
+    reach it before the cross PMOS conduct, the inputs go into triode and the cross devices
+    decide. Wider or stronger cross devices, their bulk on the source and a stronger tail each
+    made it worse. Not fixed: a double-tail latch, or 4x the cross PMOS area within the slow
+    decision's slack, are the next attempts (pending latch_budgets).
+33. **The NAND3 cross NMOS decide at the top of the range** (contribution bench, first
+    shared-tail variant: XM3 0.71 per mV at tt 1.1 V, sigma 5.7 mV). Cause: the input drains fell
+    onto the tail node within 0.3 ns. Fix: 55 fF of MIM on each input drain and a weaker tail
+    (0.33 to 0.50 per mV; sigma 2.19 mV tt, 1.88 slow, 2.62 fast at VDD - 0.1 V, schematic).
+34. **The decision took 10.5 ns at slow on the extracted core** (core_decision, slow, NAND3 path
+    just above V_SW; the row is 10 ns). Cause: the minimum SR latches' series devices charged the
+    extracted dnand and dnor wires (56 and 51 fF) and the mux. Fix: SR latches and their last
+    buffer stage 2 to 3 times wider (9.15 ns at slow; a 1.5x stronger NAND3 tail gave 8.05 ns
+    but raises the top-of-range offset, so it was not taken).
+35. **A pulse clock's corners stopped the resumed transient at fast** ('timestep too small' at
+    the clock buffer's inner node, core_decision at fast). Cause: a resumed run loses the
+    pulse's breakpoints. Fix: the stop/resume benches make their bench clock without corners
+    (a tanh of a sine, about 0.35 ns edges) ahead of the kit clock buffer.
+36. **The lumped array was first driven at its top plate** (char and core_decision, this stage),
+    which replenished the latches' kick charge through 250 Ohm, unlike the real array, whose top
+    plate floats. Fix: the bench source drives the bottom plate through the drivers' resistance
+    and the top plate floats; each new level gets a settling cycle and one correction of the
+    source by what the top plate missed.
+37. **Layout: Act.b at the axis, M1.d, M4.c1, MIM pin pads under their minimum area, an input
+    pair drawn twice, dummies that broke the mirror image, and a clock-loaded cross row**
+    (`signoff run signoff/cmp_core.toml --only drc,lvs,pex`, layout/cmp_core.py). Fixes in the
+    script: 0.55 um between strips of different devices, 0.29 x 0.36 um landings, trunks past
+    their vias, 0.3 x 0.5 um MIM pads, a device placed twice stops the script, a dummy copies the
+    neighbour nearer the axis, the tail in a row of its own, opposite ABBA orders in the two
+    cross rows, nested latch-pair tracks between vssa shields: latch pairs within 1.5 % (NOR3
+    outp / outn 15.5 / 15.6 fF, first drawing 33.2 / 28.6 fF).
