@@ -16,7 +16,7 @@ $(BUILD)/rtl/%.vvp: benches/cosim/%.sv $(RTL)
 	iverilog -g2012 -s $* -o $@ $^
 
 # one conversion run at tt: codes against the input
-demo: rtl
+demo: rtl layout
 	signoff sim signoff/snorad.toml demo --corner tt
 	@grep -h '^#' $(BUILD)/signoff/snorad.sim.demo/spec/demo/tt/command.log
 
@@ -27,7 +27,7 @@ unit: rtl
 	$(PYTHON) -m pytest -q tests
 
 # the project's own benches that no row judges but CI runs: out-of-range inputs at tt
-own: rtl
+own: rtl layout
 	signoff sim signoff/snorad.toml outrange --corner tt
 
 signoff: rtl layout
