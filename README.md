@@ -11,87 +11,183 @@ SystemVerilog controller runs ten decisions a conversion, leaning the redundancy
 input's motion, and adds the decided weights into the code. A 24 MHz clock gives twelve
 cycles a conversion: a reset, ten decisions and an output.
 
-This is the first cut: every block as transistors, the controller in the loop, converting at
-the typical corner. Corners, mismatch and layout, the real-number model, the rest of the logic
-and the datasheet come in later stages (signoff/pending lists what is not met or not built).
+This is the second stage: shared-tail latches whose input pairs steer the decision, a
+back-gate offset trim ratiometric to VDDA, and the comparator core drawn (layout/cmp_core.py),
+extracted and simulated by every bench. The real-number model, the logic bench, the flow and
+the datasheet come next (signoff/pending lists what is not met or not built).
 
 ## Block diagram
 
 ```
- vin --(user's 5k)--+--------------------------------------------------------+
-                    |   cmp_core (ip/cmp_core.spice)                          |
-                    |  +-----------+ dnand                                    |
-                    +->| cmp_nand3 |------+   +--------+                      |
+ vin --(user's 5k)--+----------------------------------------------------------+
+                    |   cmp_core (ip/cmp_core.spice, drawn: layout/cmp_core.py)  |
+                    |  +-----------+ dnand                                       |
+                    +->| cmp_nand3 |------+   +--------+                         |
                     |  +-----------+      +-->| mux_tg |--dout--> snorad_ctrl (rtl/)
                     |  +-----------+ dnor +-->| (y = a |    code<7:0>, valid, chan<1:0>
                     +->| cmp_nor3  |------+   | if sel)|    trim<4:0> passes through
-                    |  +-trim<4:0>-+          +---^----+          |
-          vdk --5k--+ (matched to vin's source)   | sel           |
-           |        V_LO gate: NAND3 latch held   |               |
-           |        in reset below ~0.4 V         |               |
+                    |  +-trim<4:0>-+          +---^----+
+          vdk ------+  (a port of cmp_core)       | sel
+           |           V_LO gate: NAND3 latch held in reset below ~0.4 V; fnand gated by it
+          XRk 5k (snorad_afe, matched to vin's source)
+           |                                      |
    vdac ---+----------------> range_det ----------+ (falling-edge flop;
-     ^                         fnand / fnor force sel (test pins)  |
+     ^                         fnand / fnor force sel (test pins))
      | top   cdac: 110 64 32 16 16 8 4 2 2 1 (+1 dummy) units of cap_cmim
      +-- rst_top to VSSA      bottoms <- dac_drv (non-inverting, on VDDA) <- bot<9:0>
 ```
 
+Both latches are StrongARM-order latches: one clocked tail shared by the two input stacks,
+the input drains reset to the far rail, an integration MIM capacitor on each input drain for
+pre-gain, then the cross pairs; three inverters a side and an SR latch hold the decision. The
+NOR3 input pairs sit in NWells of their own; the trim sets the two well voltages from a
+resistor ladder on VDDA (offset binary, 16 = no correction).
+
 Files: ip/ (one block a file: cmp_nand3, cmp_nor3, range_det, mux_tg, cdac, dac_drv; the
-parents cmp_core and snorad_afe), rtl/snorad_ctrl.sv (the controller), sizing/size.py (the
-first-cut sizes from the budgets and kit tables), benches/ (the transistor benches: char,
-decision, ramp, dc9, power, memory, demo; the bench wiring in benches/common and the d_cosim
-Verilog in benches/cosim: the controller's wrapper and the block benches' sequencer), measure/fit.py (gain and offset fit), tests/ (the project's own tests),
-signoff/ (the sign-off configuration, the locked limits and the pending list), docs/
-(review.md: the review findings and their runs; failures.md: design failures, cause and fix).
+parents cmp_core and snorad_afe), layout/cmp_core.py (the drawn core, from the schematic
+netlists), rtl/snorad_ctrl.sv (the controller), sizing/size.py (input pairs, unit capacitor,
+drivers from the budgets and kit tables), benches/ (char, core_decision, kick, dc9, ramp,
+power, outrange, memory, contrib, usertrim, forced, step3, demo; the converter wiring in
+benches/common and the d_cosim Verilog in benches/cosim), crossings/ (`make crossings`),
+measure/fit.py, tests/ (the project's own tests; tests/faults/ the planted faults), signoff/
+(the two configurations, the locked limits and the pending list), doc/ (design_review.rst: the
+review findings, their tests and results; failures.md: design failures, cause and fix;
+offset_contributions.md and crossings.md: generated records; cmp_core_layout.png).
 
-## Results (first cut)
+## Results (second stage)
 
-Every figure comes from the schematic (kit devices, estimated wire loads as kit capacitors),
-not from an extracted layout, and from the run named beside it.
+Figures on the extracted core (`signoff extract`, capacitance only) unless named, nominal
+sample unless named. The CI run's figures at the last commit are in CI_RESULTS below.
 
-All figures below come from one run: `.ci/run` on a clean clone of commit cb05ad1 (the CI
-run of 2026-12-24, `signoff run signoff/snorad.toml`), on the schematic. "Met" and "pending"
-are signoff's verdicts on the specification's rows; signoff/pending says why each open row is
-open.
-
-| row (limit) | tt | slow | fast | status |
+| figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| decision_time, clock edge to decision, mux included (<= 10 ns) | 3.51 ns | 9.17 ns | 2.46 ns | met |
-| dc_function, nine DC levels, worst \|code - fit\| (<= 1.5 LSB) | 0.70 LSB | 0.44 LSB | 0.71 LSB | met |
-| ramp_tracking, rising and falling ramps (<= 2.5 LSB, tt) | 1.38 LSB (rise 1.38, fall 1.38; the ideal controller's worst at the same phase: 1.38, 1.38) | - | - | met |
-| power, converting at 2 MS/s (<= 80 uW, tt) | 28.3 uW | - | - | met |
-| offset_sigma_* (<= 3 mV, 30 samples a corner) | not measured: 76 of 90 char runs had a path that did not decide within reach (52 at 0.1 V on NOR3); over the 14 complete samples NAND3 sigma 6 to 46 mV, NOR3 14 to 147 mV (tt, slow, fast) | | | pending |
-| offset_diff_trimmed (<= 1.5 mV) | not measured (same runs); complete samples up to 55.9 mV after the held trim; nominal tt 1.39 mV | | | pending |
-| model, logic and flow rows | not built (third stage) | | | pending |
+| decision time, worst over CM 0.1 V to VDD - 0.1 V (row <= 10 ns) | 7.06 ns (before the SR latches were widened) | 9.15 ns | | core_decision, `signoff sim signoff/cmp_core.toml core_decision` |
+| V_SW | 622 mV | 519.8 mV | | char |
+| offsets NAND3 sw / mid / top | +0.33 / -1.83 / -2.04 mV | -0.31 / -1.85 / -1.55 mV | | char, `--samples 0`, before the SR latches were widened |
+| offsets NOR3 bot / mid / sw | +5.37 / +3.00 / +1.37 mV | +6.28 / +2.32 / +0.19 mV | | the same runs |
+| trim step at 1.2 V, 27 C / at the corner | 0.745 / 0.745 mV a code | 0.667 / 0.620 mV | | the same runs |
+| trim code, residue at V_SW (dos_trim_mv) | 16, 0.99 mV | 16, 0.44 mV (0.33 mV at the search conditions' V_SW level) | | the same runs |
+| kick on vin / vdk at the evaluate edge, 0.1 / 0.36 / 0.62 / 1.1 V | 69 / 51 / 35 / -79 mV (vin and vdk within 6 mV of each other; vin - vdk moves 2.6 to 4.1 mV in the first ns) | | | kick, `signoff sim signoff/cmp_core.toml kick --corner tt`, before the SR latches were widened |
+| layout | 91.5 x 243.0 um, 212 devices, DRC clean, LVS match, wiring 1194 fF | | | `make layout`, `signoff run signoff/cmp_core.toml --only drc,lvs,pex` |
 
-Other figures of the same run: V_SW 623.5 / 532.9 / 730.3 mV (decision, tt / slow / fast);
-sel 0 at 0.1 V and 1 at VDD - 0.1 V at every corner (R3); DC gain 223.9 / 247.0 / 206.1 codes
-a volt and offset -2.0 / -1.8 / -2.9 codes; code at VDD - 0.1 V 244 / 240 / 248 (R4); the
-nine codes identical with the controller's clock shifted by -2 and +2 ns at every corner (R7);
-vdac from -15.4 mV to 1237 mV over the conversions (fast, the widest; R2); range detector
-with vdac parked at V_SW 2.61 uW (R12); ramp slope 61.9 mV/us, 0.58 LSB a cycle. The char
-bench's nominal sample at the final commit (`signoff sim signoff/snorad.toml char --corner tt
---samples 0`, schematic): NAND3 offsets -0.26 / -0.95 / -1.40 mV at V_SW / midway / VDD - 0.1 V,
-NOR3 +3.27 / +1.93 / +1.07 mV
-at 0.1 V / midway / V_SW, trim step 3.02 mV a code, residue after the search 1.36 mV (tt);
-slow 3.22 mV a code (run before the inner-node resets of doc/failures.md 23).
+Latch-alone figures, schematic (the latch benches of the helpers' design runs, recorded in
+doc/failures.md 30 to 34 and doc/offset_contributions.md):
+- NAND3 offset sigma predicted from each device's shift (delvto, factuo, dL, dW summed in
+  squares, `make contrib`): 1.55 / 1.63 / 2.19 mV at V_SW / midway / VDD - 0.1 V (tt), 1.50 /
+  1.56 / 1.88 mV (slow), 1.62 / 1.71 / 2.62 mV (fast; midway at 0.915 V).
+- NOR3 (delvto sum): 2.79 / 1.72 / 1.55 mV at 0.1 V / midway / V_SW (tt), 2.26 / 1.59 / 1.49
+  (slow), 3.70 / - / 1.71 (fast); eight full mismatch seeds gave 2.10 mV at tt 0.1 V.
+- Trim: 0.542 mV a code at tt, -6.1 % at slow, +2.0 % at fast (V_SW of each corner); monotonic;
+  static current 3.5 uA at tt. Settles within 0.05 mV two edges after a code change.
+- Decision (latch alone, 2 mV past the trip, to dn's last crossing): NAND3 4.42 / 6.48 / 3.63 ns
+  at V_SW (tt / slow / fast); NOR3 3.01 / 5.87 / 2.03 ns at V_SW. No SR latch saw both inputs
+  set. Memory (after a 1 against after a 0): at most 0.016 mV (the bench's step) at tt.
+- Energy a decision, latch with its clock load: NAND3 0.58 to 0.78 pJ, NOR3 0.36 pJ (tt).
 
-Run times of that CI run (8 cores, benches and samples in parallel): 52 min wall time in all;
-summed run time a bench: char 335 min (90 runs), dc9 26 min (3), decision 25 min (3), ramp
-9 min (1), power 1.4 min (1). The plan's aim of 30 minutes (R9) is missed, by char.
+The user's trim procedure by codes (`make usertrim`, C1) gave the same code as char's search on
+the first-cut latches at tt (code 15 both; residue by codes -2.27 mV with the first cut's 3 mV
+step); not yet run on the second-stage latches.
+
+The first stage's results (first-cut latches, schematic) are in the history of this file; the
+first cut's block figures, still valid for the blocks that did not change:
+
+range_det:
+
+```
+First-cut figures, from this schematic (no layout, no extraction), plain ngspice;
+decks of the detector's block runs, named in brackets:
+  V_SW (det 50 % point, DC sweep of vdac, 0.1 mV steps) [vsw_tt/slow/fast.sp]
+    tt 0.623 V (0.519 VDD), slow 0.537 V (0.497 VDD), fast 0.729 V (0.552 VDD)
+    tt with mismatch, seeds 1 to 10: 0.618 to 0.627 V, sigma ~2.8 mV [mc_vsw.sh]
+  supply power, vdac held at V_SW, two-cycle transient average, tt: 2.60 uW
+    (1.6 uW at V_SW -+ 5 mV, 0.12 uW far from V_SW: clock only) [pwr_tt.sp]
+    static DC peak with clk high, tt: 3.47 uA (4.2 uW) in a 10 uV wide band
+    at V_SW [vsw_tt.sp]; fast 6.1 uA (8.0 uW), slow 0.47 uA [vsw_fast/slow.sp]
+  gate load on vdac (AC, 1 MHz), tt: 6.4 fF at 0.1 V, 12.1 fF at 0.6 V (at
+    V_SW, Miller of stage 1), 7.4 fF at 1.1 V; fast <= 10.7 fF [vsw_*.sp]
+  clk pin load, tt: 0.6 to 0.7 fF [clkcap_tt.sp]
+  sel timing, slow, vdac stepped at the rising edge through 270 Ohm into 7.6 pF
+    cap_cmim (settles a 0.6 V step to 0.1 LSB in 15 ns) [sel_slow.sp, an_sel.py]:
+    det settled before the falling edge by 2.3 ns (+10 mV) and 3.2 ns (-10 mV),
+    6.8 / 7.5 ns at -+20 mV, >= 13.5 ns at -+100 mV; at -+2 mV and -+5 mV det
+    is NOT settled at the edge (sel late by one cycle, inside the row overlap).
+    tt: settled >= 3.1 ns before the edge from -+5 mV on [sel_tt.sp].
+  flip-flop, slow: clk-to-sel 0.38 ns (sel rising), 0.76 ns (sel falling);
+    setup (det rising, forced through fnand) between 0.13 and 0.33 ns;
+    tt: 0.22 / 0.51 ns, setup between 0.09 and 0.29 ns [force_slow/tt.sp, an_force.py]
+  power-up with sel = 1 and vdac = 0: sel = 0 after the first falling edge;
+    fnand = 1 gives sel = 1 at vdac = 0.1 V, fnor = 1 gives sel = 0 at vdac = 1.0 V,
+    each only after a falling edge (slow and tt) [force_slow/tt.sp]
+```
+
+mux_tg:
+
+```
+First-cut figures, from this schematic (no layout, no extraction), plain ngspice;
+decks of the detector's block runs, named in brackets. a and b driven
+by two sg13g2_inv_1 in series, y loaded by sg13g2_buf_1 plus 10 fF cparasitic:
+  a -> y (sel = 1), b -> y (sel = 0), 50 % to 50 %:
+    tt 0.14 / 0.12 ns (rise / fall), slow 0.24 / 0.21 ns [mux_tt.sp, mux_slow.sp]
+  load on a latch's dn (AC, 1 MHz), tt: 3.1 to 3.3 fF when selected, 0.53 fF when
+    not selected; slow 3.1 to 3.3 fF selected [muxcap_tt.sp, muxcap_slow.sp]
+```
+
+cdac:
+
+```
+First-cut figures from the schematic (estimated wire loads, comparators as a 240 fF stand-in),
+plain-ngspice decks of the DAC part's run: cap_tt.sp, conv_tt.sp, conv_fast.sp, conv_slow.sp,
+droop_fast.sp, droop_tt.sp. tt unless named.
+  C_u 29.74 fF, C_tot 7.614 pF (cap_tt.sp, AC; 6.873 pF at cap bcs, 8.356 pF at cap wcs)
+  own top-plate load 102.7 fF = 1.35 % of C_tot: 100 fF estimated wiring, 2.7 fF of the reset
+    switch; with the comparators' 240 fF, p = 4.50 % (cap_tt.sp, conv_tt.sp)
+  vdac against T VDDA/(256 (1+p)) over three conversions: -0.074 LSB at every trial, the reset's
+    charge injection (conv_tt.sp); injection -0.071 LSB tt, -0.080 fast, -0.067 slow
+    (droop_tt.sp, droop_fast.sp, conv_slow.sp)
+  droop of a held trial over ten cycles at fast (ff, 1.32 V, 85 C, cap bcs): -0.081 LSB at
+    trial 255, -0.050 LSB at 128; tt -0.001 LSB (droop_fast.sp, droop_tt.sp)
+  reset: residue at the end of cycle 0 below 0.001 LSB at tt, fast and slow in steady
+    conversion; from a 0.3 V residue 0.025 LSB tt, 0.007 fast, 0.30 LSB slow (conv_*.sp)
+  vdac stays within -1.3 mV and VDDA - 42 mV through the conversions at tt, fast, slow
+```
+
+dac_drv:
+
+```
+First-cut figures from the schematic, driving cdac (estimated wire loads, 240 fF comparator
+stand-in) from sg13g2_buf_1 buffers; plain-ngspice decks of the DAC part's run:
+  settling to 0.1 LSB after the clock edge at slow: 6.5 ns worst (127 -> 128, MSB flip, every
+    plate toggles), 4.5 ns for 0 -> 164; tt 4.3 ns worst (settle_slow.sp, settle_tt.sp);
+    the clock edge is the start of the buffers' input edge (controller clock-to-Q not included)
+  energy from VDDA, drivers + DAC, a conversion at tt: 5.6 pJ (code 255) to 11.0 pJ
+    (code 0, the largest by charge bookkeeping over all codes), 11.3 to 22.0 uW at 2 MS/s
+    (conv_tt.sp); fast 12.1 pJ at code 0 (conv_fast.sp)
+  drivers alone, unloaded (gates, junctions, shoot-through): 0.18 to 0.29 pJ a conversion
+    at tt (drvonly_tt.sp)
+```
 
 ## Commands
 
 - `make demo`: a conversion run at the typical corner (`signoff sim signoff/snorad.toml
-  demo --corner tt`), printing the codes against the input. The codes run about 4.5 % above
-  vin * 256 / VDD by design: the top plate's load p scales every trial (ip/cdac.spice); the
-  DC bench's gain and offset fit takes it out. At tt: 0.1 V gives 21, 0.6 V 132, 1.1 V 244.
-- `signoff sim signoff/snorad.toml memory --corner tt`: the latches' memory bench (how far a
-  decision moves the next trip point); no row judges it, so `signoff run` leaves it out.
+  demo --corner tt`, on the extracted core), printing the codes against the input. The codes
+  run about 4.5 % above vin * 256 / VDD by design: the top plate's load p scales every trial
+  (ip/cdac.spice); the DC bench's gain and offset fit takes it out. Printing each code's error
+  against the DC bench's fitted line is not built yet (it prints the error against the ideal
+  line).
 - `make test`: what CI runs: the project's own tests (pytest: the fit, the sizing check, the
-  controller in Icarus), then `signoff run signoff/snorad.toml`, whole.
+  controller in Icarus, the contribution and crossings arithmetic), the out-of-range bench at
+  tt, then `signoff run` whole on signoff/cmp_core.toml (DRC, LVS, extraction, the core's
+  decision time, its two faults) and signoff/snorad.toml.
+- `make layout`: the core's GDS (build/gds/cmp_core.gds, never committed).
+- Outside CI: `make contrib` (each latch device's share of the offset variance, tt and slow,
+  into doc/offset_contributions.md), `make crossings` (doc/crossings.md), `make usertrim` (the
+  user's trim procedure by codes against char's search, review C1), `make forced` (forced
+  conversions, review D3), `signoff sim signoff/snorad.toml memory --corner tt` (the latches'
+  memory), `signoff sim signoff/cmp_core.toml kick --corner tt` (the evaluate edge's kick).
 
 The project needs the tool `signoff` (on this machine's PATH) for its sign-off; it judges
 every row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is
-signed off; this first cut ends `SIGNOFF OPEN`, with what is open in signoff/pending.
-Also used: ngspice 45 with d_cosim (Icarus), Icarus Verilog, Python 3 with pytest and numpy,
-and the IHP SG13G2 kit under $PDK_ROOT.
+signed off; this stage ends `SIGNOFF OPEN`, with what is open in signoff/pending.
+Also used: ngspice 45 with d_cosim (Icarus), Icarus Verilog, KLayout's Python module and gdstk
+(the layout), Magic and Netgen (through signoff), Python 3 with pytest and numpy, and the IHP
+SG13G2 kit under $PDK_ROOT.
