@@ -48,6 +48,7 @@ import snorad_bench as sb
 # stop / resume loses the source's breakpoints); trap gave the same trips as gear at reltol
 # 1e-4 within 0.06 mV on the nominal tt sample, at 40 % of its cost
 OPTIONS = "reltol=1e-3 method=trap"
+OPTIONS_RETRY = "reltol=1e-3 method=gear"
 VSW_FRAC = 0.52            # coarse V_SW estimate, a fraction of VDD (tt 0.519, ss 0.497, ff 0.552)
 VSW_HALF_V = 0.048         # V_SW bisection: +-48 mV about the estimate, 6 probes of 2 cycles
 STEP_NOM_V = 0.55e-3       # the trim's nominal step at 1.2 V (scales with VDD): SAR margin
@@ -271,9 +272,16 @@ def search_header(path, out):
 def char_run(e, name, vsup, **kw):
     """One session of the char program; returns {bisection: (trip, top, edge)}, the code."""
     prog = program(vsup, **kw)
-    out = sb.run(e, name, sb.deck(e, name, deck_body(e, vsup, prog, kw.get("held_trim", 16),
-                                                     e.get("vin_source", "rppd")),
-                                  options=OPTIONS))
+    body = deck_body(e, vsup, prog, kw.get("held_trim", 16), e.get("vin_source", "rppd"))
+    try:
+        out = sb.run(e, name, sb.deck(e, name, body, options=OPTIONS))
+    except sb.BenchError as err:
+        # a resumed trapezoidal run can stop with 'timestep too small' at the clock buffer
+        # (4 of 90 CI samples at one commit); the same program is run again with gear
+        if "timestep too small" not in str(err).lower():
+            raise
+        print(f"# {name}: {err}; run again with {OPTIONS_RETRY}")
+        out = sb.run(e, name + "_gear", sb.deck(e, name, body, options=OPTIONS_RETRY))
     if not re.search(r"^char done\s*$", out, re.M):
         raise sb.BenchError(f"{name}: the program did not finish")
     res = {}

@@ -41,8 +41,9 @@ Vfnor fnor 0 0
 XC vin vdk top clk t4 t3 t2 t1 t0 fnand fnor dout sel dnand dnor vdda 0 cmp_core
 XBd doutb dout vdda 0 sg13g2_buf_1
 
-* trapezoidal: gear stopped with 'timestep too small' at a clock edge after a resume
-.option reltol=1e-3 method=trap
+* trapezoidal: gear stopped with 'timestep too small' at a clock edge after a resume;
+* reltol 3e-4: at 1e-3 trap stopped so at the clock buffer in one CI run (decision, tt)
+.option reltol=3e-4 method=trap
 * the program's length bounds the transient: 2 + 12 + 1 + 13 x (2 + 8 + 11 + 4) = 340 cycles at most
 .tran 0.5n 14250n uic
 

@@ -36,7 +36,7 @@ Vfnor fnor 0 0
 XC vin vdk top clk t4 t3 t2 t1 t0 fnand fnor dout sel dnand dnor vdda 0 cmp_core
 XBd doutb dout vdda 0 sg13g2_buf_1
 
-.option reltol=1e-3 method=trap
+.option reltol=3e-4 method=trap
 .tran 0.1n 525n uic
 
 .control

@@ -35,6 +35,8 @@ def main():
            f"Vclk clksrc 0 pulse(0 {{vdd}} {sb.PERIOD_NS / 2 - 0.1:.4f}n 0.2n 0.2n "
            f"{sb.PERIOD_NS / 2 - 0.2:.4f}n {sb.PERIOD_NS:.4f}n)",
            "Vddd vddd 0 {vdd}", "XBclk clk clksrc vddd 0 sg13g2_buf_1",
+           # range_det's schematic (the drawn core is extracted flat, so it has no subcircuit)
+           sb._inline("ip/range_det.spice"),
            "XDP vpark clk z z selp vddet 0 range_det",
            ".control", "set num_threads=1",
            f"dc Vpark {0.35 * vdd:.4f} {0.65 * vdd:.4f} 0.25m",
