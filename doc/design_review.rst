@@ -1,27 +1,178 @@
-# Review table
+SNORAD review table
+===================
 
-Each finding of the plan's design review (R1 to R13) and of the second review (C1, C2), with
-the test or run that covers it in this project, and its result as far as it was run. All
-results are from the schematic (first cut, estimated wire loads) at tt unless named; none is
-from an extracted layout. "Not yet run" says which stage runs it.
+Each finding of the plan's reviews, as the review cases named them: R1 to R13 (first review),
+C1 and C2 (second review's cases), D1 to D6 (revision 2), E1 to E5 (the stage-2 and stage-3
+work orders). For each: the failing case, its severity, the fix in the design or the reason for
+none, the test or run that covers it, and its result as issue 6 leaves it. Severity: critical
+(the converter does not convert), major (a row of the specification fails), minor (a budget,
+a cost or a later part). Results name their run and whether they come from the schematic or
+the extracted core; "not yet run" names the part that runs it. The CI run meant is the run of
+.ci/run on a clean clone at the commit that closed issue 6's session (see the README).
 
-| id | finding, in short | test or run here | result |
-|---|---|---|---|
-| R1 | latches must evaluate with clk low | decision bench (benches/decision.py) times every decision from the falling edge of clk at the IP's pin, 2 mV past a trip point found by bisection, 13 DAC levels from 0.1 V to VDD - 0.1 V, finer about V_SW | met at every corner: tdec_ns 3.51 ns tt, 9.17 ns slow, 2.46 ns fast (`signoff sim ... decision`, schematic, commit of the inner-node reset; the CI run repeats them: see the README). Found on the way: doc/failures.md 20 to 23 |
-| R2 | vdac must stay between -20 mV and VDD; bot = 1 puts a plate at VDDA | ramp and dc9 print vdac_min_mv and vdac_max_mv over whole conversions; DAC block benches at tt, slow, fast | DAC block runs: -1.3 mV to VDD - 42 mV at tt, slow and fast (after the reset-gate RC, doc/failures.md 2); converter figures in the README |
-| R3 | sel polarity: sel = 1 when vdac > V_SW, NAND3 path then | decision bench prints sel_at_bottom (0.1 V) and sel_at_top (VDD - 0.1 V) | sel 0 at 0.1 V and 1 at VDD - 0.1 V at tt, slow and fast (same runs as R1). The sel/selb fault that must raise tdec_ns is not built yet (third stage, pending) |
-| R4 | vdac load p <= 5 %, code(VDD - 0.1 V) <= 250 at fast | sizing/size.py sizes the unit capacitor for p <= 4.5 % from the kit's gate capacitance; dc9 prints top_code at each corner | sizing: vdac gates 229 fF, C_tot 7.61 pF (tt); DAC runs: p = 4.50 % with a 240 fF stand-in; dc9 top_code at fast: see the README (CI run) |
-| R5 | valid low until two codes of history; each ramp its own run; the first ten valid codes; worst-case phase | rtl/snorad_ctrl.sv (valid after two codes); ramp bench: rising and falling ramps each from reset in their own run, first ten valid codes, start phase placed with the ideal controller so the fifth judged conversion meets the lean policy's worst case | ramp_tracking at tt: see the README. The 100-phase model sweep needs the model (third stage, not yet run) |
-| R6 | trim drift with V and T; step 0.6 to 0.75 mV | char bench: the trim's step from two measured codes at 1.2 V and 27 C, the search there, the code held at the corner and the residue printed (dos_trim_mv) | MISSED: the step is 2.9 mV a code at tt (nominal sample), 3.2 mV at slow's process (char, schematic), four to five times the budget, so even the nominal residue is 1.4 mV; drift of the held code is printed by char at slow and fast in the CI run. doc/failures.md 11; pending (trim_step, offset_diff_trimmed) |
-| R7 | clock skew between controller and IP | dc9 converts its nine levels again with the controller's clock shifted by -2 and +2 ns and prints skew_code_diffs | see the README (dc9 at tt; slow and fast in the CI run) |
-| R8 | kickback: offsets with the real 5 kOhm source and the real cdac | char bench: vin through 5 kOhm of rppd from the sequencer's source, vdac on the real cdac and dac_drv, both paths forced in turn, the offset read against the top plate | FOUND and fixed in the plan: with vdac straight on the array both paths tripped about +32 mV off; vdac now reaches the latches through a matched 5 kOhm (cmp_core); the idle NAND3 latch corrupting the NOR3 path at 0.2 to 0.3 V is held in reset below V_LO; the idle latch's floating inner nodes moving the other path (doc/failures.md 23) are reset. Offsets with mismatch (30 samples a corner): far over budget, see the README and pending |
-| R9 | CI time | char does its bisections inside one ngspice session, one probe a clock cycle: V_SW 16 cycles, four DAC levels of 2, eight bisections of 12 probes, about 125 cycles a sample at tt; at slow and fast a search session at 1.2 V and 27 C of about 50 cycles first; .ci/run prints the wall time and each bench's summed run time from the run folders | within the plan's 200 cycles a sample, but the CI run of commit cb05ad1 took 52 min on 8 cores (aim 30): char 335 min of run time over 90 runs, dc9 26, decision 25, ramp 9, power 1.4. MISSED |
-| R10 | falling input needs helper-capacitor trials | controller's trials T_k = P_k + w_k + u_k; ramp bench's falling ramp | see the README (ramp at tt) |
-| R11 | slow corner: neither path in strong inversion near mid-rail | decision bench at slow with fine CM steps about V_SW | met, narrowly: 9.17 ns worst at slow, on the NOR3 path just below V_SW (531 mV); the NOR3 latch alone is over the plan's 7 ns latch budget (pending key nor3_slow_decision) |
-| R12 | static detector at mid-rail burns crowbar current | power bench prints det_park_uw (range_det alone, vdac held at V_SW) | detector runs: 2.60 uW at tt (budget 3); power bench: see the README |
-| R13 | top-plate droop at fast | DAC block bench holding one trial ten cycles at fast | -0.081 LSB at trial 255, -0.050 at 128 (budget 0.1); minimum-L switch (doc/failures.md 1) |
-| C1 | the user cannot perform the trim the offset-difference row assumes | static test pins fnand / fnor added to range_det, cmp_core and snorad_afe (force the NAND3 or NOR3 path), so a trim can be found from vin and codes alone | pins built; char forces each path with them. Its trim search still reads dout, an inner pin, at a fixed DAC level: the search through the code pins only is not built (pending key trim_search_c1): still open, listed |
-| C2 | after a channel change the lean uses the other channel's history | snorad_ctrl has a chan<1:0> input: a change clears the history, trials run centred and valid stays low until two codes of the new channel exist | built in the RTL; tested by tests/test_ctrl.py (a channel change holds valid low for two conversions). amux4 itself is not built (pending) |
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 22 22 22
 
-The second review's cases are entered here, in the project's review table, rather than in a
-separate file.
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - result
+   * - R1
+     - every code 0 or 255: latches decided with clk high
+     - critical
+     - both latches evaluate while clk is low
+     - decision row (core_decision deck, 13 levels, timed from the falling edge)
+     - met: 9.15 ns worst at slow on the extracted core (`signoff sim signoff/cmp_core.toml core_decision --corner slow`); tt and fast in the CI run
+   * - R2
+     - vdac about -0.57 V at trial 1, every code 255
+     - critical
+     - bot = 1 puts a plate at VDDA; non-inverting drivers
+     - dc9 and ramp print vdac_min_mv and vdac_max_mv
+     - first cut: -15.4 to 1237 mV (fast); CI run: vdac_min -8.3 mV at slow (extracted core)
+   * - R3
+     - wrong path near the range ends: sel polarity undefined
+     - critical
+     - sel = 1 when vdac > V_SW, then dout is the NAND3 path
+     - core_decision prints sel_at_bottom and sel_at_top; fault sel_selb_swap (tests/faults) must raise core_decision_time
+     - sel 0 at 0.1 V and 1 at VDD - 0.1 V (tt, extracted); the fault is caught (cmp_core faults check, CI run)
+   * - R4
+     - code pinned at 255 at fast: vdac load p too large
+     - major
+     - p <= 5 % at tt, C_tot >= 30 x vdac gate capacitance (sizing/size.py: C_tot 7.61 pF)
+     - dc9 prints top_code
+     - top code 244 / 239 / 241 (CI run of 6150a59, extracted core; <= 250)
+   * - R5
+     - centred first conversions and shared ramps lean wrong
+     - major
+     - valid low for two codes; each ramp its own run; the first ten valid codes
+     - ramp bench; tests/test_ctrl.py; the 100-phase model sweep
+     - ramp 1.38 LSB (CI run of 6150a59, tt, extracted core); the 100-phase sweep needs the model (issue 7), not yet run
+   * - R6
+     - the held trim drifts with V and T (width or current trim acts through ID/gm)
+     - major
+     - back-gate trim: a ladder fraction of VDDA on each NOR3 input pair's well (doc/failures.md 30)
+     - char prints trim_step_mv (1.2 V, 27 C) and trim_step_corner_mv, dos_trim_mv for every seed
+     - 0.54 mV a code at tt, -6.1 % slow, +2.0 % fast (latch bench, schematic); extracted nominal: 0.745 mV tt, 0.667 / 0.620 mV slow (char); dos_trim 0.99 / 0.44 mV (nominal tt / slow); 30-sample figures in the CI run, pending
+   * - R7
+     - codes stick with controller clock skew
+     - major
+     - SR latches hold each path's decision; falling-edge sel flop
+     - dc9 with the controller clock at -2, 0, +2 ns
+     - skew_code_diffs 3 at slow, caused by the slow corner's wrong code at 0.65 V (see dc_function, pending)
+   * - R8
+     - kickback offsets with the real source and array
+     - major
+     - vdac reaches the latches through XRk matched to the user's 5 kOhm; the array's top plate floats in the benches as in use
+     - kick bench (cmp_core.toml, no row); char with the floating array
+     - kick on vin 69 / 51 / 35 / -79 mV at 0.1 / 0.36 / 0.62 / 1.1 V, vdk within 6 mV of vin, vin - vdk moving 2.6 to 4.1 mV in the first ns (tt, extracted, before the SR latches were widened); not yet reduced
+   * - R9
+     - char too long for CI
+     - minor
+     - bisections in one ngspice session by stop / alter / resume, no d_cosim (doc/failures.md 24)
+     - .ci/run prints each bench's CPU-minutes
+     - whole CI run of 6150a59: 192.6 CPU-min, 35 min wall on 8 cores (ceiling 200, aim 120 missed)
+   * - R10
+     - falling input: 5 LSB at step 1
+     - major
+     - helper-capacitor trials leaning by motion
+     - ramp bench, falling ramp
+     - met in the ramp row (1.38 LSB)
+   * - R11
+     - slow: neither path in strong inversion near mid-rail
+     - major
+     - latches sized to decide in weak inversion; SR latches widened for the extracted wires (doc/failures.md 34)
+     - core_decision at slow, fine steps about V_SW
+     - 9.15 ns at slow (extracted), over the plan's 8 ns, within the 10 ns row
+   * - R12
+     - detector crowbar current at V_SW
+     - minor
+     - starved threshold gate
+     - power bench prints det_park_uw
+     - first cut 2.61 uW; converter 44.8 uW at tt (CI run of 6150a59, its detector deck failed there: fixed at the closing commit)
+   * - R13
+     - top-plate droop at fast
+     - minor
+     - minimum-L reset switch
+     - DAC block run at fast (first cut)
+     - -0.081 LSB over ten cycles (first cut, schematic)
+   * - C1
+     - the user cannot find the trim the row assumes
+     - major
+     - force pins fnand / fnor; the user's procedure by codes (benches/usertrim.py, make usertrim)
+     - usertrim against char's search on the same sample
+     - same code (15) on the first-cut latches at tt (schematic); not yet run on the second-stage latches (listed)
+   * - C2
+     - a channel change leans on another channel's history
+     - minor
+     - chan<1:0> clears the history; valid low for two conversions
+     - tests/test_ctrl.py
+     - passes (pytest, CI run); amux4 not built
+   * - D1
+     - the sizing rule at the range ends costs 60 uW and slows the decision
+     - critical
+     - shared-tail latches whose inputs steer; size against energy; contribution table
+     - make contrib (doc/offset_contributions.md); power bench
+     - converter 44.8 uW at tt (<= 80); NAND3 latch 0.58 to 0.78 pJ a decision (aim 0.6), NOR3 0.36 pJ; make contrib reproduces the first-cut table within 4 %
+   * - D2
+     - the held trim misses at ss by V_SW shift and regenerating drift
+     - major
+     - budget the drifts; char measures both paths at the search conditions' V_SW level too
+     - char prints os_nand_ttsw_mv, os_nor_ttsw_held_mv, dos_trim_ttsw_mv
+     - nominal slow: 0.33 mV at the search level, 0.44 mV at slow's own V_SW (extracted); 30-sample figures in the CI run, pending
+   * - D3
+     - fnand forces a stale NAND3 decision below V_LO
+     - major
+     - fnand gated by the V_LO gate in cmp_core (doc/failures.md 28)
+     - benches/forced.py (make forced)
+     - gate built and drawn (LVS match); forced conversions not yet run on the second-stage latches (make forced)
+   * - D4
+     - amux4's on-resistance breaks XRk's match
+     - major
+     - a replica channel in series with XRk (with amux4, issue 7)
+     - char and dc9 through amux4 at slow
+     - not yet run: amux4 not built (pending amux4); XRk already outside cmp_core (E5)
+   * - D5
+     - CI on a 2-core machine over its budget
+     - major
+     - 200 CPU-minute ceiling; CPU a cycle measured on the extracted core (0.53 s at tt for char)
+     - .ci/run prints CPU-minutes
+     - 192.6 CPU-min (CI run of 6150a59): within the ceiling, over the aim
+   * - D6
+     - a glitch read as the decision; SR latch sees set and reset
+     - major
+     - decision timed to dout's last crossing; a probe crossing twice counts as the half period
+     - core_decision (timing rule); latch benches printed the set-set time
+     - set-set 0 ns in every latch-bench probe (schematic); the timing rule is in the deck
+   * - E1
+     - a trim search by codes in char costs 240 to 700 CPU-min
+     - major
+     - char searches through the force pins and the core's decision: NAND3 bisection, one NOR3 decision a trim bit; usertrim runs the codes procedure apart
+     - char; usertrim
+     - built; char 0.53 CPU-s a cycle on the extracted core
+   * - E2
+     - non-input devices budgeted linearly
+     - major
+     - summed in squares: non-input <= 1.04 mV
+     - make contrib prints the non-input sum
+     - met at V_SW and midway; missed at NAND3 VDD - 0.1 V (1.16 to 2.15 mV) and NOR3 0.1 V (1.7 to 3.4 mV), schematic (pending latch_budgets)
+   * - E3
+     - a VDDA-derived step moves 10 %
+     - major
+     - ratiometric trim within 11 %; residue budget 1.45 mV
+     - char's trim step at 1.2 V and at the corner
+     - -6.1 % / +2.0 % (schematic latch bench); extracted nominal slow -7 % (0.620 against 0.667 mV)
+   * - E4
+     - stage-3 parts wait for the drawn core
+     - minor
+     - the model's fit reads whatever netlist signoff gives
+     - issue 7
+     - not yet run (issue 7)
+   * - E5
+     - amux4's replica would sit inside the drawn core
+     - major
+     - XRk in snorad_afe, vdk a port of cmp_core
+     - LVS of cmp_core with the vdk port
+     - LVS match (signoff/cmp_core.toml, CI run)
