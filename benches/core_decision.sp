@@ -41,9 +41,13 @@ Vfnor fnor 0 0
 XC vin vdk top clk t4 t3 t2 t1 t0 fnand fnor dout sel dnand dnor vdda 0 cmp_core
 XBd doutb dout vdda 0 sg13g2_buf_1
 
-* trapezoidal: gear stopped with 'timestep too small' at a clock edge after a resume;
-* reltol 3e-4: at 1e-3 trap stopped so at the clock buffer in one CI run (decision, tt)
-.option reltol=3e-4 method=trap
+* gear at reltol 1e-4: the trapezoidal rule rang point to point on clk and the clock buffer's
+* inner node while a latch regenerated and stopped with 'timestep too small' (at reltol 1e-3
+* and 3e-4, and at 3e-4 with xmu 0.45 or gmin 1e-15); gear at 3e-4 stopped so too. A stopped
+* transient ends the run (exit 3) rather than start it again from zero: the guard after each
+* resume (the stop is set from tk as printed to six digits, so the last step may lie up to
+* 5 ps short of tk; 50 ps is the margin).
+.option reltol=1e-4 method=gear
 * the program's length bounds the transient: 2 + 12 + 1 + 13 x (2 + 8 + 11 + 4) = 340 cycles at most
 .tran 0.5n 14250n uic
 
@@ -67,6 +71,9 @@ repeat 6
   delete all
 stop when time > $&tk
   resume
+  if time[length(time)-1] < tk - 50p
+    quit 3
+  end
   let s = v(sel)[length(time)-1]
   if s > half
     let hi = mid
@@ -80,6 +87,9 @@ let tk = tk + per
 delete all
 stop when time > $&tk
 resume
+if time[length(time)-1] < tk - 50p
+  quit 3
+end
 let vsw = v(top)[length(time)-1]
 let dsw = hi - vsw
 let vsw_mv = vsw * 1e3
@@ -108,6 +118,9 @@ repeat 13
   delete all
   stop when time > $&tk
   resume
+  if time[length(time)-1] < tk - 50p
+    quit 3
+  end
   let l = v(top)[length(time)-1]
   * once more, the source corrected by what the top plate missed the level by
   let sl = sl + lv[i] - l
@@ -116,6 +129,9 @@ repeat 13
   delete all
   stop when time > $&tk
   resume
+  if time[length(time)-1] < tk - 50p
+    quit 3
+  end
   let l = v(top)[length(time)-1]
   * trip of vin: the lowest vin deciding 1
   let w = 0.012
@@ -133,6 +149,9 @@ repeat 13
       delete all
 stop when time > $&tk
       resume
+      if time[length(time)-1] < tk - 50p
+        quit 3
+      end
       let d = v(dout)[length(time)-1]
       if d > half
         let hi = mid
@@ -170,6 +189,9 @@ stop when time > $&tk
     delete all
 stop when time > $&tk
     resume
+    if time[length(time)-1] < tk - 50p
+      quit 3
+    end
     if j > 0
       let tf = tk - 1n - per / 2
       let tb = tf - 0.5n
@@ -222,5 +244,6 @@ print sel_at_bottom
 print sel_at_top
 let tdec_ns = worst * 1e9
 print tdec_ns
+rusage time
 .endc
 .end

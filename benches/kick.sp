@@ -98,5 +98,6 @@ repeat 4
   echo "# level $&mv mV: vin $&kv_mv mV, vdk $&kd_mv mV, vin - vdk $&kx_mv mV, $&q_fc fC through the vin source"
   let k = k + 1
 end
+rusage time
 .endc
 .end

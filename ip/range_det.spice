@@ -55,9 +55,14 @@ XN2a n2y fnandb n2f vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p p
 XP2a det fnandb p2h vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XP2r p2x fnor   p2h vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XP2g det g      p2x vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* starvers as in stage 1: ~0.6 uA at mid-rail
+* starvers: ~0.6 uA at mid-rail through the pull-down's 10u NMOS, which sets the crowbar
+* current when g sits at mid-rail (vdac parked at V_SW). The pull-up's PMOS is 1u, not 2.5u:
+* det (about 15 fF drawn, with the master's node behind TG1 another 9 fF) rose at 65 mV/ns at
+* slow and the flop took a late det as 0 after a 260 mV step above V_SW (doc/failures.md);
+* at 1u det rises 2.5 times faster (50 % 5 ns after g at slow with those loads) and the DC
+* peak at V_SW moves from 1.81 to 2.04 uA at tt (0.2 mV steps of vdac), V_SW by -0.4 mV
 XN2f n2f vdda vssa vssa sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XP2h p2h vssa vdda vdda sg13_lv_pmos w=0.15u l=2.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP2h p2h vssa vdda vdda sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 *
 * --- local clock phases: clk -> ckb -> ck, min inverters (one min gate load on clk)
 XNc1 ckb clk vssa vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -25,6 +25,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -47,6 +48,13 @@ PLACE = {
         ["XT/1", "XT/2"],  # the tail on the axis, in a row of its own (beside a cross pair it coupled the clock to the inner side)
         # input fingers: the vin pair's NWell (wp) left, the vdac pair's (wn) its mirror image right
         ["dummy", "XM1a", "XM1b", "dummy", "dummy", "XM2b", "XM2a", "dummy"],
+    ],
+    "XD": [  # range_det in two short rows of its own, in signal order, so that g, det, m and mb stay short:
+        # stage 1 and the OAI21 (its starvers at the left end), the flop, the clock inverters
+        ["XN2f", "XN2i", "XN2a", "XN2r", "XN1c", "XN1b", "XN1a", "XN2g", "XNt1", "XNt2", "XNi1", "XNf1", "XNi2", "XNf2",
+         "XNt3", "XNi3", "XNi4", "XNt4", "XNi5", "XNc1", "XNc2"],
+        ["XP2h", "XP2i", "XP2a", "XP2r", "XP1c", "XP1b", "XP1a", "XP2g", "XPt1", "XPt2", "XPi1", "XPf1", "XPi2", "XPf2",
+         "XPt3", "XPi3", "XPi4", "XPt4", "XPi5", "XPc1", "XPc2"],
     ],
     "XN": [  # cmp_nand3: its input pair at the bottom, next to cmp_nor3's; its NMOS stack
         ["dummy", "XM1a", "~XM2a", "~XM2b", "XM1b", "dummy"],  # input ABBA, the tail, the cross NMOS
@@ -77,6 +85,12 @@ TAP_W = {"nmos": 600, "pmos": 1000, "rppd": 600, "rhigh": 600, "cmim": 0}    # n
 WELL_GAP = 4000    # between two NWells of different nets in one row: 1.8 um of well space (NW.b1) and the taps
 MIM_C = 600        # Metal5 around the MIM (MIM.c)
 PAIR_KEEP = 2500   # a trunk of a latch's mirrored pair to one of another net
+# The range detector's slow, current-starved nodes (a few uA into tens of fF) and the nets that
+# switch hard beside them: never on neighbouring Metal3 tracks, and their Metal4 trunks 2.5 um
+# apart. On the first drawing the detector's output det sat beside clk (5.8 fF) and its
+# devices were spread over 72 um rows: det settled too late at slow (doc/failures.md).
+QUIET = re.compile(r"^XD/(det|g|m|mb)$|^g2$")
+LOUD = re.compile(r"(^|/)(clk|clkx|clkn3|ck|ckb|dnand|dnor|dout|sel|selb|outp|outn|y|ym)$")
 PAIRS = [("outp", "outn"), ("mp", "mn"), ("sp", "sn"), ("pa", "na"), ("pb", "nb"), ("wp", "wn")]  # a latch's mirrored nets
 STRAP = 2_000      # supply strap width
 
@@ -168,7 +182,11 @@ layout.write(out)
     python = os.environ.get("PYTHON_EXE") or sys.executable
     jobs = [[name, kind, params] for name, (kind, params) in variants.items()]
     path.parent.mkdir(parents=True, exist_ok=True)
-    subprocess.run([python, "-c", script, json.dumps(jobs), str(path)], check=True)
+    # the kit's PCell library writes and removes fixed names in the temporary folder: a folder
+    # of its own a build, so that two builds at once (signoff's faults) do not race
+    with tempfile.TemporaryDirectory(prefix="cmp_core_pcells_") as tmp:
+        env = dict(os.environ, TMPDIR=tmp)
+        subprocess.run([python, "-c", script, json.dumps(jobs), str(path)], check=True, env=env)
 
 
 def geometry(cell, kind, w, l, ng):
@@ -336,6 +354,7 @@ def assign_tracks(ivals, pairs, reserved=()):
     ('vssa#s0', 'vssa#s1' in ivals; below, a reserved vssa track does), so that the outer two
     see the same. The other nets by the left-edge rule, above."""
     taken, found = {}, {}
+    kind = lambda n: 1 if QUIET.search(n) else -1 if LOUD.search(n) else 0
     gap = 2 * PAD + 210
     overlap = [(a, b) for a, b in pairs if not (ivals[a][1] + gap <= ivals[b][0] or ivals[b][1] + gap <= ivals[a][0])]
     apart = [(a, b) for a, b in pairs if (a, b) not in overlap]
@@ -354,16 +373,19 @@ def assign_tracks(ivals, pairs, reserved=()):
         found["vssa#s1"] = base + 2 * m + c + 1
         block = set(range(0 if not reserved else base - 1, base + 2 * m + c + 2))
     for net, t in found.items():
-        taken.setdefault(t, []).append(ivals[net])
-    fits = lambda t, lo, hi: t not in reserved and t not in block and all(hi + gap <= l or lo >= h + gap for l, h in taken.get(t, []))
+        taken.setdefault(t, []).append(ivals[net] + (net,))
+    meets = lambda t, lo, hi: [n for l, h, n in taken.get(t, []) if not (hi + gap <= l or lo >= h + gap)]
+    # a quiet net and a loud one never on neighbouring tracks where their extents meet
+    apart_q = lambda t, lo, hi, net: kind(net) == 0 or all(kind(n) != -kind(net) for u in (t - 1, t + 1) for n in meets(u, lo, hi))
+    fits = lambda t, lo, hi, net: t not in reserved and t not in block and not meets(t, lo, hi) and apart_q(t, lo, hi, net)
     for net, (lo, hi) in sorted(ivals.items(), key=lambda kv: (kv[1][0], kv[1][1], kv[0])):
         if net in found:
             continue
         t = 0
-        while not fits(t, lo, hi):
+        while not fits(t, lo, hi, net):
             t += 1
         found[net] = t
-        taken.setdefault(t, []).append((lo, hi))
+        taken.setdefault(t, []).append((lo, hi, net))
     return found
 
 
@@ -477,13 +499,15 @@ def main():
         trunk_x[net] = (-1 if i == 0 else 1) * 750
         span[net] = (lo_m, hi_m)
     shields = [(x, (lo_m, hi_m)) for x in (-1500, 0, 1500)]
-    used += [(x, s, True) for x, s in shields] + [(trunk_x[n], span[n], True) for n in MATCHED]
+    used += [(x, s, True, 0) for x, s in shields] + [(trunk_x[n], span[n], True, 0) for n in MATCHED]
     for k, pins in enumerate(row_pins):  # a MIM's pin stack (Metal4 pad) in its row, under the trunks passing it
-        used += [(x, (k - 0.5, k - 0.5), True) for net, x, what, _ in pins if what == "cap"]
+        used += [(x, (k - 0.5, k - 0.5), True, 0) for net, x, what, _ in pins if what == "cap"]
     # a trunk of a mirrored pair and one of another net keep 2.5 um apart, so that no net runs
-    # close beside one side of a pair only; the first other net to pass a latch takes the axis
-    free_x = lambda x, lo, hi, sym: all(abs(x - ux) >= (500 if sym == usym else PAIR_KEEP) or s[1] < lo or s[0] > hi
-                                        for ux, s, usym in used)
+    # close beside one side of a pair only; the first other net to pass a latch takes the axis;
+    # a quiet trunk and a loud one keep as far apart
+    kind = lambda n: 1 if QUIET.search(n) else -1 if LOUD.search(n) else 0
+    free_x = lambda x, lo, hi, sym, kd=0: all(abs(x - ux) >= (500 if sym == usym and kd * uk >= 0 else PAIR_KEEP)
+                                              or s[1] < lo or s[0] > hi for ux, s, usym, uk in used)
     for net in sorted(span, key=lambda n: (-(span[n][1] - span[n][0]), n)):
         if net in trunk_x:
             continue
@@ -496,18 +520,18 @@ def main():
                 x = round(x / 250) * 250
                 if other:  # the mate's trunk at the mirror image, both free
                     lo2, hi2 = span[other]
-                    if abs(x) >= 250 and free_x(x, lo, hi, True) and free_x(-x, lo2, hi2, True):
+                    if abs(x) >= 250 and free_x(x, lo, hi, True, kind(net)) and free_x(-x, lo2, hi2, True, kind(other)):
                         break
-                elif free_x(x, lo, hi, False):
+                elif free_x(x, lo, hi, False, kind(net)):
                     break
             else:
                 continue
             break
         trunk_x[net] = x
-        used.append((x, span[net], bool(other)))
+        used.append((x, span[net], bool(other), kind(net)))
         if other:
             trunk_x[other] = -x
-            used.append((-x, span[other], True))
+            used.append((-x, span[other], True, kind(other)))
 
     xmin = min(min(p["gx"] for p in placed) for *_, placed in placed_rows) - 3 * COL
     xmax = max(max(p["gx"] for p in placed) for *_, placed in placed_rows) + 3 * COL

@@ -248,3 +248,28 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
     neighbour nearer the axis, the tail in a row of its own, opposite ABBA orders in the two
     cross rows, nested latch-pair tracks between vssa shields: latch pairs within 1.5 % (NOR3
     outp / outn 15.5 / 15.6 fF, first drawing 33.2 / 28.6 fF).
+38. **dc_function missed at slow: 0.65 V converted to 174 against 160** (CI run of commit
+    6150a59, dc9 at slow, extracted core; the first cut met it). Traced in a converter run at
+    slow (vin 0.65 V, two conversions, every node saved): at decision 2 the trial put vdac at
+    714 mV, 176 mV above V_SW, but the detector's det had reached only 0.53 V at the falling
+    edge, the flop took it as 0, and the NOR3 path, past its range at 1.08 V, decided 1.
+    Cause: the drawn core loaded the starved detector: det 19 fF (5.8 fF of it to clk, which
+    also kicked det down at the capturing edge), the master node 18.5 fF, g 12.6 fF, against a
+    few fF on the schematic; the detector's devices were spread over 72 um rows shared with the
+    mux. Fix, layout: the detector in two short rows of its own in signal order, and the
+    detector's slow nodes never on a Metal3 track beside a switching net (clk, the clock
+    phases, the latch and mux outputs), their trunks 2.5 um from those (det 13.8 fF, none to
+    clk; g 7.5, m 9.8 fF). That alone fixed one of the two conversions (det 0.78 V at the edge).
+    Fix, circuit: the OAI21's pull-up starver 0.15/1u instead of 0.15/2.5u (the 10u pull-down
+    starver still sets the crowbar current at V_SW): det now settles about 3 ns before the edge
+    and both conversions give 158. The plan's line "near V_SW both paths are valid, so a late
+    sel changes nothing" holds only for a late sel near V_SW: the second-stage NOR3 path is not
+    valid 0.18 V above V_SW at slow.
+39. **The stop/resume decks stopped with 'timestep too small' at clk** (core_decision at tt, CI
+    runs of commits 6150a59 and d8d33b5; trap at reltol 1e-3 and 3e-4). The saved nodes show
+    the trapezoidal rule ringing point to point on clk and the clock buffer's inner node while a
+    latch regenerated. Trap with xmu 0.45 or gmin 1e-15 and gear at reltol 3e-4 stopped too;
+    gear at reltol 1e-4 ran through (6.69 ns at tt). After such a stop the deck's next resume
+    started the transient again from zero, so a failed run went on for minutes: each resume is
+    now followed by a check that the transient reached its stop, and the deck ends (exit 3) if
+    not.
