@@ -46,9 +46,11 @@ import snorad_bench as sb
 
 # trapezoidal: gear stopped with 'timestep too small' at a clock edge after a resume (the
 # stop / resume loses the source's breakpoints); trap gave the same trips as gear at reltol
-# 1e-4 within 0.06 mV on the nominal tt sample, at 40 % of its cost
+# 1e-4 within 0.06 mV on the nominal tt sample, at 40 % of its cost. A run that stops with
+# 'timestep too small' (the rule ringing on the clock while a latch regenerates) is run again
+# at reltol 1e-4 (gear at 1e-3 damped the regeneration in core_decision: doc/failures.md 39)
 OPTIONS = "reltol=1e-3 method=trap"
-OPTIONS_RETRY = "reltol=1e-3 method=gear"
+OPTIONS_RETRY = "reltol=1e-4 method=trap"
 VSW_FRAC = 0.52            # coarse V_SW estimate, a fraction of VDD (tt 0.519, ss 0.497, ff 0.552)
 VSW_HALF_V = 0.048         # V_SW bisection: +-48 mV about the estimate, 6 probes of 2 cycles
 STEP_NOM_V = 0.55e-3       # the trim's nominal step at 1.2 V (scales with VDD): SAR margin
@@ -63,6 +65,12 @@ C_TOT_UM = sb.C_TOT_UM
 # at 85 C) and 35 fF to the substrate along it (rppd 2.8 fF)
 VIN_SOURCE = {"rppd": "XRs vsrc vin 0 rppd w=1u l=18.5u",
               "rsil": "XRs vsrc vin 0 rsil w=0.5u l=370u"}
+
+
+# after each resume: a transient that stopped short of its stop ('timestep too small') ends the
+# run (exit 3), for the retry, instead of a resume that starts it again from zero (the stop
+# is set from tk printed to six digits: the last step may lie up to 5 ps short of it)
+GUARD = ("if time[length(time)-1] < tk - 50p", "  quit 3", "end")
 
 
 class Program:
@@ -92,7 +100,7 @@ class Program:
 
     def cycle(self, n=1):
         for _ in range(n):
-            self.emit("let tk = tk + per", "delete all", "stop when time > $&tk", "resume")
+            self.emit("let tk = tk + per", "delete all", "stop when time > $&tk", "resume", *GUARD)
         self.cycles += n
 
     def level(self, name, src_expr, target=None):
@@ -124,7 +132,7 @@ class Program:
                     f"let hi0 = c_{name} + {widen} * w_{name}",
                     "let lo = lo0", "let hi = hi0", f"repeat {np_}",
                     "let mid = (lo + hi) / 2", f"alter {src} dc = $&mid"]
-            body += ["let tk = tk + per", "delete all", "stop when time > $&tk", "resume"] * cycles_each
+            body += ["let tk = tk + per", "delete all", "stop when time > $&tk", "resume", *GUARD] * cycles_each
             body += [f"let d = v({node})[length(time)-1]",
                      f"if d > {self.half:.4f}", "let hi = mid", "else", "let lo = mid", "end",
                      "end",
@@ -277,11 +285,11 @@ def char_run(e, name, vsup, **kw):
         out = sb.run(e, name, sb.deck(e, name, body, options=OPTIONS))
     except sb.BenchError as err:
         # a resumed trapezoidal run can stop with 'timestep too small' at the clock buffer
-        # (4 of 90 CI samples at one commit); the same program is run again with gear
+        # (4 of 90 CI samples at one commit); the same program is run again, tighter
         if "timestep too small" not in str(err).lower():
             raise
         print(f"# {name}: {err}; run again with {OPTIONS_RETRY}")
-        out = sb.run(e, name + "_gear", sb.deck(e, name, body, options=OPTIONS_RETRY))
+        out = sb.run(e, name + "_retry", sb.deck(e, name, body, options=OPTIONS_RETRY))
     if not re.search(r"^char done\s*$", out, re.M):
         raise sb.BenchError(f"{name}: the program did not finish")
     res = {}

@@ -235,7 +235,10 @@ def bench_lines(e, cell, cm):
     return [f"* contrib {cell} at {cm:.4f} V",
             f".include {e['SIGNOFF_HEADER']}", f".include {e['SIGNOFF_NETLIST']}",
             f".include {sb.stdcell()}",
-            ".option reltol=1e-4 method=gear",
+            # rshunt 1 TOhm: the second-stage NOR3's operating point at midway needed gmin
+            # stepping, which met a singular matrix at XRk's inner node (make contrib at tt,
+            # 0.36 V); 1 TOhm against 5 kOhm sources moves no trip
+            ".option reltol=1e-4 method=gear rshunt=1e12",
             f"Vdd vdda 0 {vdd}", f"Vck vckdd 0 {vdd}",
             # high (reset) from the operating point, falling at T_EDGE, a half period low
             f"Vclk clksrc 0 pulse({vdd} 0 {T_EDGE}n 0.1n 0.1n {half - 0.1:.4f}n {2 * half:.4f}n)",

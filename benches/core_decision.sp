@@ -11,9 +11,9 @@
 * Program: V_SW by bisection on the bottom plate's source (sel); then at each vdac level
 * (0.1, 0.3, 0.5, 0.7, 0.9 V, VDD - 0.1 V, and V_SW -18 .. +18 mV, as top-plate levels; one
 * cycle to settle, the source corrected once by what the top plate missed, one more cycle,
-* then the top plate read) the trip of vin by an 8-probe bisection over
-* +-12 mV (once more over +-96 mV when it lies at the edge), then four probes alternating
-* 2 mV below and above it. Probes 2 to 4 are timed from clk falling (50 %) to dout's last
+* then the top plate read) the trip of vin by a 7-probe bisection over
+* +-12 mV (0.19 mV; once more over +-96 mV when it lies at the edge), then three probes
+* alternating 2 mV below and above it. Probes 2 (rising) and 3 (falling) are timed from clk falling (50 %) to dout's last
 * crossing of VDD/2 (review D6); a probe whose dout is wrong after the half period, did not
 * move, or crossed more than once counts as the whole half period (20.8 ns).
 * Prints tdec_ns (the worst), vsw_mv, sel at 0.1 V and VDD - 0.1 V (review R3).
@@ -41,15 +41,17 @@ Vfnor fnor 0 0
 XC vin vdk top clk t4 t3 t2 t1 t0 fnand fnor dout sel dnand dnor vdda 0 cmp_core
 XBd doutb dout vdda 0 sg13g2_buf_1
 
-* gear at reltol 1e-4: the trapezoidal rule rang point to point on clk and the clock buffer's
-* inner node while a latch regenerated and stopped with 'timestep too small' (at reltol 1e-3
-* and 3e-4, and at 3e-4 with xmu 0.45 or gmin 1e-15); gear at 3e-4 stopped so too. A stopped
+* trapezoidal at reltol 1e-4: at 1e-3 and 3e-4 the rule rang point to point on clk and the
+* clock buffer's inner node while a latch regenerated and stopped with 'timestep too small'
+* (so too with xmu 0.45 or gmin 1e-15, and gear at 3e-4); gear at 1e-3, and trap with xmu
+* 0.3, damped the regeneration so that probes at slow and fast did not decide in the half
+* period; gear at 1e-4 ran through but cost a quarter more than trap at 1e-4. A stopped
 * transient ends the run (exit 3) rather than start it again from zero: the guard after each
 * resume (the stop is set from tk as printed to six digits, so the last step may lie up to
 * 5 ps short of tk; 50 ps is the margin).
-.option reltol=1e-4 method=gear
-* the program's length bounds the transient: 2 + 12 + 1 + 13 x (2 + 8 + 11 + 4) = 340 cycles at most
-.tran 0.5n 14250n uic
+.option reltol=1e-4 method=trap
+* the program's length bounds the transient: 2 + 12 + 1 + 13 x (2 + 7 + 7 + 3) = 262 cycles at most
+.tran 0.5n 11100n uic
 
 .control
 set num_threads=1
@@ -142,7 +144,7 @@ repeat 13
     let hi0 = l + w
     let lo = lo0
     let hi = hi0
-    repeat 8
+    repeat 7
       let mid = (lo + hi) / 2
       alter vvin dc = $&mid
       let tk = tk + per
@@ -172,10 +174,10 @@ stop when time > $&tk
     let pass = pass + 1
   end
   let trip = hi
-  * four probes, 2 mV below and above the trip; probe 1 follows the bisection (unknown start)
+  * three probes, 2 mV below, above, below the trip; probe 1 follows the bisection (unknown start)
   let j = 0
   let wl = 0
-  repeat 4
+  repeat 3
     let want = 1
     if j = 0
       let want = 0

@@ -169,11 +169,11 @@ stand-in) from sg13g2_buf_1 buffers; plain-ngspice decks of the DAC part's run:
 ## Commands
 
 - `make demo`: a conversion run at the typical corner (`signoff sim signoff/snorad.toml
-  demo --corner tt`, on the extracted core), printing the codes against the input. The codes
+  demo --corner tt`, on the extracted core): the nine DC levels of the DC bench, then five
+  demo levels in the same transient; it prints each demo code with its error against the line
+  fitted on the nine levels (as the DC bench fits it), and vin * 256 / VDD beside it. The codes
   run about 4.5 % above vin * 256 / VDD by design: the top plate's load p scales every trial
-  (ip/cdac.spice); the DC bench's gain and offset fit takes it out. Printing each code's error
-  against the DC bench's fitted line is not built yet (it prints the error against the ideal
-  line).
+  (ip/cdac.spice); the fitted line takes it out.
 - `make test`: what CI runs: the project's own tests (pytest: the fit, the sizing check, the
   controller in Icarus, the contribution and crossings arithmetic), the out-of-range bench at
   tt, then `signoff run` whole on signoff/cmp_core.toml (DRC, LVS, extraction, the core's
