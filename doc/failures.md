@@ -266,10 +266,18 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
     sel changes nothing" holds only for a late sel near V_SW: the second-stage NOR3 path is not
     valid 0.18 V above V_SW at slow.
 39. **The stop/resume decks stopped with 'timestep too small' at clk** (core_decision at tt, CI
-    runs of commits 6150a59 and d8d33b5; trap at reltol 1e-3 and 3e-4). The saved nodes show
-    the trapezoidal rule ringing point to point on clk and the clock buffer's inner node while a
-    latch regenerated. Trap with xmu 0.45 or gmin 1e-15 and gear at reltol 3e-4 stopped too;
-    gear at reltol 1e-4 ran through (6.69 ns at tt). After such a stop the deck's next resume
-    started the transient again from zero, so a failed run went on for minutes: each resume is
-    now followed by a check that the transient reached its stop, and the deck ends (exit 3) if
-    not.
+    runs of commits 6150a59 and d8d33b5, trapezoidal at reltol 1e-3 and 3e-4; char at fast,
+    sample 2, and its gear retry). The saved nodes show the trapezoidal rule ringing point to
+    point on clk and the clock buffer's inner node while a latch regenerated (steps of 50 to
+    300 ps against a clk time constant near 15 ps). Tried on core_decision (extracted core):
+    trap at 3e-4 with xmu 0.45 or gmin 1e-15, and gear at 3e-4, stopped too; gear at 1e-3 and
+    trap with xmu 0.3 ran but damped the regeneration, so probes at slow and fast did not
+    decide within the half period (20.83 ns read); gear at 1e-4 ran through at tt (6.69 ns);
+    trap at 1e-4 ran through at tt, slow and fast (6.83, 9.63, 5.81 ns), at four fifths of
+    gear's cost and about three times trap's at 1e-3. Fix: core_decision at trap 1e-4, with
+    one bisection probe and one timed probe fewer a level to pay part of it (0.19 mV
+    resolution, one rising and one falling timed probe); char stays at trap 1e-3 and runs a
+    stopped sample again at trap 1e-4 (its gear 1e-3 retry had the damping fault). After such a
+    stop a resume started the transient again from zero, so a failed run went on for minutes
+    (char's gear retry of fast sample 2: 200 CPU-s): each resume is now followed by a check
+    that the transient reached its stop, and the run ends (exit 3) if not.
