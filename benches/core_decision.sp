@@ -15,7 +15,8 @@
 * +-12 mV (0.19 mV; once more over +-96 mV when it lies at the edge), then three probes
 * alternating 2 mV below and above it. Probes 2 (rising) and 3 (falling) are timed from clk falling (50 %) to dout's last
 * crossing of VDD/2 (review D6); a probe whose dout is wrong after the half period, did not
-* move, or crossed more than once counts as the whole half period (20.8 ns).
+* move, or crossed more than once counts as the whole half period (20.8 ns); a level with no
+* trip within +-96 mV ends the program there with the half period.
 * Prints tdec_ns (the worst), vsw_mv, sel at 0.1 V and VDD - 0.1 V (review R3).
 
 Vdda vdda 0 {vdd}
@@ -172,6 +173,24 @@ stop when time > $&tk
     end
     let w = 8 * w
     let pass = pass + 1
+  end
+  * no trip within +-96 mV of vdac: the core does not compare at this level, its decision time
+  * is the half period, and nothing the rest of the program finds can lower the worst
+  let none = 0
+  if pass > 1
+    if lo = lo0
+      let none = 1
+    end
+    if hi = hi0
+      let none = 1
+    end
+  end
+  if none > 0
+    echo "# level $&l V: no trip within +-96 mV of vdac; the decision counts as the half period"
+    let tdec_ns = per / 2 * 1e9
+    print tdec_ns
+    rusage time
+    quit
   end
   let trip = hi
   * three probes, 2 mV below, above, below the trip; probe 1 follows the bisection (unknown start)
