@@ -64,7 +64,7 @@ XPROC  := ss_cold_bcs ff_hot_wcs sf_cold sf_hot fs_cold fs_hot tt slow fast
 XRUNS  := $(foreach c,$(XPROC),step3.$(c)) $(foreach c,$(XPROC),core_decision.$(c)) \
           char.rsil_cold char.rsil_hot char_rppd.rsil_cold char_rppd.rsil_hot
 .PHONY: crossings crossings-runs $(addprefix crossing-,$(XRUNS))
-crossings: rtl
+crossings: rtl layout
 	rm -rf $(XBUILD)
 	mkdir -p $(XBUILD) doc
 	git log -1 --format=%h > $(XBUILD)/commit.txt
@@ -77,7 +77,7 @@ crossings-runs: $(addprefix crossing-,$(XRUNS))
 # one bench at one corner, each in its own folder; its failure is the report's to record
 $(addprefix crossing-,$(XRUNS)): crossing-%:
 	-signoff sim crossings/crossings.toml $(word 1,$(subst ., ,$*)) \
-	  --corner $(word 2,$(subst ., ,$*)) --schematic --samples 0 --out $(XBUILD)/$* \
+	  --corner $(word 2,$(subst ., ,$*)) --samples 0 --out $(XBUILD)/$* \
 	  > $(XBUILD)/$*.txt 2>&1
 
 # the user's trim procedure by codes against char's search (review C1; not in CI): three

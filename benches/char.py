@@ -44,13 +44,13 @@ import sys
 
 import snorad_bench as sb
 
-# trapezoidal: gear stopped with 'timestep too small' at a clock edge after a resume (the
-# stop / resume loses the source's breakpoints); trap gave the same trips as gear at reltol
-# 1e-4 within 0.06 mV on the nominal tt sample, at 40 % of its cost. A run that stops with
-# 'timestep too small' (the rule ringing on the clock while a latch regenerates) is run again
-# at reltol 1e-4 (gear at 1e-3 damped the regeneration in core_decision: doc/failures.md 39)
+# trapezoidal at reltol 1e-3: gear stopped with 'timestep too small' at a clock edge after a
+# resume (the stop / resume loses the source's breakpoints); trap gave the same trips as gear
+# at reltol 1e-4 within 0.06 mV on the nominal tt sample, at 40 % of its cost. At fast, with
+# mismatch, trips moved by up to 2.6 mV between reltol 1e-3 and 1e-4 (doc/failures.md 40;
+# pending char_accuracy); 1e-4 costs about three times as much, past CI's budget. No retry: a
+# run that stops fails its sample (the clock wire's 20 fF keeps the rule from ringing).
 OPTIONS = "reltol=1e-3 method=trap"
-OPTIONS_RETRY = "reltol=1e-4 method=trap"
 VSW_FRAC = 0.52            # coarse V_SW estimate, a fraction of VDD (tt 0.519, ss 0.497, ff 0.552)
 VSW_HALF_V = 0.048         # V_SW bisection: +-48 mV about the estimate, 6 probes of 2 cycles
 STEP_NOM_V = 0.55e-3       # the trim's nominal step at 1.2 V (scales with VDD): SAR margin
@@ -68,7 +68,7 @@ VIN_SOURCE = {"rppd": "XRs vsrc vin 0 rppd w=1u l=18.5u",
 
 
 # after each resume: a transient that stopped short of its stop ('timestep too small') ends the
-# run (exit 3), for the retry, instead of a resume that starts it again from zero (the stop
+# run (exit 3) instead of a resume that starts it again from zero (the stop
 # is set from tk printed to six digits: the last step may lie up to 5 ps short of it)
 GUARD = ("if time[length(time)-1] < tk - 50p", "  quit 3", "end")
 
@@ -177,6 +177,8 @@ def deck_body(e, vsup, prog, held_trim, vin_source="rppd"):
         f"Bclk clksrc 0 V = {{vsup}} / 2 * (1 + tanh(40 * sin(2 * pi * (time - "
         f"{sb.PERIOD_NS / 2:.4f}n) / {sb.PERIOD_NS:.4f}n)))",
         "XBclk clk clksrc vddd 0 sg13g2_buf_4",
+        # the clock wire to the core, 20 fF, as in core_decision.sp (doc/failures.md 40)
+        "Cclkw clk 0 20f",
         f"Vvin vsrc 0 dc {v0:.6f}", VIN_SOURCE[vin_source],
         # the array as the drivers drive it: its bottom plate from a source through the
         # drivers' resistance, the top plate floating (its charge moves only with the latches')
@@ -281,15 +283,7 @@ def char_run(e, name, vsup, **kw):
     """One session of the char program; returns {bisection: (trip, top, edge)}, the code."""
     prog = program(vsup, **kw)
     body = deck_body(e, vsup, prog, kw.get("held_trim", 16), e.get("vin_source", "rppd"))
-    try:
-        out = sb.run(e, name, sb.deck(e, name, body, options=OPTIONS))
-    except sb.BenchError as err:
-        # a resumed trapezoidal run can stop with 'timestep too small' at the clock buffer
-        # (4 of 90 CI samples at one commit); the same program is run again, tighter
-        if "timestep too small" not in str(err).lower():
-            raise
-        print(f"# {name}: {err}; run again with {OPTIONS_RETRY}")
-        out = sb.run(e, name + "_retry", sb.deck(e, name, body, options=OPTIONS_RETRY))
+    out = sb.run(e, name, sb.deck(e, name, body, options=OPTIONS))
     if not re.search(r"^char done\s*$", out, re.M):
         raise sb.BenchError(f"{name}: the program did not finish")
     res = {}

@@ -19,6 +19,8 @@ Vdda vdda 0 {vdd}
 * 'timestep too small' at fast), about 0.35 ns edges, 50 % at 20.83 ns + k 41.67 ns
 Bclk clksrc 0 V = {vdd} / 2 * (1 + tanh(40 * sin(2 * pi * (time - 20.8333n) / 41.6667n)))
 XBclk clk clksrc vdda 0 sg13g2_buf_4
+* the clock wire to the core, 20 fF, as in core_decision.sp
+Cclkw clk 0 20f
 * levels change 2 ns after a rising edge, three cycles each
 Vvin vsrc 0 pwl(0 0.101 147n 0.101 147.2n 0.361 272n 0.361 272.2n 0.621 397n 0.621 397.2n {vdd-0.099})
 XRs vsrc vin 0 rppd w=1u l=18.5u

@@ -249,6 +249,7 @@ def seq_bench(plusargs, held_trim=16):
         f"Vclk clksrc 0 pulse(0 {{vsup}} {PERIOD_NS / 2 - 0.1:.4f}n 0.2n 0.2n "
         f"{PERIOD_NS / 2 - 0.2:.4f}n {PERIOD_NS:.4f}n)",
         "XBclk clk clksrc vddd 0 sg13g2_buf_4",
+        "Cclkw clk 0 20f",  # the clock wire to the core, as in core_decision.sp
         # the bench's vin source: VDD * code / 2^14, through 5 kOhm of kit poly
         f"Bvin vsrc 0 V = ({vin}) / {2 ** VBITS}",
         "XRs vsrc vin 0 rppd w=1u l=18.5u",

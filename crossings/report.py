@@ -322,9 +322,9 @@ def document(res, ver):
            "`signoff sim crossings/crossings.toml`); do not edit.", "",
            "# SNORAD: the crossings", "",
            "Each block's shortest bench, run once outside CI at the crossings of the "
-           "specification's ranges (architecture, Benches). Every figure is from the schematic "
-           "(ip/ as below, estimated wire loads; no extracted netlist), nominal sample (no "
-           "mismatch). The CI corners tt, slow and fast are run here too, with the same files, "
+           "specification's ranges (architecture, Benches). Every figure is from cmp_core "
+           "extracted from its layout (layout/cmp_core.py; capacitance only) with the DAC and "
+           "its drivers as schematics (ip/ as below), nominal sample (no mismatch). The CI corners tt, slow and fast are run here too, with the same files, "
            "for comparison.", "",
            stamp, "",
            "## Comparator core, DAC and drivers", "",

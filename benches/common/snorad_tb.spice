@@ -14,6 +14,8 @@
 XRs vsrc vin vssa rppd w=1u l=18.5u
 * clock with real edges from a kit buffer
 XBclk clk clksrc vddd vssa sg13g2_buf_4
+* the clock wire to the core, about 100 um of Metal2 and Metal3
+Cclkw clk vssa 20f
 XBcclk cclk cclksrc vddd vssa sg13g2_buf_1
 XAFE vin clk rsttop d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 tr4 tr3 tr2 tr1 tr0 fnand fnor dout vdda vssa
 + snorad_afe
