@@ -42,6 +42,11 @@ pending:
 layout:
 	$(PYTHON) layout/cmp_core.py $(BUILD)/gds/cmp_core.gds
 
+# the picture in doc/ (not in CI): KLayout with the kit's layer colours
+.PHONY: layout-png
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/png.py $(BUILD)/gds/cmp_core.gds doc/cmp_core_layout.png
+
 clean:
 	rm -rf $(BUILD)
 

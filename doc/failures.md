@@ -276,8 +276,23 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
     trap at 1e-4 ran through at tt, slow and fast (6.83, 9.63, 5.81 ns), at four fifths of
     gear's cost and about three times trap's at 1e-3. Fix: core_decision at trap 1e-4, with
     one bisection probe and one timed probe fewer a level to pay part of it (0.19 mV
-    resolution, one rising and one falling timed probe); char stays at trap 1e-3 and runs a
-    stopped sample again at trap 1e-4 (its gear 1e-3 retry had the damping fault). After such a
+    resolution, one rising and one falling timed probe); char stays at trap 1e-3 (its gear 1e-3
+    retry had the damping fault; see 40 for what followed). After such a
     stop a resume started the transient again from zero, so a failed run went on for minutes
     (char's gear retry of fast sample 2: 200 CPU-s): each resume is now followed by a check
     that the transient reached its stop, and the run ends (exit 3) if not.
+40. **The trapezoidal rule still stopped char at fast, and trap at 1e-4 stopped core_decision at
+    four crossings** (`signoff sim signoff/snorad.toml char --corner fast --samples 30`: 7 of
+    30 samples stopped at reltol 1e-3 and one of their reruns at 1e-4; `make crossings`:
+    core_decision at ss_cold_bcs, ff_hot_wcs, fs_cold and fast, each at the clock buffer's
+    inner node). Cause as in 39: the core's clk node, driven by the kit buffer and nothing
+    else, is far stiffer than the steps taken while a latch regenerates. Fix: the benches give
+    clk the wire it has in use, 20 fF (about 100 um of Metal2 and Metal3 from the controller's
+    clock buffer). With it the three samples that had stopped (fast 2, 8, 10) ran through at
+    trap 1e-3, and core_decision at trap 1e-4 gave 6.74 / 9.61 / 6.05 ns at tt / slow / fast
+    (6.83 / 9.63 / 5.81 ns without it). The same runs showed char's numerical error at fast:
+    on those three samples a trip moved by up to 2.6 mV between reltol 1e-3 and 1e-4 and by up
+    to 1.5 mV between 3e-4 and 1e-4 (the NOR3 trips at 0.1 V most, the NAND3 at V_SW up to
+    1.4 mV); trap with xmu 0.45 moved them by up to 2 mV more. char at 1e-4 costs about three
+    times as much, past CI's budget: char stays at 1e-3 and the error is listed (pending
+    char_accuracy). Not fixed.

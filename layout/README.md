@@ -4,7 +4,8 @@
 from the schematic netlists: `ip/cmp_core.spice` and the four subcircuits it uses (cmp_nand3,
 cmp_nor3, range_det, mux_tg). It needs `$PDK_ROOT`, KLayout's Python module (in `$PYTHON_EXE`, or
 else the running Python) for the kit's PCells, and gdstk. `signoff/cmp_core.toml` judges the GDS
-(DRC, LVS, extraction, the core's decision-time row); `doc/cmp_core_layout.png` shows it.
+(DRC, LVS, extraction, the core's decision-time row); `doc/cmp_core_layout.png` shows it
+(`make layout-png`, layout/png.py).
 
 ## Scheme
 - Devices: the kit's PCells (SG13_dev nmos, pmos, rppd, rhigh, cmim), one cell a size, with ng
@@ -47,6 +48,12 @@ else the running Python) for the kit's PCells, and gdstk. `signoff/cmp_core.toml
   between the two rows of a latch (outp's devices outer in one, outn's in the other), and the
   tails sit in rows of their own: beside the inner cross devices a tail's clock gate loaded the
   inner side only.
+- The range detector (`XD` in `PLACE`) has two short rows of its own, NMOS and PMOS in signal
+  order (stage 1 and the OAI21 with their starvers, the flop, the clock inverters), so that its
+  slow, current-starved nodes stay short. Those nodes (`QUIET`: det, g, m, mb and the V_LO
+  gate's g2) never take a Metal3 track beside one of a net that switches hard (`LOUD`: clk and
+  the clock phases, the latch, SR and mux outputs, sel) where their extents meet, and their
+  Metal4 trunks keep 2.5 um from such trunks (doc/failures.md 38: det had 5.8 fF to clk).
 - Ports: labelled on their Metal4 trunks (vdda, vssa on the straps), to be reached from Metal5
   (the MIM rows excepted: their Metal5 is the bottom plates).
 
