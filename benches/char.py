@@ -49,7 +49,7 @@ import snorad_bench as sb
 # at reltol 1e-4 within 0.06 mV on the nominal tt sample, at 40 % of its cost. At fast, with
 # mismatch, trips moved by up to 2.6 mV between reltol 1e-3 and 1e-4 (doc/failures.md 40;
 # pending char_accuracy); 1e-4 costs about three times as much, past CI's budget. No retry: a
-# run that stops fails its sample (the clock wire's 20 fF keeps the rule from ringing).
+# run that stops fails its sample (12 of 90 at commit 0f05ef9: pending).
 OPTIONS = "reltol=1e-3 method=trap"
 VSW_FRAC = 0.52            # coarse V_SW estimate, a fraction of VDD (tt 0.519, ss 0.497, ff 0.552)
 VSW_HALF_V = 0.048         # V_SW bisection: +-48 mV about the estimate, 6 probes of 2 cycles
@@ -177,7 +177,7 @@ def deck_body(e, vsup, prog, held_trim, vin_source="rppd"):
         f"Bclk clksrc 0 V = {{vsup}} / 2 * (1 + tanh(40 * sin(2 * pi * (time - "
         f"{sb.PERIOD_NS / 2:.4f}n) / {sb.PERIOD_NS:.4f}n)))",
         "XBclk clk clksrc vddd 0 sg13g2_buf_4",
-        # the clock wire to the core, 20 fF, as in core_decision.sp (doc/failures.md 40)
+        # the clock wire to the core, 20 fF, as in core_decision.sp
         "Cclkw clk 0 20f",
         f"Vvin vsrc 0 dc {v0:.6f}", VIN_SOURCE[vin_source],
         # the array as the drivers drive it: its bottom plate from a source through the

@@ -25,8 +25,7 @@ Vdda vdda 0 {vdd}
 Bclk clksrc 0 V = {vdd} / 2 * (1 + tanh(40 * sin(2 * pi * (time - 20.8333n) / 41.6667n)))
 XBclk clk clksrc vdda 0 sg13g2_buf_4
 * the clock wire from the controller's clock buffer to the core: about 100 um of Metal2 and
-* Metal3, 20 fF; without it the trapezoidal rule rang on the buffer's nodes while a latch
-* regenerated and stopped the run (doc/failures.md 40)
+* Metal3, 20 fF (doc/failures.md 40)
 Cclkw clk 0 20f
 Vvin vsrc 0 dc 0.6
 XRs vsrc vin 0 rppd w=1u l=18.5u

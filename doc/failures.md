@@ -281,18 +281,20 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
     stop a resume started the transient again from zero, so a failed run went on for minutes
     (char's gear retry of fast sample 2: 200 CPU-s): each resume is now followed by a check
     that the transient reached its stop, and the run ends (exit 3) if not.
-40. **The trapezoidal rule still stopped char at fast, and trap at 1e-4 stopped core_decision at
-    four crossings** (`signoff sim signoff/snorad.toml char --corner fast --samples 30`: 7 of
-    30 samples stopped at reltol 1e-3 and one of their reruns at 1e-4; `make crossings`:
-    core_decision at ss_cold_bcs, ff_hot_wcs, fs_cold and fast, each at the clock buffer's
-    inner node). Cause as in 39: the core's clk node, driven by the kit buffer and nothing
-    else, is far stiffer than the steps taken while a latch regenerates. Fix: the benches give
-    clk the wire it has in use, 20 fF (about 100 um of Metal2 and Metal3 from the controller's
-    clock buffer). With it the three samples that had stopped (fast 2, 8, 10) ran through at
-    trap 1e-3, and core_decision at trap 1e-4 gave 6.74 / 9.61 / 6.05 ns at tt / slow / fast
-    (6.83 / 9.63 / 5.81 ns without it). The same runs showed char's numerical error at fast:
-    on those three samples a trip moved by up to 2.6 mV between reltol 1e-3 and 1e-4 and by up
-    to 1.5 mV between 3e-4 and 1e-4 (the NOR3 trips at 0.1 V most, the NAND3 at V_SW up to
-    1.4 mV); trap with xmu 0.45 moved them by up to 2 mV more. char at 1e-4 costs about three
-    times as much, past CI's budget: char stays at 1e-3 and the error is listed (pending
-    char_accuracy). Not fixed.
+40. **The trapezoidal rule still stops char: 12 of 90 samples** (`signoff sim
+    signoff/snorad.toml char --samples 30` at each corner, commit 0f05ef9: tt 17, 28; slow 3,
+    22, 25, 28; fast 9, 17, 18, 19, 29, 30; before the clock wire below, fast alone lost 7 of 30)
+    and trap at 1e-4 stopped core_decision at four crossings (`make crossings`, schematic
+    core: ss_cold_bcs, ff_hot_wcs, fs_cold, fast), each at the bench clock buffer's inner node.
+    Tried: the benches give clk the wire it has in use, 20 fF (about 100 um of Metal2 and Metal3
+    from the controller's clock buffer), kept because the load is real, but no fix: the set of
+    stopped samples moved rather than shrank; itl4 = 100 stopped at the same instants (not the
+    Newton iteration limit); trap at reltol 3e-4 or with trtol 1, and xmu 0.45, ran through the
+    three fast samples tried, at twice the cost or with the damping fault. A rerun of a
+    stopped sample at 1e-4 cost about 200 CPU-s each (past CI's budget at this rate) and one
+    of seven stopped again. Not fixed: the offset rows stay pending with the figures of the
+    samples that ran. The same runs showed char's numerical error at fast: on three samples a
+    trip moved by up to 2.6 mV between reltol 1e-3 and 1e-4 and by up to 1.5 mV between 3e-4
+    and 1e-4 (the NOR3 trips at 0.1 V most, the NAND3 at V_SW up to 1.4 mV), listed as
+    char_accuracy. core_decision with the wire, trap 1e-4: 6.74 / 9.61 / 6.05 ns at tt / slow /
+    fast (extracted core).
