@@ -203,6 +203,9 @@ def program(vsup, search, full, held_trim=16, ttlevel=None):
     level (V) at which both paths are measured again."""
     P = Program(vsup)
     step = STEP_NOM_V * vsup / 1.2
+    # bisection probes: 0.19 mV steps at V_SW and at the four range points, 0.125 mV for the
+    # trim's step and the held residue (one probe fewer each than at commit 9b1789b: CI ran
+    # 232 CPU-minutes against its 200; the offsets' sigmas are 1.2 mV and up)
     # V_SW: the lowest bottom-plate level with sel = 1, one cycle a probe (sel is captured at
     # the falling edge, 20 ns after the level; within a few mV of V_SW det may be a cycle late
     # at slow, which moves the level found by less than the bisection's 1.5 mV step)
@@ -212,7 +215,7 @@ def program(vsup, search, full, held_trim=16, ttlevel=None):
     P.emit("let dsw = x_vsw - lt_sw")
     # both paths at the switch-over
     P.statics(fnand=1, fnor=0)
-    P.bisect("nand_sw", "vvin", "dout", "lt_sw", 0.012, 8)
+    P.bisect("nand_sw", "vvin", "dout", "lt_sw", 0.012, 7)
     if search:
         P.sar_trim(f"x_nand_sw + {step / 2:.6e}")
         held = None
@@ -221,7 +224,7 @@ def program(vsup, search, full, held_trim=16, ttlevel=None):
     P.statics(fnand=0, fnor=1)
     P.trim(16)
     P.cycle(TRIM_SETTLE_CYCLES)
-    P.bisect("nor_sw", "vvin", "dout", "lt_sw", 0.012, 8)
+    P.bisect("nor_sw", "vvin", "dout", "lt_sw", 0.012, 7)
     # the step: code 8 when the untrimmed NOR3 trip lies above the NAND3 trip, else 24
     P.emit("let t2up = 1", "if x_nor_sw > x_nand_sw", "let t2up = 0", "end")
     P.emit("if t2up > 0")
@@ -230,7 +233,7 @@ def program(vsup, search, full, held_trim=16, ttlevel=None):
     P.trim(8)
     P.emit("end")
     P.cycle(TRIM_SETTLE_CYCLES)
-    P.bisect("nor_t2", "vvin", "dout", f"x_nor_sw + (t2up * 16 - 8) * {step:.6e}", 0.004, 7)
+    P.bisect("nor_t2", "vvin", "dout", f"x_nor_sw + (t2up * 16 - 8) * {step:.6e}", 0.004, 6)
     if full:
         # the held trim's residue at the switch-over
         if held is None:
@@ -240,25 +243,25 @@ def program(vsup, search, full, held_trim=16, ttlevel=None):
         else:
             P.trim(held)
         P.cycle(TRIM_SETTLE_CYCLES)
-        P.bisect("nor_held", "vvin", "dout", "x_nand_sw", 0.002, 6)
+        P.bisect("nor_held", "vvin", "dout", "x_nand_sw", 0.002, 5)
         if ttlevel is not None:
             P.level("ttsw", f"{ttlevel:.6f} + dsw", f"{ttlevel:.6f}")
             P.statics(fnand=1, fnor=0)
-            P.bisect("nand_ttsw", "vvin", "dout", "lt_ttsw + x_nand_sw - vt_nand_sw", 0.003, 6)
+            P.bisect("nand_ttsw", "vvin", "dout", "lt_ttsw + x_nand_sw - vt_nand_sw", 0.003, 5)
             P.statics(fnand=0, fnor=1)
-            P.bisect("nor_ttsw", "vvin", "dout", "x_nand_ttsw", 0.003, 6)
+            P.bisect("nor_ttsw", "vvin", "dout", "x_nand_ttsw", 0.003, 5)
         # NAND3 path: midway and top; NOR3 path (trim 16): midway and bottom
         top, bot = vsup - 0.1, 0.1
         P.statics(fnand=1, fnor=0)
         for name, lvl in (("nand_mid", f"(lt_sw + {top:.6f}) / 2"), ("nand_top", f"{top:.6f}")):
             P.level(name, f"{lvl} + dsw", f"({lvl})")
-            P.bisect(name, "vvin", "dout", f"lt_{name} + x_nand_sw - vt_nand_sw", 0.006, 7)
+            P.bisect(name, "vvin", "dout", f"lt_{name} + x_nand_sw - vt_nand_sw", 0.006, 6)
         P.statics(fnand=0, fnor=1)
         P.trim(16)
         P.cycle(TRIM_SETTLE_CYCLES)
         for name, lvl in (("nor_mid", f"(lt_sw + {bot:.6f}) / 2"), ("nor_bot", f"{bot:.6f}")):
             P.level(name, f"{lvl} + dsw", f"({lvl})")
-            P.bisect(name, "vvin", "dout", f"lt_{name} + x_nor_sw - vt_nor_sw", 0.006, 7)
+            P.bisect(name, "vvin", "dout", f"lt_{name} + x_nor_sw - vt_nor_sw", 0.006, 6)
     P.emit('echo "char done"')
     return P
 

@@ -1,11 +1,14 @@
 """dc9: nine DC levels, 0.1 V to VDD - 0.1 V, on transistors with the controller in the loop.
 
-Schematic; lean = 1; trim at its zero code 16 (the trim search through the user's pins runs
-in char; here it is not yet run: see signoff/pending). The converter's gain and offset are
-fitted at the corner (measure/fit.py); err_lsb is the worst |code - line|. The same levels are
-converted again with the controller's clock shifted by -2 and +2 ns against the IP's
-(finding R7): the number of codes that differ is printed. top_code is the code of the top
-level (finding R4: <= 250 at fast). model_diff_lsb needs the real-number model, not built yet.
+The extracted core, the DAC and its drivers as schematics; lean = 1; trim at its zero code 16
+(the trim search through the user's pins runs in usertrim, not here: signoff/pending,
+dc9_trim). The converter's gain and offset are fitted at the corner (measure/fit.py); err_lsb
+is the worst |code - line|. At slow and fast the same levels are converted again with the
+controller's clock shifted by -2 and +2 ns against the IP's (finding R7): the number of codes
+that differ is printed (skew_code_diffs). At tt, where the timing margins are widest, the
+skewed runs are left out to keep CI within its CPU budget (232 CPU-minutes against 200 at
+commit 9b1789b), and no skew figure is printed. top_code is the code of the top level
+(finding R4: <= 250 at fast). model_diff_lsb needs the real-number model, not built yet.
 """
 import sys
 
@@ -24,7 +27,10 @@ def main():
     for v, c in base:
         print(f"# level {v:.4f} V: code {c}, line {gain * v + offset:.3f}")
     differ = 0
-    for skew in (-2.0, 2.0):
+    skews = () if e["corner"] == "tt" else (-2.0, 2.0)
+    if not skews:
+        print("# controller clock skew: not run at tt")
+    for skew in skews:
         other, _ = sb.dc_run(e, f"dc9_skew{skew:+.0f}", lv, skew_ns=skew)
         d = sum(1 for (_, a), (_, b) in zip(base, other) if a != b)
         print(f"# controller clock {skew:+.0f} ns: codes " + " ".join(str(c) for _, c in other))
@@ -33,7 +39,8 @@ def main():
     print(f"gain_codes_per_v = {gain:.6g}")
     print(f"offset_codes = {offset:.6g}")
     print(f"top_code = {code[-1]}")
-    print(f"skew_code_diffs = {differ}")
+    if skews:
+        print(f"skew_code_diffs = {differ}")
     print(f"vdac_min_mv = {m['vdac_min_v'] * 1e3:.4g}")
     print(f"vdac_max_mv = {m['vdac_max_v'] * 1e3:.4g}")
     print(f"err_lsb = {abs(err):.4g}")

@@ -25,73 +25,73 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - critical
      - both latches evaluate while clk is low
      - decision row (core_decision deck, 13 levels, timed from the falling edge)
-     - met: 9.15 ns worst at slow on the extracted core (`signoff sim signoff/cmp_core.toml core_decision --corner slow`); tt and fast in the CI run
+     - met: 6.74 / 9.61 / 6.05 ns at tt / slow / fast on the extracted core (core_decision_time of signoff/cmp_core.toml, CI run)
    * - R2
      - vdac about -0.57 V at trial 1, every code 255
      - critical
      - bot = 1 puts a plate at VDDA; non-inverting drivers
      - dc9 and ramp print vdac_min_mv and vdac_max_mv
-     - first cut: -15.4 to 1237 mV (fast); CI run: vdac_min -8.3 mV at slow (extracted core)
+     - first cut: -15.4 to 1237 mV (fast); CI run of 9b1789b: vdac_min -8.8 mV (ramp, tt), -11.4 mV (dc9, fast)
    * - R3
      - wrong path near the range ends: sel polarity undefined
      - critical
      - sel = 1 when vdac > V_SW, then dout is the NAND3 path
      - core_decision prints sel_at_bottom and sel_at_top; fault sel_selb_swap (tests/faults) must raise core_decision_time
-     - sel 0 at 0.1 V and 1 at VDD - 0.1 V (tt, extracted); the fault is caught (cmp_core faults check, CI run)
+     - sel 0 at 0.1 V and 1 at VDD - 0.1 V at every CI corner (core_decision, extracted); the fault is caught: its first level finds no trip within +-96 mV and the deck ends at 20.83 ns (cmp_core faults check, CI run)
    * - R4
      - code pinned at 255 at fast: vdac load p too large
      - major
      - p <= 5 % at tt, C_tot >= 30 x vdac gate capacitance (sizing/size.py: C_tot 7.61 pF)
      - dc9 prints top_code
-     - top code 244 / 239 / 241 (CI run of 6150a59, extracted core; <= 250)
+     - top code 241 / 238 / 244 at tt / slow / fast (CI run of 9b1789b, extracted core; <= 250)
    * - R5
      - centred first conversions and shared ramps lean wrong
      - major
      - valid low for two codes; each ramp its own run; the first ten valid codes
      - ramp bench; tests/test_ctrl.py; the 100-phase model sweep
-     - ramp 1.38 LSB (CI run of 6150a59, tt, extracted core); the 100-phase sweep needs the model (issue 7), not yet run
+     - ramp 1.07 LSB (CI run of 9b1789b, tt, extracted core); the 100-phase sweep needs the model (issue 7), not yet run
    * - R6
      - the held trim drifts with V and T (width or current trim acts through ID/gm)
      - major
      - back-gate trim: a ladder fraction of VDDA on each NOR3 input pair's well (doc/failures.md 30)
      - char prints trim_step_mv (1.2 V, 27 C) and trim_step_corner_mv, dos_trim_mv for every seed
-     - 0.54 mV a code at tt, -6.1 % slow, +2.0 % fast (latch bench, schematic); extracted nominal: 0.745 mV tt, 0.667 / 0.620 mV slow (char); dos_trim 0.99 / 0.44 mV (nominal tt / slow); 30-sample figures in the CI run, pending
+     - 0.54 mV a code at tt, -6.1 % slow, +2.0 % fast (latch bench, schematic); extracted (char, 30-sample runs, means over the samples that ran): 0.73 mV at tt; slow 0.70 at the search conditions and 0.62 at the corner (-11 %); fast 0.66 / 0.70 (+5 %); at tt and -40 C 0.70 against 0.85 mV (-18 %, make crossings): missed there (pending trim_step); dos_trim worst 1.17 / 1.56 / 2.13 mV (pending)
    * - R7
      - codes stick with controller clock skew
      - major
      - SR latches hold each path's decision; falling-edge sel flop
      - dc9 with the controller clock at -2, 0, +2 ns
-     - skew_code_diffs 3 at slow, caused by the slow corner's wrong code at 0.65 V (see dc_function, pending)
+     - codes that move with the controller clock at -2 / +2 ns: 6 / 1 / 8 of 18 at tt / slow / fast, each by one code, none stuck (CI run of 9b1789b, dc9); from the next commit the skewed runs are at slow and fast only (doc/failures.md 41)
    * - R8
      - kickback offsets with the real source and array
      - major
      - vdac reaches the latches through XRk matched to the user's 5 kOhm; the array's top plate floats in the benches as in use
      - kick bench (cmp_core.toml, no row); char with the floating array
-     - kick on vin 69 / 51 / 35 / -79 mV at 0.1 / 0.36 / 0.62 / 1.1 V, vdk within 6 mV of vin, vin - vdk moving 2.6 to 4.1 mV in the first ns (tt, extracted, before the SR latches were widened); not yet reduced
+     - kick on vin 68.7 / 44.2 / -32.0 / -79.0 mV at 0.1 / 0.36 / 0.62 / 1.1 V, vdk within 6 mV of vin, vin - vdk moving 1.0 to 2.2 mV in the first ns, at most 19 fC an edge (`signoff sim signoff/cmp_core.toml kick --corner tt`, extracted, commit 9b1789b); not yet reduced
    * - R9
      - char too long for CI
      - minor
      - bisections in one ngspice session by stop / alter / resume, no d_cosim (doc/failures.md 24)
      - .ci/run prints each bench's CPU-minutes
-     - whole CI run of 6150a59: 192.6 CPU-min, 35 min wall on 8 cores (ceiling 200, aim 120 missed)
+     - CI run of 9b1789b: 231.6 CPU-min, 47 min wall (8 cores, other runs beside it): over the 200 ceiling; cut in the next commit (doc/failures.md 41), its run in the session's closing note
    * - R10
      - falling input: 5 LSB at step 1
      - major
      - helper-capacitor trials leaning by motion
      - ramp bench, falling ramp
-     - met in the ramp row (1.38 LSB)
+     - met in the ramp row (1.07 LSB, falling 1.07 LSB, CI run of 9b1789b)
    * - R11
      - slow: neither path in strong inversion near mid-rail
      - major
      - latches sized to decide in weak inversion; SR latches widened for the extracted wires (doc/failures.md 34)
      - core_decision at slow, fine steps about V_SW
-     - 9.15 ns at slow (extracted), over the plan's 8 ns, within the 10 ns row
+     - 9.61 ns at slow (extracted, CI run), over the plan's 8 ns, within the 10 ns row; 9.73 ns at sf_hot, the slowest crossing (make crossings)
    * - R12
      - detector crowbar current at V_SW
      - minor
-     - starved threshold gate
+     - starved threshold gate; the OAI21's pull-up starver at 0.15/1u (doc/failures.md 38), the pull-down's 10u one still sets the crowbar current
      - power bench prints det_park_uw
-     - first cut 2.61 uW; converter 44.8 uW at tt (CI run of 6150a59, its detector deck failed there: fixed at the closing commit)
+     - det_park_uw 2.9 uW (power bench at tt, extracted core, commit 9b1789b; budget 3 uW); converter 45.6 uW at tt
    * - R13
      - top-plate droop at fast
      - minor
@@ -103,7 +103,7 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - major
      - force pins fnand / fnor; the user's procedure by codes (benches/usertrim.py, make usertrim)
      - usertrim against char's search on the same sample
-     - same code (15) on the first-cut latches at tt (schematic); not yet run on the second-stage latches (listed)
+     - make usertrim at tt (commit 9b1789b, extracted core): codes 18 and 17 by the user's procedure against char's 16 and 19 on samples 1 and 3, residue by codes 0.22 mV; sample 2 stopped ('timestep too small'); ss and ff not run: listed misses
    * - C2
      - a channel change leans on another channel's history
      - minor
@@ -115,19 +115,19 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - critical
      - shared-tail latches whose inputs steer; size against energy; contribution table
      - make contrib (doc/offset_contributions.md); power bench
-     - converter 44.8 uW at tt (<= 80); NAND3 latch 0.58 to 0.78 pJ a decision (aim 0.6), NOR3 0.36 pJ; make contrib reproduces the first-cut table within 4 %
+     - converter 45.6 uW at tt (<= 80; CI run of 9b1789b); NAND3 latch 0.58 to 0.78 pJ a decision (aim 0.6), NOR3 0.36 pJ; make contrib reproduces the first-cut table within 4 %
    * - D2
      - the held trim misses at ss by V_SW shift and regenerating drift
      - major
      - budget the drifts; char measures both paths at the search conditions' V_SW level too
      - char prints os_nand_ttsw_mv, os_nor_ttsw_held_mv, dos_trim_ttsw_mv
-     - nominal slow: 0.33 mV at the search level, 0.44 mV at slow's own V_SW (extracted); 30-sample figures in the CI run, pending
+     - char prints them for every sample; 12 of 90 samples stop, so the 30-sample figures are pending (signoff/pending)
    * - D3
      - fnand forces a stale NAND3 decision below V_LO
      - major
      - fnand gated by the V_LO gate in cmp_core (doc/failures.md 28)
      - benches/forced.py (make forced)
-     - gate built and drawn (LVS match); forced conversions not yet run on the second-stage latches (make forced)
+     - forced conversions (make forced, extracted core, commit 9b1789b): tt within one code of the free codes; ss at 1.2 V, 27 C: fnand at V_LO + 20 mV gave 81 against 91, a listed miss, cause not traced (pending forced_slow)
    * - D4
      - amux4's on-resistance breaks XRk's match
      - major
@@ -139,31 +139,31 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - major
      - 200 CPU-minute ceiling; CPU a cycle measured on the extracted core (0.53 s at tt for char)
      - .ci/run prints CPU-minutes
-     - 192.6 CPU-min (CI run of 6150a59): within the ceiling, over the aim
+     - 231.6 CPU-min (CI run of 9b1789b): over the ceiling; cuts in doc/failures.md 41
    * - D6
      - a glitch read as the decision; SR latch sees set and reset
      - major
      - decision timed to dout's last crossing; a probe crossing twice counts as the half period
      - core_decision (timing rule); latch benches printed the set-set time
-     - set-set 0 ns in every latch-bench probe (schematic); the timing rule is in the deck
+     - set-set 0 ns in every latch-bench probe (schematic); core_decision times each probe to dout's last crossing (CI run)
    * - E1
      - a trim search by codes in char costs 240 to 700 CPU-min
      - major
      - char searches through the force pins and the core's decision: NAND3 bisection, one NOR3 decision a trim bit; usertrim runs the codes procedure apart
      - char; usertrim
-     - built; char 0.53 CPU-s a cycle on the extracted core
+     - built; 12 of 90 char samples stop with 'timestep too small' at the bench clock buffer (doc/failures.md 40), so the offset rows stay pending
    * - E2
      - non-input devices budgeted linearly
      - major
      - summed in squares: non-input <= 1.04 mV
      - make contrib prints the non-input sum
-     - met at V_SW and midway; missed at NAND3 VDD - 0.1 V (1.16 to 2.15 mV) and NOR3 0.1 V (1.7 to 3.4 mV), schematic (pending latch_budgets)
+     - make contrib (doc/offset_contributions.md, second-stage latches, schematic): non-input sums 0.47 / 0.70 / 1.67 mV (NAND3 V_SW / midway / VDD - 0.1 V, tt), 0.54 / 0.97 / 2.54 mV (NOR3 V_SW / midway / 0.1 V, tt); met at V_SW and midway, missed at NAND3 VDD - 0.1 V and NOR3 0.1 V (pending latch_budgets)
    * - E3
      - a VDDA-derived step moves 10 %
      - major
      - ratiometric trim within 11 %; residue budget 1.45 mV
      - char's trim step at 1.2 V and at the corner
-     - -6.1 % / +2.0 % (schematic latch bench); extracted nominal slow -7 % (0.620 against 0.667 mV)
+     - -6.1 % / +2.0 % (schematic latch bench); extracted char means: slow -11 %, fast +5 %; tt at -40 C -18 % (make crossings): missed there (pending trim_step)
    * - E4
      - stage-3 parts wait for the drawn core
      - minor

@@ -56,27 +56,43 @@ offset_contributions.md and crossings.md: generated records; cmp_core_layout.png
 
 ## Results (second stage)
 
-Figures on the extracted core (`signoff extract`, capacitance only) unless named, nominal
-sample unless named. The CI run's figures at the last commit are in CI_RESULTS below.
+Figures on the core extracted from its layout (capacitance only, through signoff) with the DAC
+and its drivers as schematics, nominal sample unless named. "CI run" is the clean-clone run of
+.ci/run at commit 9b1789b (its figures are in the CI section below); the other runs name their
+command and commit.
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| decision time, worst over CM 0.1 V to VDD - 0.1 V (row <= 10 ns) | 7.06 ns (before the SR latches were widened) | 9.15 ns | | core_decision, `signoff sim signoff/cmp_core.toml core_decision` |
-| V_SW | 622 mV | 519.8 mV | | char |
-| offsets NAND3 sw / mid / top | +0.33 / -1.83 / -2.04 mV | -0.31 / -1.85 / -1.55 mV | | char, `--samples 0`, before the SR latches were widened |
-| offsets NOR3 bot / mid / sw | +5.37 / +3.00 / +1.37 mV | +6.28 / +2.32 / +0.19 mV | | the same runs |
-| trim step at 1.2 V, 27 C / at the corner | 0.745 / 0.745 mV a code | 0.667 / 0.620 mV | | the same runs |
-| trim code, residue at V_SW (dos_trim_mv) | 16, 0.99 mV | 16, 0.44 mV (0.33 mV at the search conditions' V_SW level) | | the same runs |
-| kick on vin / vdk at the evaluate edge, 0.1 / 0.36 / 0.62 / 1.1 V | 69 / 51 / 35 / -79 mV (vin and vdk within 6 mV of each other; vin - vdk moves 2.6 to 4.1 mV in the first ns) | | | kick, `signoff sim signoff/cmp_core.toml kick --corner tt`, before the SR latches were widened |
-| layout | 91.5 x 243.0 um, 212 devices, DRC clean, LVS match, wiring 1194 fF | | | `make layout`, `signoff run signoff/cmp_core.toml --only drc,lvs,pex` |
+| decision time, worst over CM 0.1 V to VDD - 0.1 V (row <= 10 ns) | 6.74 ns | 9.61 ns | 6.05 ns | CI run (core_decision_time and decision_time) |
+| DC error against the fitted line, nine levels (row <= 1.5 LSB) | 0.62 LSB | 0.87 LSB | 0.43 LSB | CI run (dc9) |
+| ramp tracking (row at tt) | 1.07 LSB | | | CI run (ramp) |
+| top code (R4: <= 250) | 241 | 238 | 244 | CI run (dc9) |
+| codes that move with the controller clock at -2 and +2 ns (of 18) | 6 | 1 | 8 | CI run (dc9); each by one code |
+| analog power converting (row <= 80 uW) | 45.6 uW | | | `signoff sim signoff/snorad.toml power --corner tt`, commit 9b1789b; CI run |
+| detector power parked at V_SW | 2.9 uW | | | the same run (det_park_uw) |
+| V_SW (mean over the char samples that ran) | 621.8 mV | 517.8 mV | 725.4 mV | char, 30 samples a corner (`signoff sim signoff/snorad.toml char --corner C --samples 30`, commit 0f05ef9; CI run the same) |
+| offset sigma NAND3 V_SW / midway / VDD - 0.1 V (rows <= 3 mV) | 1.24 / 1.82 / 2.81 mV | 1.52 / 1.74 / 2.78 mV | 1.78 / 1.77 / 3.12 mV | the same runs, 28 / 26 / 24 samples that ran (12 of 90 stop: pending) |
+| offset sigma NOR3 0.1 V / midway / V_SW | 6.09 / 2.24 / 1.79 mV | 5.10 / 1.41 / 1.79 mV | 8.63 / 2.54 / 2.02 mV | the same runs |
+| trim step at 1.2 V, 27 C / at the corner (means) | 0.73 / 0.73 mV a code | 0.70 / 0.62 mV | 0.66 / 0.70 mV | the same runs |
+| trimmed path difference at V_SW, worst (row <= 1.5 mV) | 1.17 mV | 1.56 mV | 2.13 mV | the same runs |
+| kick on vin / vdk at the evaluate edge, 0.1 / 0.36 / 0.62 / 1.1 V | vin 68.7 / 44.2 / -32.0 / -79.0 mV, vdk 74.5 / 46.0 / -31.9 / -84.4 mV; vin - vdk moves -1.4 / -2.2 / -2.2 / +1.0 mV in the first ns; -19.0 / -8.3 / 0.0 / +9.6 fC an edge into vin | | | `signoff sim signoff/cmp_core.toml kick --corner tt`, commit 9b1789b |
+| forced conversions, V_LO + 20 mV to V_SW + 50 mV, at 1.2 V and 27 C | within one code | 81 against 91 at 0.42 V (a listed miss) | within one code (0) | `make forced`, commit 9b1789b |
+| layout | 91.5 x 255.0 um, 212 devices, DRC clean, LVS match, 1111 fF of extracted wiring | | | `make layout`, `signoff run signoff/cmp_core.toml --only drc,lvs,pex` |
 
-Latch-alone figures, schematic (the latch benches of the helpers' design runs, recorded in
+The crossings (ss, ff, sf and fs at 1.08 V and -40 or 85 C, and a user's rsil source) are in
+doc/crossings.md (`make crossings`, commit 9b1789b): every row met where its run ran; one run
+stopped. The contribution table of both second-stage latches (schematic, tt and slow) is in
+doc/offset_contributions.md (`make contrib`, the circuits of commit 057a06e). `make demo` at
+commit 9b1789b: the five demo codes within 0.53 LSB of the line fitted on the nine DC levels.
+
+Latch-alone figures, schematic (the latch benches of the design runs, recorded in
 doc/failures.md 30 to 34 and doc/offset_contributions.md):
 - NAND3 offset sigma predicted from each device's shift (delvto, factuo, dL, dW summed in
-  squares, `make contrib`): 1.55 / 1.63 / 2.19 mV at V_SW / midway / VDD - 0.1 V (tt), 1.50 /
-  1.56 / 1.88 mV (slow), 1.62 / 1.71 / 2.62 mV (fast; midway at 0.915 V).
-- NOR3 (delvto sum): 2.79 / 1.72 / 1.55 mV at 0.1 V / midway / V_SW (tt), 2.26 / 1.59 / 1.49
-  (slow), 3.70 / - / 1.71 (fast); eight full mismatch seeds gave 2.10 mV at tt 0.1 V.
+  squares, `make contrib`): 1.55 / 1.64 / 2.24 mV at V_SW / midway / VDD - 0.1 V (tt), 1.50 /
+  1.56 / 1.95 mV (slow).
+- NOR3, the same: 3.04 / 1.84 / 1.59 mV at 0.1 V / midway / V_SW (tt), 2.39 / 1.62 / 1.49 mV
+  (slow). The extracted core's char sigma at 0.1 V is twice the prediction (6.1 mV at tt):
+  not traced.
 - Trim: 0.542 mV a code at tt, -6.1 % at slow, +2.0 % at fast (V_SW of each corner); monotonic;
   static current 3.5 uA at tt. Settles within 0.05 mV two edges after a code change.
 - Decision (latch alone, 2 mV past the trip, to dn's last crossing): NAND3 4.42 / 6.48 / 3.63 ns
@@ -84,9 +100,24 @@ doc/failures.md 30 to 34 and doc/offset_contributions.md):
   set. Memory (after a 1 against after a 0): at most 0.016 mV (the bench's step) at tt.
 - Energy a decision, latch with its clock load: NAND3 0.58 to 0.78 pJ, NOR3 0.36 pJ (tt).
 
-The user's trim procedure by codes (`make usertrim`, C1) gave the same code as char's search on
-the first-cut latches at tt (code 15 both; residue by codes -2.27 mV with the first cut's 3 mV
-step); not yet run on the second-stage latches.
+The user's trim procedure by codes (`make usertrim`, C1, commit 9b1789b, at tt): on samples 1
+and 3 it found codes 18 and 17 where char's search found 16 and 19 (two codes apart each way,
+residue by codes 0.22 mV); sample 2 stopped ('timestep too small'); ss and ff not run (make
+stopped at tt). Listed misses (review table, C1).
+
+
+## CI
+
+`.ci/run` on a clean clone with an empty HOME at commit 9b1789b (8 cores, with other runs of
+this session beside it): exit 0; cmp_core SIGNOFF PASS (DRC, LVS, extraction,
+core_decision_time 9.61 ns worst, both faults caught); snorad SIGNOFF OPEN: 4 of 22 rows met
+(decision_time, ramp_tracking, dc_function, power), the rest pending (signoff/pending): the
+seven char rows because 12 of 90 char samples stop with 'timestep too small', the model, logic
+and flow rows because those parts are not built. CPU: 231.6 CPU-minutes for the whole make
+test (char 150.1, dc9 35.7, decision 15.1, core_decision 13.4, ramp 12.4, outrange 3.1, power
+2.1), 47 minutes' wall time: over the 200 CPU-minute ceiling. The commit after it drops one
+probe from each of char's bisections and dc9's skewed runs at tt; its CI run is named in the
+closing note of the session (doc/failures.md 41).
 
 The first stage's results (first-cut latches, schematic) are in the history of this file; the
 first cut's block figures, still valid for the blocks that did not change:
@@ -178,7 +209,8 @@ stand-in) from sg13g2_buf_1 buffers; plain-ngspice decks of the DAC part's run:
   controller in Icarus, the contribution and crossings arithmetic), the out-of-range bench at
   tt, then `signoff run` whole on signoff/cmp_core.toml (DRC, LVS, extraction, the core's
   decision time, its two faults) and signoff/snorad.toml.
-- `make layout`: the core's GDS (build/gds/cmp_core.gds, never committed).
+- `make layout`: the core's GDS (build/gds/cmp_core.gds, never committed); `make layout-png`
+  redraws doc/cmp_core_layout.png from it (layout/png.py).
 - Outside CI: `make contrib` (each latch device's share of the offset variance, tt and slow,
   into doc/offset_contributions.md), `make crossings` (doc/crossings.md), `make usertrim` (the
   user's trim procedure by codes against char's search, review C1), `make forced` (forced

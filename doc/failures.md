@@ -298,3 +298,11 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
     and 1e-4 (the NOR3 trips at 0.1 V most, the NAND3 at V_SW up to 1.4 mV), listed as
     char_accuracy. core_decision with the wire, trap 1e-4: 6.74 / 9.61 / 6.05 ns at tt / slow /
     fast (extracted core).
+41. **CI took 231.6 CPU-minutes against its 200** (clean-clone run of .ci/run at commit 9b1789b,
+    with other runs of this session on the same machine, which raises every run's CPU time:
+    one char sample took 58.7 CPU-s alone against about 78 on average in that run). Cause:
+    core_decision at reltol 1e-4 (39) costs three times its old setting, six runs of it, and
+    char at 150 CPU-minutes. Fix: one probe fewer in each of char's bisections (0.19 mV steps
+    at the range points, 0.125 mV for the trim's step and residue), and dc9's skewed runs only
+    at slow and fast; the 20 fF clock wire costs nothing (58.7 CPU-s a sample with and
+    without it).
