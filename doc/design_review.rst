@@ -61,7 +61,7 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - major
      - SR latches hold each path's decision; falling-edge sel flop
      - dc9 with the controller clock at -2, 0, +2 ns
-     - codes that move with the controller clock at -2 / +2 ns: 6 / 1 / 8 of 18 at tt / slow / fast, each by one code, none stuck (CI run of 9b1789b, dc9); from the next commit the skewed runs are at slow and fast only (doc/failures.md 41)
+     - codes that move with the controller clock at -2 / +2 ns: 6 / 1 / 8 of 18 at tt / slow / fast, each by one code, none stuck (CI run of 9b1789b, dc9); from b7f915d the skewed runs are at slow and fast only (doc/failures.md 41)
    * - R8
      - kickback offsets with the real source and array
      - major
@@ -73,7 +73,7 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - minor
      - bisections in one ngspice session by stop / alter / resume, no d_cosim (doc/failures.md 24)
      - .ci/run prints each bench's CPU-minutes
-     - CI run of 9b1789b: 231.6 CPU-min, 47 min wall (8 cores, other runs beside it): over the 200 ceiling; cut in the next commit (doc/failures.md 41), its run in the session's closing note
+     - CI run of b7f915d: 212.1 CPU-min, 39 min wall on 8 cores: over the 200 ceiling (pending ci_cpu; 231.6 at 9b1789b before the cuts of doc/failures.md 41)
    * - R10
      - falling input: 5 LSB at step 1
      - major
@@ -139,7 +139,7 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - major
      - 200 CPU-minute ceiling; CPU a cycle measured on the extracted core (0.53 s at tt for char)
      - .ci/run prints CPU-minutes
-     - 231.6 CPU-min (CI run of 9b1789b): over the ceiling; cuts in doc/failures.md 41
+     - 212.1 CPU-min (CI run of b7f915d): over the ceiling, listed (pending ci_cpu)
    * - D6
      - a glitch read as the decision; SR latch sees set and reset
      - major
@@ -151,7 +151,7 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - major
      - char searches through the force pins and the core's decision: NAND3 bisection, one NOR3 decision a trim bit; usertrim runs the codes procedure apart
      - char; usertrim
-     - built; 12 of 90 char samples stop with 'timestep too small' at the bench clock buffer (doc/failures.md 40), so the offset rows stay pending
+     - built; 4 of 90 char samples stop with 'timestep too small' at the bench clock buffer in the CI run of b7f915d (12 of 90 at 0f05ef9; doc/failures.md 40), so the offset rows stay pending
    * - E2
      - non-input devices budgeted linearly
      - major

@@ -58,7 +58,7 @@ offset_contributions.md and crossings.md: generated records; cmp_core_layout.png
 
 Figures on the core extracted from its layout (capacitance only, through signoff) with the DAC
 and its drivers as schematics, nominal sample unless named. "CI run" is the clean-clone run of
-.ci/run at commit 9b1789b (its figures are in the CI section below); the other runs name their
+.ci/run at commit 9b1789b (the CI section below has the later run at b7f915d); the other runs name their
 command and commit.
 
 | figure | tt | slow | fast | run |
@@ -108,16 +108,22 @@ stopped at tt). Listed misses (review table, C1).
 
 ## CI
 
-`.ci/run` on a clean clone with an empty HOME at commit 9b1789b (8 cores, with other runs of
-this session beside it): exit 0; cmp_core SIGNOFF PASS (DRC, LVS, extraction,
+`.ci/run` on a clean clone with an empty HOME at commit b7f915d (8 cores, nothing else
+running): exit 0 in 39 minutes; cmp_core SIGNOFF PASS (DRC, LVS, extraction,
 core_decision_time 9.61 ns worst, both faults caught); snorad SIGNOFF OPEN: 4 of 22 rows met
-(decision_time, ramp_tracking, dc_function, power), the rest pending (signoff/pending): the
-seven char rows because 12 of 90 char samples stop with 'timestep too small', the model, logic
-and flow rows because those parts are not built. CPU: 231.6 CPU-minutes for the whole make
-test (char 150.1, dc9 35.7, decision 15.1, core_decision 13.4, ramp 12.4, outrange 3.1, power
-2.1), 47 minutes' wall time: over the 200 CPU-minute ceiling. The commit after it drops one
-probe from each of char's bisections and dc9's skewed runs at tt; its CI run is named in the
-closing note of the session (doc/failures.md 41).
+(decision_time 9.60 ns at slow, ramp_tracking 1.07 LSB, dc_function 0.87 LSB at slow, power
+45.6 uW), the rest pending (signoff/pending): the seven char rows because 4 of 90 char samples
+stop with 'timestep too small' (tt 21; fast 7, 10, 19), the model, logic and flow rows because
+those parts are not built. CPU: 212.1 CPU-minutes for the whole make test (char 135.1, dc9
+32.2, ramp 14.4, decision 12.7, core_decision 10.1, power 2.5, outrange 2.3): **over the
+200 CPU-minute ceiling** (pending ci_cpu; doc/failures.md 41). The run at commit 9b1789b, with
+other runs beside it, took 231.6.
+
+Over the char samples that ran in that CI run (29 / 30 / 27 at tt / slow / fast), offset sigma
+NAND3 V_SW / midway / top 1.24 / 1.83 / 2.72, 1.47 / 1.71 / 2.68, 1.68 / 1.77 / 3.21 mV; NOR3
+0.1 V / midway / V_SW 6.68 / 1.73 / 1.83, 5.24 / 1.39 / 1.69, 9.24 / 2.74 / 2.55 mV; trimmed
+path difference worst 1.29 / 1.39 / 2.98 mV; trim step at the search conditions 0.71 / 0.70 /
+0.65 mV a code (means).
 
 The first stage's results (first-cut latches, schematic) are in the history of this file; the
 first cut's block figures, still valid for the blocks that did not change:

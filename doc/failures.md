@@ -306,3 +306,6 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
     at the range points, 0.125 mV for the trim's step and residue), and dc9's skewed runs only
     at slow and fast; the 20 fF clock wire costs nothing (58.7 CPU-s a sample with and
     without it).
+    Outcome (clean-clone run at commit b7f915d, nothing else running): 212.1 CPU-minutes (char
+    135.1, dc9 32.2): still over. Not fixed in this session; next cuts: core_decision's levels
+    at V_SW +-9 mV, char's trim-step and residue bisections at the corners, dc9's warm-up.
