@@ -71,6 +71,8 @@ VIN_SOURCE = {"rppd": "XRs vsrc vin 0 rppd w=1u l=18.5u",
 # run (exit 3) instead of a resume that starts it again from zero (the stop
 # is set from tk printed to six digits: the last step may lie up to 5 ps short of it)
 GUARD = ("if time[length(time)-1] < tk - 50p", "  quit 3", "end")
+# one clock cycle of the program: the next stop, resume, the guard
+ADVANCE = ("let tk = tk + per", "delete all", "stop when time > $&tk", "resume", *GUARD)
 
 
 class Program:
@@ -100,7 +102,7 @@ class Program:
 
     def cycle(self, n=1):
         for _ in range(n):
-            self.emit("let tk = tk + per", "delete all", "stop when time > $&tk", "resume", *GUARD)
+            self.emit(*ADVANCE)
         self.cycles += n
 
     def level(self, name, src_expr, target=None):
@@ -132,7 +134,7 @@ class Program:
                     f"let hi0 = c_{name} + {widen} * w_{name}",
                     "let lo = lo0", "let hi = hi0", f"repeat {np_}",
                     "let mid = (lo + hi) / 2", f"alter {src} dc = $&mid"]
-            body += ["let tk = tk + per", "delete all", "stop when time > $&tk", "resume", *GUARD] * cycles_each
+            body += list(ADVANCE) * cycles_each
             body += [f"let d = v({node})[length(time)-1]",
                      f"if d > {self.half:.4f}", "let hi = mid", "else", "let lo = mid", "end",
                      "end",

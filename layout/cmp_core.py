@@ -91,6 +91,13 @@ PAIR_KEEP = 2500   # a trunk of a latch's mirrored pair to one of another net
 # devices were spread over 72 um rows: det settled too late at slow (doc/failures.md).
 QUIET = re.compile(r"^XD/(det|g|m|mb)$|^g2$")
 LOUD = re.compile(r"(^|/)(clk|clkx|clkn3|ck|ckb|dnand|dnor|dout|sel|selb|outp|outn|y|ym)$")
+
+
+def net_kind(net):
+    """+1 for a quiet net, -1 for a loud one, 0 for the rest."""
+    return 1 if QUIET.search(net) else -1 if LOUD.search(net) else 0
+
+
 PAIRS = [("outp", "outn"), ("mp", "mn"), ("sp", "sn"), ("pa", "na"), ("pb", "nb"), ("wp", "wn")]  # a latch's mirrored nets
 STRAP = 2_000      # supply strap width
 
@@ -354,7 +361,7 @@ def assign_tracks(ivals, pairs, reserved=()):
     ('vssa#s0', 'vssa#s1' in ivals; below, a reserved vssa track does), so that the outer two
     see the same. The other nets by the left-edge rule, above."""
     taken, found = {}, {}
-    kind = lambda n: 1 if QUIET.search(n) else -1 if LOUD.search(n) else 0
+    kind = net_kind
     gap = 2 * PAD + 210
     overlap = [(a, b) for a, b in pairs if not (ivals[a][1] + gap <= ivals[b][0] or ivals[b][1] + gap <= ivals[a][0])]
     apart = [(a, b) for a, b in pairs if (a, b) not in overlap]
@@ -505,7 +512,7 @@ def main():
     # a trunk of a mirrored pair and one of another net keep 2.5 um apart, so that no net runs
     # close beside one side of a pair only; the first other net to pass a latch takes the axis;
     # a quiet trunk and a loud one keep as far apart
-    kind = lambda n: 1 if QUIET.search(n) else -1 if LOUD.search(n) else 0
+    kind = net_kind
     free_x = lambda x, lo, hi, sym, kd=0: all(abs(x - ux) >= (500 if sym == usym and kd * uk >= 0 else PAIR_KEEP)
                                               or s[1] < lo or s[0] > hi for ux, s, usym, uk in used)
     for net in sorted(span, key=lambda n: (-(span[n][1] - span[n][0]), n)):
