@@ -88,7 +88,7 @@ $(addprefix crossing-,$(XRUNS)): crossing-%:
 # the user's trim procedure by codes against char's search (review C1; not in CI): three
 # seeds at tt, the nominal samples of ss and ff, all at the search conditions 1.2 V, 27 C
 SEARCH_AT := --at vdd=1.2 --at vddd=1.2 --at temp=27
-.PHONY: usertrim forced
+.PHONY: usertrim forced skew trim-detail
 usertrim: rtl layout
 	signoff sim signoff/snorad.toml usertrim --corner tt --samples 3
 	signoff sim signoff/snorad.toml usertrim --corner slow --samples 0 $(SEARCH_AT)
@@ -100,3 +100,15 @@ forced: rtl layout
 	signoff sim signoff/snorad.toml forced --corner tt
 	signoff sim signoff/snorad.toml forced --corner slow $(SEARCH_AT)
 	signoff sim signoff/snorad.toml forced --corner fast $(SEARCH_AT)
+
+# dc9's levels with the controller's clock skewed by -2 and +2 ns against the IP's (finding
+# R7; not in CI: 20 CPU-minutes), at slow and fast where the timing margins are least
+skew: rtl layout
+	signoff sim signoff/snorad.toml skew --corner slow
+	signoff sim signoff/snorad.toml skew --corner fast
+
+# char's trim detail away from 1.2 V, 27 C (review D2 and the step at the corner; not in CI:
+# about 3 CPU-minutes a sample): three samples at slow and fast
+trim-detail: rtl layout
+	signoff sim signoff/snorad.toml char_detail --corner slow --samples 3
+	signoff sim signoff/snorad.toml char_detail --corner fast --samples 3

@@ -8,19 +8,21 @@ core a cycle): cmp_core with XRk; the array as the drivers drive it, one cap_cmi
 C_tot whose bottom plate a bench source drives through about 250 Ohm of kit poly (the
 drivers' settling, tau about 2 ns) and whose top plate (vdac) floats, so the latches' kick
 moves it as it moves the real array's; vin from a bench source through 5 kOhm of kit poly
-(finding R8); the clock from a kit buffer; dout read through a kit buffer. One ngspice
+(finding R8); the clock from an ideal source on clk; dout read through a kit buffer. One ngspice
 session runs the whole program: it stops the transient at its first step past 1 ns after
 each rising clock edge (a 'stop when time = t' was stepped over on the extracted core and
-the run went on to its end), reads the held decision, sets the sources for the next probe
+the run went on to its end), reads the held decisions, sets the sources for the next probe
 and resumes (ngspice's stop / alter / resume), one probe a clock cycle (finding R9); the
-program is written into the deck's control section by this script. The program starts
+program is written into the deck's control section by this script. Both latches evaluate
+every cycle, so each path's decision is read on its own held output (dnand, dnor), and at
+the switch-over one search on vin narrows both paths' windows at once. The program starts
 with the V_SW search (the NOR3 trim's well bias settles from the start meanwhile), gives each new DAC
 level one cycle to settle before reading its top plate (and one more after correcting the
-source by what the top plate missed its level by), and each trim change two. Each
-bisection starts from a coarse estimate and covers a window about it, widened once by 8
-when the trip lies at its edge. An offset is the trip point (the lowest vin that decides 1)
-minus vdac, read on the top plate 1 ns before the bisection's last evaluating edge. The NAND3
-path is forced with fnand, the NOR3 path with fnor.
+source when the top plate missed its level by more than a tolerance), and each trim change
+one. Each bisection starts from a coarse estimate and covers a window about it, widened once
+by 8 when the trip lies at its edge. An offset is the trip point (the lowest vin that decides
+1) minus vdac, read on the top plate 1 ns before the bisection's last evaluating edge. The
+trim search forces the NOR3 path with fnor and reads the core's dout, as a user does.
 
 The trim search runs at 1.2 V and 27 C on the corner's process and the same mismatch sample
 (the corner's header with its temperature and supply replaced; the seed and the netlist are
@@ -29,8 +31,9 @@ bisection on vin for the NAND3 trip at V_SW, then one forced NOR3 decision a tri
 vin half a nominal step above that trip, so the code left is the one whose trip lies within
 half a step of the NAND3 trip. At tt that is this run; at another corner it is a session of
 its own before the corner's, whose code is then held. The trim's step (mV a code) comes from
-the NOR3 trip at code 16 and at code 8 or 24, at the search conditions and at the corner; at
-the corner both paths are measured again at the search conditions' V_SW level (review D2).
+the NOR3 trip at code 16 and at code 8 or 24: at tt (1.2 V, 27 C) and at each corner; the
+search session of another corner finds the code only (CI's CPU budget). At the corner both
+paths are measured again at the search conditions' V_SW level (review D2).
 
 Command line: `--vin-source rsil` makes the bench's 5 kOhm vin source resistor (XRs) a kit
 rsil of 5.0 kOhm at 27 C instead of rppd, for the crossing of a user's source that does not
@@ -44,27 +47,38 @@ import sys
 
 import snorad_bench as sb
 
-# trapezoidal at reltol 1e-3: gear stopped with 'timestep too small' at a clock edge after a
-# resume (the stop / resume loses the source's breakpoints); trap gave the same trips as gear
-# at reltol 1e-4 within 0.06 mV on the nominal tt sample, at 40 % of its cost. At fast, with
-# mismatch, trips moved by up to 2.6 mV between reltol 1e-3 and 1e-4 (doc/failures.md 40;
-# pending char_accuracy); 1e-4 costs about three times as much, past CI's budget. No retry: a
-# run that stops fails its sample (12 of 90 at commit 0f05ef9: pending).
-OPTIONS = "reltol=1e-3 method=trap"
+# trapezoidal at reltol 1e-4. At 1e-3 the latches' decisions carried up to 3 mV of numerical
+# error, and 15 mV once at 0.1 V (nominal tt and fast samples against 3e-5: doc/failures.md 42),
+# at 3e-4 about 1 mV; at 1e-4 within 0.3 mV of 3e-5. Gear at 1e-4 is closer still but costs half
+# again as much; a session that stops runs once more under gear (char_run).
+OPTIONS = "reltol=1e-4 method=trap"
+OPTIONS_RETRY = "reltol=1e-4 method=gear"
 VSW_FRAC = 0.52            # coarse V_SW estimate, a fraction of VDD (tt 0.519, ss 0.497, ff 0.552)
-VSW_HALF_V = 0.048         # V_SW bisection: +-48 mV about the estimate, 6 probes of 2 cycles
+VSW_HALF_V = 0.048         # V_SW bisection: +-48 mV about the estimate, 4 probes of 2 cycles
+                           # (6 mV steps: the offsets move by a small part of a mV over
+                           # that much common mode): the starved detector, stepped 24 mV past V_SW,
+                           # missed the next falling edge at tt (a probe of one cycle found
+                           # V_SW 24 mV high on some samples: doc/failures.md 42)
 STEP_NOM_V = 0.55e-3       # the trim's nominal step at 1.2 V (scales with VDD): SAR margin
 STOP_NS = 1.0              # stops 1 ns after each rising edge of the bench clock
-TRIM_SETTLE_CYCLES = 2     # cycles after a trim change before its next probe (the well bias)
-INIT_CYCLES = 2            # cycles from the start before the program's first probe (the V_SW
-                           # search that follows does not use the trim: its 6 cycles and the
-                           # NAND3 bisection's 8 let the NOR3 well bias settle from the start)
+TRIM_SETTLE_CYCLES = 1     # cycles after a trim change before its next probe: the probe's is
+                           # then the second evaluating edge after the change (the well bias
+                           # within 0.05 mV there: doc/failures.md 31)
+INIT_CYCLES = 0            # cycles from the start before the program's first probe: it comes
+                           # at the third falling edge (the V_SW search that follows does not
+                           # use the trim; it and the level's cycle give the NOR3 well bias the
+                           # seven edges it needs from uic)
+G_TOP = 0.986              # the top plate's share of a bottom-plate step, read 1 ns before the
+                           # evaluating edge (the array's parasitic and the latches' gates; 0.985
+                           # and 0.987 down and up from V_SW on tt sample 1)
 C_TOT_UM = sb.C_TOT_UM
 # the bench's vin source resistor: rppd as XRk (4.82 kOhm at tt, 27 C), or rsil at its least
 # width (7 Ohm/sq, +3100 ppm/K against rppd's +170): 5.00 kOhm at tt, 27 C (3.97 at -40 C, 5.90
 # at 85 C) and 35 fF to the substrate along it (rppd 2.8 fF)
 VIN_SOURCE = {"rppd": "XRs vsrc vin 0 rppd w=1u l=18.5u",
               "rsil": "XRs vsrc vin 0 rsil w=0.5u l=370u"}
+# each path's held decision (cmp_core's observation outputs): both latches evaluate every cycle
+PATH_NODE = {"nand": "dnand", "nor": "dnor"}
 
 
 # after each resume: a transient that stopped short of its stop ('timestep too small') ends the
@@ -77,7 +91,8 @@ ADVANCE = ("let tk = tk + per", "delete all", "stop when time > $&tk", "resume",
 
 class Program:
     """The control-section program: straight-line ngspice control code with runtime
-    bisections. Every probe is one clock cycle; cycles counts them (the deck's bound)."""
+    bisections. Every probe is one clock cycle; cycles bounds their number (the deck's
+    length)."""
 
     def __init__(self, vdd):
         self.vdd, self.half = vdd, vdd / 2
@@ -105,41 +120,62 @@ class Program:
             self.emit(*ADVANCE)
         self.cycles += n
 
-    def level(self, name, src_expr, target=None):
+    def level(self, name, src_expr, target=None, tol=None):
         """A new DAC level: the bottom-plate source to src_expr, one cycle for the array to
-        settle (its decision is not used), the top plate read into lt_<name>. With a target
-        (a top-plate level), the source is corrected once by what the top plate missed it
-        by, and read again after another cycle."""
+        settle (tau about 2 ns; a trim change made with it settles in the same cycle), the top
+        plate 1 ns before that cycle's evaluating edge read into lt_<name> (the level the
+        latches see; 1 ns after the rising edge it still lies about 5 mV lower, kicked). With a
+        target (a top-plate level), a top plate more than tol from it corrects the source once
+        by what it missed and reads it after one more cycle."""
         self.emit(f"let s_{name} = {src_expr}", f"alter vdac dc = $&s_{name}")
         self.cycle()
-        self.read("top", f"lt_{name}")
+        self.read_top(f"lt_{name}")
         if target is not None:
-            self.emit(f"let s_{name} = s_{name} + {target} - lt_{name}",
+            self.emit(f"if abs(lt_{name} - ({target})) > {tol:.6e}",
+                      f"let s_{name} = s_{name} + {target} - lt_{name}",
                       f"alter vdac dc = $&s_{name}")
             self.cycle()
-            self.read("top", f"lt_{name}")
+            self.read_top(f"lt_{name}")
+            self.emit("end")
         self.emit(f'echo "char level {name} $&s_{name} $&lt_{name}"')
 
     def read(self, node, var):
         self.emit(f"let {var} = v({node})[length(time)-1]")
 
-    def bisect(self, name, src, node, centre, half_v, nprobe, cycles_each=1):
+    def read_top(self, var):
+        """vdac 1 ns before the last cycle's evaluating edge into var."""
+        self.emit(f"let tfm = tk - {STOP_NS + 1.0:.3f}n - per / 2",
+                  f"meas tran {var} find v(top) at=$&tfm")
+
+    def window_end(self, name):
+        """After a bisection: vdac 1 ns before its last probe's evaluating edge (the level is
+        static by then) into vt_<name>, and the result line."""
+        self.read_top(f"vt_{name}")
+        self.emit(f'echo "char bisect {name} $&x_{name} $&vt_{name} $&edge_{name}"')
+
+    def bisect(self, name, src, node, centre, half_v, nprobe, wide_only=False,
+               cycles_each=1):
         """The lowest value of source src giving node = 1, about centre (a control-language
         expression) +- half_v, then once more over +- 8 half_v if it lies at the edge.
-        Leaves x_<name> and vt_<name> (the top plate at the last probe)."""
-        self.emit(f"let c_{name} = {centre}", f"let w_{name} = {half_v:.6e}",
-                  f"let edge_{name} = 0")
+        Leaves x_<name> and vt_<name> (the top plate at the last probe). wide_only: the
+        first pass ran elsewhere (bisect2) and left c_, w_, x_ and e_<name>. cycles_each:
+        cycles a probe, its decision read at the last."""
+        if not wide_only:
+            self.emit(f"let c_{name} = {centre}", f"let w_{name} = {half_v:.6e}")
+        self.emit(f"let edge_{name} = 0")
         for p, (np_, widen) in enumerate(((nprobe, 1), (nprobe + 3, 8))):
+            if p == 0 and wide_only:
+                continue
             body = [f"let lo0 = c_{name} - {widen} * w_{name}",
                     f"let hi0 = c_{name} + {widen} * w_{name}",
                     "let lo = lo0", "let hi = hi0", f"repeat {np_}",
-                    "let mid = (lo + hi) / 2", f"alter {src} dc = $&mid"]
-            body += list(ADVANCE) * cycles_each
-            body += [f"let d = v({node})[length(time)-1]",
-                     f"if d > {self.half:.4f}", "let hi = mid", "else", "let lo = mid", "end",
-                     "end",
-                     "let atedge = 0", "if lo = lo0", "let atedge = 1", "end",
-                     "if hi = hi0", "let atedge = 1", "end"]
+                    "let mid = (lo + hi) / 2", f"alter {src} dc = $&mid",
+                    *(ADVANCE * cycles_each),
+                    f"let d = v({node})[length(time)-1]",
+                    f"if d > {self.half:.4f}", "let hi = mid", "else", "let lo = mid", "end",
+                    "end",
+                    "let atedge = 0", "if lo = lo0", "let atedge = 1", "end",
+                    "if hi = hi0", "let atedge = 1", "end"]
             if p == 0:
                 self.emit(*body, f"let x_{name} = hi", f"let e_{name} = atedge")
             else:
@@ -147,14 +183,47 @@ class Program:
                 self.emit(f"if e_{name} > 0", *body, f"let x_{name} = hi",
                           f"let edge_{name} = atedge", "end")
             self.cycles += np_ * cycles_each
-        # vdac 1 ns before the last probe's evaluating edge (the level is static by then)
-        self.emit(f"let tfm = tk - {STOP_NS + 1.0:.3f}n - per / 2",
-                  f"meas tran vt_{name} find v(top) at=$&tfm")
-        self.emit(f'echo "char bisect {name} $&x_{name} $&vt_{name} $&edge_{name}"')
+        self.window_end(name)
+
+    def bisect2(self, paths, centre, half_v, nprobe):
+        """Both paths' trips at one level in one search on vin: paths is ((name, node),
+        (name, node)); each probe halves the wider of the two windows (centre +- half_v) and
+        narrows both by their own decisions, until both are 2 half_v / 2^nprobe wide (at
+        most 2 nprobe probes; about nprobe + 3 when the trips lie within a few mV). A trip
+        at its window's edge is searched again alone over +- 8 half_v."""
+        (a, na), (b, nb) = paths
+        q = 2 * half_v / 2 ** nprobe * 1.001
+        for n in (a, b):
+            self.emit(f"let c_{n} = {centre}", f"let w_{n} = {half_v:.6e}",
+                      f"let lo_{n} = c_{n} - w_{n}", f"let hi_{n} = c_{n} + w_{n}")
+        self.emit("let np = 0", f"while np < {2 * nprobe}",
+                  f"if hi_{a} - lo_{a} < {q:.6e} and hi_{b} - lo_{b} < {q:.6e}", "break", "end",
+                  f"let mid = (lo_{b} + hi_{b}) / 2",
+                  f"if hi_{a} - lo_{a} >= hi_{b} - lo_{b}", f"let mid = (lo_{a} + hi_{a}) / 2",
+                  "end", "alter vvin dc = $&mid", *ADVANCE)
+        for n, node in paths:
+            self.emit(f"let d = v({node})[length(time)-1]",
+                      f"if mid > lo_{n} and mid < hi_{n}",
+                      f"if d > {self.half:.4f}", f"let hi_{n} = mid", "else", f"let lo_{n} = mid",
+                      "end", "end")
+        self.emit("let np = np + 1", "end")
+        self.cycles += 2 * nprobe
+        for n in (a, b):
+            self.emit(f"let x_{n} = hi_{n}", f"let e_{n} = 0",
+                      f"if lo_{n} = c_{n} - w_{n}", f"let e_{n} = 1", "end",
+                      f"if hi_{n} = c_{n} + w_{n}", f"let e_{n} = 1", "end")
+        # a lone wide pass for a path at its edge, else the window's end at the joint search
+        for n, node in paths:
+            self.emit(f"if e_{n} > 0")
+            self.bisect(n, "vvin", node, None, half_v, nprobe, wide_only=True)
+            self.emit("else", f"let edge_{n} = 0")
+            self.window_end(n)
+            self.emit("end")
 
     def sar_trim(self, vin_expr):
-        """One forced NOR3 decision a trim bit, MSB first, with vin at vin_expr: a bit stays
-        set while the NOR3 trip lies below vin (dout = 1). Leaves b0..b4 and code."""
+        """One forced NOR3 decision a trim bit, MSB first, with vin at vin_expr, read on the
+        core's dout: a bit stays set while the NOR3 trip lies below vin (dout = 1). Leaves
+        b0..b4 and code."""
         self.emit(f"let vsar = {vin_expr}", "alter vvin dc = $&vsar")
         self.statics(fnand=0, fnor=1)
         self.trim(0)
@@ -174,13 +243,12 @@ def deck_body(e, vsup, prog, held_trim, vin_source="rppd"):
     lines = [
         f".param vsup={vsup}",
         "Vdda vdda 0 {vsup}", "Vddd vddd 0 {vsup}",
-        # the bench clock without corners (a pulse's corners lost their breakpoints after a
-        # resume: 'timestep too small' at fast), about 0.35 ns edges, 50 % at the pulse's times
-        f"Bclk clksrc 0 V = {{vsup}} / 2 * (1 + tanh(40 * sin(2 * pi * (time - "
+        # the bench clock on clk, without corners (a pulse's corners lost their breakpoints
+        # after a resume) and without a driver: a kit buffer's inner node and a driven clk
+        # node stopped runs with 'timestep too small' (doc/failures.md 42); about 0.35 ns
+        # edges, 50 % at the pulse's times
+        f"Bclk clk 0 V = {{vsup}} / 2 * (1 + tanh(40 * sin(2 * pi * (time - "
         f"{sb.PERIOD_NS / 2:.4f}n) / {sb.PERIOD_NS:.4f}n)))",
-        "XBclk clk clksrc vddd 0 sg13g2_buf_4",
-        # the clock wire to the core, 20 fF, as in core_decision.sp
-        "Cclkw clk 0 20f",
         f"Vvin vsrc 0 dc {v0:.6f}", VIN_SOURCE[vin_source],
         # the array as the drivers drive it: its bottom plate from a source through the
         # drivers' resistance, the top plate floating (its charge moves only with the latches')
@@ -194,76 +262,87 @@ def deck_body(e, vsup, prog, held_trim, vin_source="rppd"):
     # the transient's length bounds the program by count: its cycles and a margin of 4
     tstop = sb.posedge_ns(3 + prog.cycles + 4) + STOP_NS
     lines += [f".tran 0.5n {tstop:.3f}n uic", ".control", "set num_threads=1",
-              "save v(dout) v(sel) v(top)", *prog.lines, ".endc"]
+              "save v(dout) v(sel) v(top) v(dnand) v(dnor)", *prog.lines, ".endc"]
     return "\n".join(lines)
 
 
-def program(vsup, search, full, held_trim=16, ttlevel=None):
-    """The char program. search: V_SW, the NAND3 trip there, the trim search and the trim's
-    step; full: the six offsets, the held trim's residue and the step at this corner (the
-    held code from held_trim unless the search ran in this session); ttlevel: a top-plate
-    level (V) at which both paths are measured again."""
+def program(vsup, search, full, held_trim=16, ttlevel=None, detail=False):
+    """The char program. search: V_SW, the NAND3 trip there and the trim search (at tt also
+    the untrimmed NOR3 trip); full: the six offsets and the held trim's residue (the held code
+    from held_trim unless the search ran in this session, which starts at code 16); detail
+    (`--trim-detail`): the trim's step in every session, and in a corner's session with
+    ttlevel both paths again at that top-plate level (V) with the held code. Probe steps: 0.19
+    mV for the NAND3 trip of the search, 0.375 mV for both paths at tt's switch-over and the
+    untrimmed NOR3 trip at a corner's, 0.25 mV for the corner's NAND3 trip and held residue,
+    0.125 mV for the held residue at tt, 0.25 mV for the step, 1.25 mV midway and at VDD - 0.1 V
+    and 1 mV at 0.1 V (against sigmas of 1.2 mV and up: 0.36 and 0.29 mV rms of quantisation),
+    6 mV for V_SW."""
     P = Program(vsup)
     step = STEP_NOM_V * vsup / 1.2
-    # bisection probes: 0.19 mV steps at V_SW and at the four range points, 0.125 mV for the
-    # trim's step and the held residue (one probe fewer each than at commit 9b1789b: CI ran
-    # 232 CPU-minutes against its 200; the offsets' sigmas are 1.2 mV and up)
-    # V_SW: the lowest bottom-plate level with sel = 1, one cycle a probe (sel is captured at
-    # the falling edge, 20 ns after the level; within a few mV of V_SW det may be a cycle late
-    # at slow, which moves the level found by less than the bisection's 1.5 mV step)
-    P.bisect("vsw", "vdac", "sel", f"{VSW_FRAC * vsup:.6f}", VSW_HALF_V, 6)
+    # V_SW: the lowest bottom-plate level with sel = 1 at the second falling edge after it is
+    # set (sel is captured at the falling edge)
+    P.bisect("vsw", "vdac", "sel", f"{VSW_FRAC * vsup:.6f}", VSW_HALF_V, 4, cycles_each=2)
     P.level("sw", "x_vsw")
-    # top-plate level -> bottom source: the offset between them at the switch-over
-    P.emit("let dsw = x_vsw - lt_sw")
-    # both paths at the switch-over
     P.statics(fnand=1, fnor=0)
-    P.bisect("nand_sw", "vvin", "dout", "lt_sw", 0.012, 7)
+    sw = "sw"               # the switch-over level of the NOR3 trip at code 16
+    if search and (full or detail):
+        # both paths at the switch-over, the trim at 16 (the deck's start)
+        P.bisect2((("nand_sw", "dnand"), ("nor_sw", "dnor")), "lt_sw", 0.012, 6)
+    elif search:
+        P.bisect("nand_sw", "vvin", "dnand", "lt_sw", 0.012, 7)
+    else:
+        # the held code from the start: the NAND3 path and the held residue together
+        P.bisect2((("nand_sw", "dnand"), ("nor_held", "dnor")), "lt_sw", 0.008, 6)
+        if detail and ttlevel is not None:
+            P.level("ttsw", f"s_sw + ({ttlevel:.6f} - lt_sw) / {G_TOP}", f"{ttlevel:.6f}", 0.003)
+            P.bisect2((("nand_ttsw", "dnand"), ("nor_ttsw", "dnor")),
+                      "lt_ttsw + x_nand_sw - vt_nand_sw", 0.006, 5)
+            # back to the switch-over, the code to 16 in the same settling cycle
+            P.trim(16)
+            P.level("sw2", "s_sw")
+            sw = "sw2"
+        else:
+            P.trim(16)
+            P.cycle(TRIM_SETTLE_CYCLES)
+        # the untrimmed NOR3 trip: the held trip less the held code's steps (nominal)
+        P.bisect("nor_sw", "vvin", "dnor", f"lt_{sw} + x_nor_held - vt_nor_held - "
+                 f"{(held_trim - 16) * step:.6e}", 0.012, 5)
     if search:
         P.sar_trim(f"x_nand_sw + {step / 2:.6e}")
-        held = None
-    else:
-        held = held_trim
-    P.statics(fnand=0, fnor=1)
-    P.trim(16)
-    P.cycle(TRIM_SETTLE_CYCLES)
-    P.bisect("nor_sw", "vvin", "dout", "lt_sw", 0.012, 7)
-    # the step: code 8 when the untrimmed NOR3 trip lies above the NAND3 trip, else 24
-    P.emit("let t2up = 1", "if x_nor_sw > x_nand_sw", "let t2up = 0", "end")
-    P.emit("if t2up > 0")
-    P.trim(24)
-    P.emit("else")
-    P.trim(8)
-    P.emit("end")
-    P.cycle(TRIM_SETTLE_CYCLES)
-    P.bisect("nor_t2", "vvin", "dout", f"x_nor_sw + (t2up * 16 - 8) * {step:.6e}", 0.004, 6)
+    if detail:
+        # the step: code 8 when the untrimmed NOR3 trip lies above the NAND3 trip, else 24
+        P.emit("let t2up = 1", "if x_nor_sw > x_nand_sw", "let t2up = 0", "end")
+        P.emit("if t2up > 0")
+        P.trim(24)
+        P.emit("else")
+        P.trim(8)
+        P.emit("end")
+        P.cycle(TRIM_SETTLE_CYCLES)
+        P.bisect("nor_t2", "vvin", "dnor", f"x_nor_sw + (t2up * 16 - 8) * {step:.6e}",
+                 0.004, 5)
     if full:
-        # the held trim's residue at the switch-over
-        if held is None:
+        if search:
+            # the held trim's residue at the switch-over (the code just found)
             for b in range(5):
                 P.emit(f"let vb{b} = b{b} * {vsup:.6f}")
             P.statics(**{f"t{b}": f"vb{b}" for b in range(5)})
-        else:
-            P.trim(held)
-        P.cycle(TRIM_SETTLE_CYCLES)
-        P.bisect("nor_held", "vvin", "dout", "x_nand_sw", 0.002, 5)
-        if ttlevel is not None:
-            P.level("ttsw", f"{ttlevel:.6f} + dsw", f"{ttlevel:.6f}")
-            P.statics(fnand=1, fnor=0)
-            P.bisect("nand_ttsw", "vvin", "dout", "lt_ttsw + x_nand_sw - vt_nand_sw", 0.003, 5)
-            P.statics(fnand=0, fnor=1)
-            P.bisect("nor_ttsw", "vvin", "dout", "x_nand_ttsw", 0.003, 5)
-        # NAND3 path: midway and top; NOR3 path (trim 16): midway and bottom
+            P.cycle(TRIM_SETTLE_CYCLES)
+            P.bisect("nor_held", "vvin", "dnor", "x_nand_sw", 0.004, 6)
+        # NAND3 path: midway and top (the NOR3 trim does not reach it); NOR3 path at code 16:
+        # midway and bottom (the code set with the midway level, in the same settling cycle)
         top, bot = vsup - 0.1, 0.1
-        P.statics(fnand=1, fnor=0)
-        for name, lvl in (("nand_mid", f"(lt_sw + {top:.6f}) / 2"), ("nand_top", f"{top:.6f}")):
-            P.level(name, f"{lvl} + dsw", f"({lvl})")
-            P.bisect(name, "vvin", "dout", f"lt_{name} + x_nand_sw - vt_nand_sw", 0.006, 6)
-        P.statics(fnand=0, fnor=1)
+        P.level("nand_mid", f"s_sw + ((lt_sw + {top:.6f}) / 2 - lt_sw) / {G_TOP}",
+                f"(lt_sw + {top:.6f}) / 2", 0.010)
+        P.bisect("nand_mid", "vvin", "dnand", "lt_nand_mid + x_nand_sw - vt_nand_sw", 0.010, 4)
+        P.level("nand_top", f"s_sw + ({top:.6f} - lt_sw) / {G_TOP}", f"{top:.6f}", 0.003)
+        P.bisect("nand_top", "vvin", "dnand", "lt_nand_top + x_nand_sw - vt_nand_sw", 0.010, 4)
         P.trim(16)
-        P.cycle(TRIM_SETTLE_CYCLES)
-        for name, lvl in (("nor_mid", f"(lt_sw + {bot:.6f}) / 2"), ("nor_bot", f"{bot:.6f}")):
-            P.level(name, f"{lvl} + dsw", f"({lvl})")
-            P.bisect(name, "vvin", "dout", f"lt_{name} + x_nor_sw - vt_nor_sw", 0.006, 6)
+        P.statics(fnand=0, fnor=1)
+        P.level("nor_mid", f"s_sw + ((lt_sw + {bot:.6f}) / 2 - lt_sw) / {G_TOP}",
+                f"(lt_sw + {bot:.6f}) / 2", 0.010)
+        P.bisect("nor_mid", "vvin", "dnor", "lt_nor_mid + x_nor_sw - vt_nor_sw", 0.010, 4)
+        P.level("nor_bot", f"s_sw + ({bot:.6f} - lt_sw) / {G_TOP}", f"{bot:.6f}", 0.003)
+        P.bisect("nor_bot", "vvin", "dnor", "lt_nor_bot + x_nor_sw - vt_nor_sw", 0.032, 6)
     P.emit('echo "char done"')
     return P
 
@@ -288,7 +367,19 @@ def char_run(e, name, vsup, **kw):
     """One session of the char program; returns {bisection: (trip, top, edge)}, the code."""
     prog = program(vsup, **kw)
     body = deck_body(e, vsup, prog, kw.get("held_trim", 16), e.get("vin_source", "rppd"))
-    out = sb.run(e, name, sb.deck(e, name, body, options=OPTIONS))
+    try:
+        out = sb.run(e, name, sb.deck(e, name, body, options=OPTIONS))
+    except sb.BenchError as err:
+        # the trapezoidal rule can ring point to point on a stiff node while a latch
+        # regenerates and stop the run (2 of 30 sessions at fast, node vin: doc/failures.md
+        # 42); that session alone runs again under gear at the same tolerance (half again the
+        # cost, no ringing), and says so; its first log stays in the run folder
+        if "timestep too small" not in str(err).lower():
+            raise
+        print(f"# {name}: the trapezoidal run stopped ({name}.log); run again with "
+              f"{OPTIONS_RETRY}")
+        out = sb.run(e, name + "_gear", sb.deck(e, name + "_gear", body,
+                                                options=OPTIONS_RETRY))
     if not re.search(r"^char done\s*$", out, re.M):
         raise sb.BenchError(f"{name}: the program did not finish")
     res = {}
@@ -309,7 +400,11 @@ def main():
     ap = argparse.ArgumentParser(description="char: offsets, V_SW and the trim")
     ap.add_argument("--vin-source", choices=sorted(VIN_SOURCE), default="rppd",
                     help="the vin source resistor's kit device (default rppd)")
-    e = dict(sb.env(), vin_source=ap.parse_args().vin_source)
+    ap.add_argument("--trim-detail", action="store_true",
+                    help="away from 1.2 V, 27 C: the trim's step at 1.2 V, 27 C and at the "
+                    "corner, and both paths at the search conditions' V_SW level")
+    args = ap.parse_args()
+    e = dict(sb.env(), vin_source=args.vin_source)
     vdd, temp = e["vdd"], e["temp"]
     at_search = abs(vdd - 1.2) < 1e-9 and abs(temp - 27) < 1e-9
     if at_search:
@@ -318,7 +413,7 @@ def main():
     else:
         hdr = search_header(e["SIGNOFF_HEADER"], os.path.join(e["SIGNOFF_DIR"], "search_header.spice"))
         sres, code = char_run(dict(e, SIGNOFF_HEADER=hdr), "char_search", 1.2, search=True,
-                              full=False)
+                              full=False, detail=args.trim_detail)
         print(f"# trim search at 1.2 V, 27 C: code {code}, V_SW {sres['level_sw'][1] * 1e3:.2f} mV")
     if code is None:
         raise sb.BenchError("the trim search printed no code")
@@ -328,9 +423,11 @@ def main():
     if not at_search:
         # the search conditions' V_SW level, as the same fraction of this corner's VDD
         res, _ = char_run(e, "char", vdd, search=False, full=True, held_trim=code,
-                          ttlevel=lsw_search * vdd / 1.2)
+                          ttlevel=lsw_search * vdd / 1.2, detail=args.trim_detail)
+    detail = args.trim_detail
     need = ["vsw", "level_sw", "nand_sw", "nand_mid", "nand_top", "nor_bot", "nor_mid", "nor_sw",
-            "nor_held", "nor_t2"] + ([] if at_search else ["nand_ttsw", "nor_ttsw"])
+            "nor_held"] + (["nor_t2"] if detail else []) + \
+        (["nand_ttsw", "nor_ttsw"] if args.trim_detail and not at_search else [])
     missing = [n for n in need if n not in res]
     if missing:
         raise sb.BenchError("bisections not printed: " + ", ".join(missing))
@@ -346,11 +443,16 @@ def main():
         print(f"os_{n}_mv = {os_mv(n):.4g}")
     print(f"vsw_mv = {res['level_sw'][1] * 1e3:.4g}")
     print(f"trim_code = {code}")
-    print(f"trim_step_mv = {step_mv(sres):.4g}")
-    print(f"trim_step_corner_mv = {step_mv(res):.4g}")
     print(f"dos_untrimmed_mv = {abs(os_mv('nand_sw') - os_mv('nor_sw')):.4g}")
     print(f"dos_trim_mv = {abs(os_mv('nand_sw') - os_mv('nor_held')):.4g}")
-    if not at_search:
+    if detail:
+        print(f"trim_step_mv = {step_mv(sres):.4g}")
+        print(f"trim_step_corner_mv = {step_mv(res):.4g}")
+    else:
+        # CI's CPU budget: the step and the search conditions' V_SW level away from 1.2 V,
+        # 27 C run with --trim-detail (the bench char_detail, make trim-detail)
+        print("# trim step and the search conditions' V_SW level: not run (--trim-detail)")
+    if args.trim_detail and not at_search:
         print(f"os_nand_ttsw_mv = {os_mv('nand_ttsw'):.4g}")
         print(f"os_nor_ttsw_held_mv = {os_mv('nor_ttsw'):.4g}")
         print(f"dos_trim_ttsw_mv = {abs(os_mv('nand_ttsw') - os_mv('nor_ttsw')):.4g}")

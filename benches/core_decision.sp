@@ -9,9 +9,10 @@
 * extracted core), the control section reads the held decision and sets the sources for the
 * next probe, one probe a clock cycle.
 * Program: V_SW by bisection on the bottom plate's source (sel); then at each vdac level
-* (0.1, 0.3, 0.5, 0.7, 0.9 V, VDD - 0.1 V, and V_SW -18 .. +18 mV, as top-plate levels; one
-* cycle to settle, the source corrected once by what the top plate missed, one more cycle,
-* then the top plate read) the trip of vin by a 7-probe bisection over
+* (0.1, 0.3, 0.5, 0.7, 0.9 V, VDD - 0.1 V, and V_SW -18, -4.5, 0, +4.5, +18 mV, as top-plate
+* levels; the source set from V_SW's by the top plate's share of a bottom-plate step, 0.986,
+* one cycle to settle, the top plate read, and only when it missed the level by more than
+* 3 mV the source corrected once and one more cycle) the trip of vin by a 7-probe bisection over
 * +-12 mV (0.19 mV; once more over +-96 mV when it lies at the edge), then three probes
 * alternating 2 mV below and above it. Probes 2 (rising) and 3 (falling) are timed from clk falling (50 %) to dout's last
 * crossing of VDD/2 (review D6); a probe whose dout is wrong after the half period, did not
@@ -54,8 +55,8 @@ XBd doutb dout vdda 0 sg13g2_buf_1
 * resume (the stop is set from tk as printed to six digits, so the last step may lie up to
 * 5 ps short of tk; 50 ps is the margin).
 .option reltol=1e-4 method=trap
-* the program's length bounds the transient: 2 + 12 + 1 + 13 x (2 + 7 + 7 + 3) = 262 cycles at most
-.tran 0.5n 11100n uic
+* the program's length bounds the transient: 2 + 12 + 1 + 11 x (2 + 7 + 7 + 3) = 224 cycles at most
+.tran 0.5n 9500n uic
 
 .control
 set num_threads=1
@@ -87,7 +88,7 @@ stop when time > $&tk
     let lo = mid
   end
 end
-* the top plate at V_SW, and the offset between the bottom source and the top plate there
+* the top plate at V_SW (vsw) and its bottom-plate source (ssw), from which the levels are set
 alter vdac dc = $&hi
 let tk = tk + per
 delete all
@@ -97,11 +98,11 @@ if time[length(time)-1] < tk - 50p
   quit 3
 end
 let vsw = v(top)[length(time)-1]
-let dsw = hi - vsw
+let ssw = hi
 let vsw_mv = vsw * 1e3
 print vsw_mv
 * --- the levels
-let lv = vector(13)
+let lv = vector(11)
 let lv[0] = 0.1
 let lv[1] = 0.3
 let lv[2] = 0.5
@@ -109,16 +110,14 @@ let lv[3] = 0.7
 let lv[4] = 0.9
 let lv[5] = vdd - 0.1
 let lv[6] = vsw - 0.018
-let lv[7] = vsw - 0.009
-let lv[8] = vsw - 0.0045
-let lv[9] = vsw
-let lv[10] = vsw + 0.0045
-let lv[11] = vsw + 0.009
-let lv[12] = vsw + 0.018
+let lv[7] = vsw - 0.0045
+let lv[8] = vsw
+let lv[9] = vsw + 0.0045
+let lv[10] = vsw + 0.018
 let worst = 0
 let i = 0
-repeat 13
-  let sl = lv[i] + dsw
+repeat 11
+  let sl = ssw + (lv[i] - vsw) / 0.986
   alter vdac dc = $&sl
   let tk = tk + per
   delete all
@@ -128,17 +127,19 @@ repeat 13
     quit 3
   end
   let l = v(top)[length(time)-1]
-  * once more, the source corrected by what the top plate missed the level by
-  let sl = sl + lv[i] - l
-  alter vdac dc = $&sl
-  let tk = tk + per
-  delete all
-  stop when time > $&tk
-  resume
-  if time[length(time)-1] < tk - 50p
-    quit 3
+  * once more when it missed: the source corrected by what the top plate missed the level by
+  if abs(l - lv[i]) > 0.003
+    let sl = sl + lv[i] - l
+    alter vdac dc = $&sl
+    let tk = tk + per
+    delete all
+    stop when time > $&tk
+    resume
+    if time[length(time)-1] < tk - 50p
+      quit 3
+    end
+    let l = v(top)[length(time)-1]
   end
-  let l = v(top)[length(time)-1]
   * trip of vin: the lowest vin deciding 1
   let w = 0.012
   let pass = 0

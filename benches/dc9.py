@@ -4,12 +4,13 @@ The extracted core, the DAC and its drivers as schematics; lean = 1; trim at its
 (the trim search through the user's pins runs in usertrim, not here: signoff/pending,
 dc9_trim). The converter's gain and offset are fitted at the corner (measure/fit.py); err_lsb
 is the worst |code - line|. At slow and fast the same levels are converted again with the
-controller's clock shifted by -2 and +2 ns against the IP's (finding R7): the number of codes
-that differ is printed (skew_code_diffs). At tt, where the timing margins are widest, the
-skewed runs are left out to keep CI within its CPU budget (232 CPU-minutes against 200 at
-commit 9b1789b), and no skew figure is printed. top_code is the code of the top level
+controller's clock shifted by -2 and +2 ns against the IP's (finding R7) when the command line
+says --skew (the bench 'skew', `make skew`, at slow and fast, outside CI: the skewed runs cost
+20 CPU-minutes of CI's 200 and no row judges them): the number of codes that differ is printed
+(skew_code_diffs). top_code is the code of the top level
 (finding R4: <= 250 at fast). model_diff_lsb needs the real-number model, not built yet.
 """
+import argparse
 import sys
 
 import snorad_bench as sb
@@ -18,6 +19,10 @@ from measure import fit  # noqa: E402
 
 
 def main():
+    ap = argparse.ArgumentParser(description="dc9: nine DC levels")
+    ap.add_argument("--skew", action="store_true",
+                    help="also convert with the controller's clock shifted by -2 and +2 ns")
+    skews = (-2.0, 2.0) if ap.parse_args().skew else ()
     e = sb.env()
     lv = sb.nine_levels(e["vdd"])
     base, out = sb.dc_run(e, "dc9", lv)
@@ -27,9 +32,8 @@ def main():
     for v, c in base:
         print(f"# level {v:.4f} V: code {c}, line {gain * v + offset:.3f}")
     differ = 0
-    skews = () if e["corner"] == "tt" else (-2.0, 2.0)
     if not skews:
-        print("# controller clock skew: not run at tt")
+        print("# controller clock skew: not run (dc9.py --skew, make skew)")
     for skew in skews:
         other, _ = sb.dc_run(e, f"dc9_skew{skew:+.0f}", lv, skew_ns=skew)
         d = sum(1 for (_, a), (_, b) in zip(base, other) if a != b)

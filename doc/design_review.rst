@@ -54,14 +54,14 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - the held trim drifts with V and T (width or current trim acts through ID/gm)
      - major
      - back-gate trim: a ladder fraction of VDDA on each NOR3 input pair's well (doc/failures.md 30)
-     - char prints trim_step_mv (1.2 V, 27 C) and trim_step_corner_mv, dos_trim_mv for every seed
-     - 0.54 mV a code at tt, -6.1 % slow, +2.0 % fast (latch bench, schematic); extracted (char, 30-sample runs, means over the samples that ran): 0.73 mV at tt; slow 0.70 at the search conditions and 0.62 at the corner (-11 %); fast 0.66 / 0.70 (+5 %); at tt and -40 C 0.70 against 0.85 mV (-18 %, make crossings): missed there (pending trim_step); dos_trim worst 1.17 / 1.56 / 2.13 mV (pending)
+     - char prints dos_trim_mv for every seed; char --trim-detail (make trim-detail) prints trim_step_mv (1.2 V, 27 C) and trim_step_corner_mv
+     - 0.54 mV a code at tt, -6.1 % slow, +2.0 % fast (latch bench, schematic); extracted: 0.73 mV at tt (char, commit 0f05ef9, mean of 28 samples); make trim-detail (three samples a corner, the char of doc/failures.md 42): ss -13.4 / -7.5 / -8.5 % from 1.2 V, 27 C to 1.08 V, -40 C (sample 1 past the 11 %), ff +7.8 / -1.0 / -1.0 %; at tt and -40 C -18 % (make crossings, commit 9b1789b): missed (pending trim_step); dos_trim worst 0.76 / 1.25 / 1.75 mV at tt / slow / fast (char, 30 samples a corner, every sample run): missed at fast on one sample (pending offset_diff_trimmed)
    * - R7
      - codes stick with controller clock skew
      - major
      - SR latches hold each path's decision; falling-edge sel flop
-     - dc9 with the controller clock at -2, 0, +2 ns
-     - codes that move with the controller clock at -2 / +2 ns: 6 / 1 / 8 of 18 at tt / slow / fast, each by one code, none stuck (CI run of 9b1789b, dc9); from b7f915d the skewed runs are at slow and fast only (doc/failures.md 41)
+     - make skew: dc9 --skew, the controller clock at -2, 0, +2 ns, slow and fast
+     - codes that move with the controller clock at -2 / +2 ns: 6 / 1 / 8 of 18 at tt / slow / fast, each by one code, none stuck (CI run of 9b1789b, dc9); since doc/failures.md 42 the skewed runs are outside CI (make skew, dc9 --skew): make skew on the extracted core, the char and dc9 of doc/failures.md 42: 1 of 18 at slow, 8 of 18 at fast (skew_code_diffs)
    * - R8
      - kickback offsets with the real source and array
      - major
@@ -120,8 +120,8 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - the held trim misses at ss by V_SW shift and regenerating drift
      - major
      - budget the drifts; char measures both paths at the search conditions' V_SW level too
-     - char prints os_nand_ttsw_mv, os_nor_ttsw_held_mv, dos_trim_ttsw_mv
-     - char prints them for every sample; 12 of 90 samples stop, so the 30-sample figures are pending (signoff/pending)
+     - char --trim-detail (make trim-detail) prints os_nand_ttsw_mv, os_nor_ttsw_held_mv, dos_trim_ttsw_mv
+     - moved out of CI with the trim step (char --trim-detail, make trim-detail; doc/failures.md 42); make trim-detail, three samples a corner, extracted core: dos_trim_ttsw_mv 0 / 1.125 / 1.125 mV at slow, 0.375 / 0.375 / 1.875 mV at fast (the last on the sample that misses offset_diff_trimmed, pending)
    * - D3
      - fnand forces a stale NAND3 decision below V_LO
      - major
@@ -151,7 +151,7 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - major
      - char searches through the force pins and the core's decision: NAND3 bisection, one NOR3 decision a trim bit; usertrim runs the codes procedure apart
      - char; usertrim
-     - built; 4 of 90 char samples stop with 'timestep too small' at the bench clock buffer in the CI run of b7f915d (12 of 90 at 0f05ef9; doc/failures.md 40), so the offset rows stay pending
+     - built; char at trap reltol 1e-4 with an ideal clock source, a stopped session run again under gear (doc/failures.md 42): every one of 90 samples ran (signoff sim char at tt, slow and fast, 30 samples each; two fast samples ran again under gear); before, 4 of 90 stopped (CI run of b7f915d)
    * - E2
      - non-input devices budgeted linearly
      - major
@@ -162,8 +162,8 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - a VDDA-derived step moves 10 %
      - major
      - ratiometric trim within 11 %; residue budget 1.45 mV
-     - char's trim step at 1.2 V and at the corner
-     - -6.1 % / +2.0 % (schematic latch bench); extracted char means: slow -11 %, fast +5 %; tt at -40 C -18 % (make crossings): missed there (pending trim_step)
+     - char --trim-detail (make trim-detail): the trim step at 1.2 V, 27 C and at the corner
+     - -6.1 % / +2.0 % (schematic latch bench); extracted, make trim-detail (three samples a corner): ss -13.4 / -7.5 / -8.5 %, ff +7.8 / -1.0 / -1.0 %; tt at -40 C -18 % (make crossings): missed (pending trim_step)
    * - E4
      - stage-3 parts wait for the drawn core
      - minor

@@ -220,8 +220,12 @@ stand-in) from sg13g2_buf_1 buffers; plain-ngspice decks of the DAC part's run:
 - Outside CI: `make contrib` (each latch device's share of the offset variance, tt and slow,
   into doc/offset_contributions.md), `make crossings` (doc/crossings.md), `make usertrim` (the
   user's trim procedure by codes against char's search, review C1), `make forced` (forced
-  conversions, review D3), `signoff sim signoff/snorad.toml memory --corner tt` (the latches'
-  memory), `signoff sim signoff/cmp_core.toml kick --corner tt` (the evaluate edge's kick).
+  conversions, review D3), `make skew` (dc9's levels with the controller's clock at -2 and
+  +2 ns, slow and fast, finding R7), `make trim-detail` (char with the trim's step at 1.2 V,
+  27 C and at the corner and both paths at the search conditions' V_SW level, three samples
+  at slow and fast, review D2 and E3), `signoff sim signoff/snorad.toml memory --corner tt`
+  (the latches' memory), `signoff sim signoff/cmp_core.toml kick --corner tt` (the evaluate
+  edge's kick). These left CI to keep it within its CPU budget (doc/failures.md 42).
 
 The project needs the tool `signoff` (on this machine's PATH) for its sign-off; it judges
 every row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is

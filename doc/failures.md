@@ -309,3 +309,43 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
     Outcome (clean-clone run at commit b7f915d, nothing else running): 212.1 CPU-minutes (char
     135.1, dc9 32.2): still over. Not fixed in this session; next cuts: core_decision's levels
     at V_SW +-9 mV, char's trim-step and residue bisections at the corners, dc9's warm-up.
+42. **char's trips were numerical at reltol 1e-3, and its V_SW search one cycle late**
+    (hand runs of the decks of the CI run of commit b7f915d, extracted core, nominal of the
+    mismatch samples tt 1 and fast 1 at reltol 1e-3, 3e-4, 1e-4 and 3e-5). At trap 1e-3 a trip
+    moved by up to 3 mV with nothing but the bench clock's driver changed, and the NOR3 trip at
+    0.1 V by 15 mV once (8.4 mV at 3e-5, -6.5 mV with a pulse clock at 1e-3); at 3e-4 by up
+    to 1.1 mV; at trap 1e-4 within 0.3 mV of 3e-5 (gear 1e-4 within 0.1 mV at half again the
+    cost). The latch's decision integrates a few hundred uV of input on nodes a volt high, so
+    the Newton and truncation tolerance of 1e-3 (about 1 mV a node) is of the input's size.
+    Tried at 1e-3: trtol 1 (stopped at fast), trtol 20 at 1e-4 (errors to 3 mV), a pulse
+    clock with breakpoints (errors to 15 mV), tmax 2 ns (no saving: the iterations sit at
+    the edges). The stops ('timestep too small' at the kit clock buffer's inner node, 4 of 90
+    in CI) were that buffer: every stopped session ran through with the buffer left out,
+    and with clk driven through 250 Ohm the node clk stopped at trtol 1 and 20 instead.
+    Fix: char at trap 1e-4 with the clock source on clk, no driver and no wire (at 1e-4 the
+    trips of tt sample 1 agree within 0.2 mV between the buffer and a 250 Ohm drive, and the
+    ideal source moves them by up to 0.45 mV at tt and 0.75 mV at fast, the NOR3 at 0.1 V,
+    against the 250 Ohm drive), and a session that still stops (2 of 30 at fast, node vin, in
+    the first run of this change) runs once more under gear at 1e-4. The V_SW bisection stepped vdac by 24 to 48 mV each cycle and
+    read sel at the next falling edge: the starved detector, 24 mV past V_SW, missed that edge
+    at tt, and V_SW came out 24 mV high on some samples (0.6495 against 0.6255 V on tt samples
+    1 and 2 at commit b7f915d); the search now reads sel two cycles after each level. The
+    plan's statement that a late sel near V_SW is harmless stands for conversions (both paths
+    work there), but a one-cycle search measures the detector's speed, not its threshold. To
+    pay for 1e-4 (about twice the cost a cycle) char reads each path's held decision (dnand,
+    dnor) instead of dout, so at a switch-over one search on vin narrows both paths at once;
+    a trim change waits one cycle (the well bias is within 0.05 mV at the second edge, 31);
+    the levels are set from V_SW's source by the top plate's share of a step (0.986) and
+    corrected only when they miss by more than 3 mV (0.1 V, VDD - 0.1 V) or 10 mV (midway);
+    the range points take 4 probes over +-10 mV (1.25 mV steps, 0.36 mV rms against sigmas
+    of 1.2 mV and up), 0.1 V 6 over +-32 mV; the step at 1.2 V, 27 C and at the corner and
+    the D2 pair at the search conditions' V_SW level moved out of CI (`make trim-detail`,
+    char --trim-detail), as did dc9's skewed runs (`make skew`). core_decision sets its levels
+    the same way and drops V_SW +-9 mV (five levels about V_SW remain).
+    Outcome (`signoff sim signoff/snorad.toml char --corner C`, 30 samples a corner, extracted
+    core, this change): every sample ran (at fast samples 1 and 28 ran again under gear);
+    offset sigma NAND3 V_SW / midway / top 1.19 / 1.71 / 2.77, 1.43 / 1.70 / 2.64, 1.46 / 2.13
+    / 3.27 mV and NOR3 0.1 V / midway / V_SW 7.47 / 2.29 / 1.72, 7.78 / 1.81 / 1.41, 9.04 /
+    3.20 / 2.22 mV at tt / slow / fast; trimmed difference worst 0.76 / 1.25 / 1.75 mV; char
+    36.8 CPU-minutes at tt and 48.9 at fast. Still missed: NAND3 top and NOR3 midway at fast,
+    NOR3 0.1 V everywhere, the trimmed difference at fast (signoff/pending).
