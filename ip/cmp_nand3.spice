@@ -26,10 +26,10 @@ XM1a mp vin tail vssa sg13_lv_nmos w=14u l=0.5u ng=1 as=4.76p ad=4.76p ps=28.68u
 XM1b mp vin tail vssa sg13_lv_nmos w=14u l=0.5u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u  $ second vin finger (own mismatch draw)
 XM2a mn vdac tail vssa sg13_lv_nmos w=14u l=0.5u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u  $ vdac finger, matched to XM1a
 XM2b mn vdac tail vssa sg13_lv_nmos w=14u l=0.5u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u  $ vdac finger, matched to XM1b
-XCx1 mp vssa cap_cmim w=6.0u l=6.0u  $ integration capacitance on the input drain: 6u x 6u of MIM, about 55 fF; it lengthens the integration (pre-gain) at the top of the range, where the input drains otherwise fall onto the tail within 0.3 ns
-XCx2 mn vssa cap_cmim w=6.0u l=6.0u  $ as XCx1 (a MIM of 36 um^2 matches to about 0.17 %)
-XM3 outp outn mp vssa sg13_lv_nmos w=4u l=0.75u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ cross NMOS left in the vin stack: its Vt acts after the input drains' integration, divided by the pre-gain; 4u x 0.75u = 3 um^2 (2.25 mV), not minimum L (dL); larger slows the regeneration
-XM4 outn outp mn vssa sg13_lv_nmos w=4u l=0.75u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ as XM3
+XCx1 mp vssa cap_cmim w=5.5u l=5.5u  $ integration capacitance on the input drain: 5.5u x 5.5u of MIM, about 46 fF; it lengthens the integration (pre-gain) at the top of the range, where the input drains otherwise fall onto the tail within 0.3 ns; twice as much costs 2.4 ns at slow V_SW, so the cap gave back the time the wider XM3/XM4 cost
+XCx2 mn vssa cap_cmim w=5.5u l=5.5u  $ as XCx1 (a MIM of 30 um^2 matches to about 0.2 %)
+XM3 outp outn mp vssa sg13_lv_nmos w=8u l=0.75u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ cross NMOS left in the vin stack: its Vt acts after the input drains' integration, divided by the pre-gain; it decides at the top of the range (about 0.7 per mV at fast, make contrib), so 8u x 0.75u = 6 um^2 (1.6 mV): area by width, not by L (a longer L handed the decision to XM9/XM10, doc/failures.md 43); not minimum L (dL)
+XM4 outn outp mn vssa sg13_lv_nmos w=8u l=0.75u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ as XM3
 XM9 outp outn vdda vdda sg13_lv_pmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ cross PMOS: regenerates and holds the loser high; it acts after the split, so small
 XM10 outn outp vdda vdda sg13_lv_pmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ as XM9
 XM7 outp clkb vdda vdda sg13_lv_pmos w=0.5u l=0.26u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ outp reset to vdda in the high half; 0.26u L against dL

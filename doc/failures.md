@@ -349,3 +349,19 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
     3.20 / 2.22 mV at tt / slow / fast; trimmed difference worst 0.76 / 1.25 / 1.75 mV; char
     36.8 CPU-minutes at tt and 48.9 at fast. Still missed: NAND3 top and NOR3 midway at fast,
     NOR3 0.1 V everywhere, the trimmed difference at fast (signoff/pending).
+43. **The NAND3 top-of-range offset missed at fast: 3.27 mV against 3** (char, 30 samples,
+    extracted core, fast, commit eaad612; doc/failures.md 33 is the first attempt). Cause: the
+    cross NMOS XM3/XM4 still decide at VDD - 0.1 V, most at fast (0.65 per mV of Vt each, 30 %
+    of the variance each; contribution bench at fast: predicted 2.66 mV, non-input 2.20).
+    Attempts on the contribution bench (schematic, fast and slow) and the decision deck at slow:
+    XM3/XM4 twice the area by width (8u/0.75u): 2.38 mV predicted, +0.39 ns at slow (schematic),
+    9.92 ns on the extracted core against 9.60 (the row's 10 ns); twice the area by length
+    (4u/1.5u): 4.15 mV, the cross PMOS XM9/XM10 then decide; twice the integration
+    capacitance: 2.31 mV but +2.4 ns at slow (schematic). Area on XM3/XM4 buys about five
+    times as much offset a ns as integration capacitance does. Fix: XM3/XM4 8u/0.75u and the
+    integration MIM from 6u x 6u to 5.5u x 5.5u (about 46 fF), which gives the time back:
+    2.47 mV predicted at fast; on the extracted core core_decision_time 9.58 ns at slow, char
+    at fast 2.57 mV at the top (30 samples). The extracted netlist's device order changes with
+    the layout, so every sample draws anew: the same NOR3 gave 9.04, 7.71 and 7.81 mV at 0.1 V
+    and 3.20, 3.05 and 2.66 mV midway at fast in three layouts, the spread of a 30-sample
+    sigma (about 13 %), and the trimmed difference's worst sample 1.75, 1.0 and 1.5 mV.
