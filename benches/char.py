@@ -30,10 +30,11 @@ the same, so the draws are), through the force pins and the core's decision (rev
 bisection on vin for the NAND3 trip at V_SW, then one forced NOR3 decision a trim bit with
 vin half a nominal step above that trip, so the code left is the one whose trip lies within
 half a step of the NAND3 trip. At tt that is this run; at another corner it is a session of
-its own before the corner's, whose code is then held. The trim's step (mV a code) comes from
-the NOR3 trip at code 16 and at code 8 or 24: at tt (1.2 V, 27 C) and at each corner; the
-search session of another corner finds the code only (CI's CPU budget). At the corner both
-paths are measured again at the search conditions' V_SW level (review D2).
+its own before the corner's, whose code is then held. With --trim-detail (the bench
+char_detail, `make trim-detail`; not in CI, for its CPU budget) the trim's step (mV a code)
+comes from the NOR3 trip at code 16 and at code 8 or 24, at 1.2 V and 27 C and at the
+corner, and at the corner both paths are measured again at the search conditions' V_SW level
+(review D2).
 
 Command line: `--vin-source rsil` makes the bench's 5 kOhm vin source resistor (XRs) a kit
 rsil of 5.0 kOhm at 27 C instead of rppd, for the crossing of a user's source that does not

@@ -13,7 +13,8 @@
 * levels; the source set from V_SW's by the top plate's share of a bottom-plate step, 0.986,
 * one cycle to settle, the top plate read, and only when it missed the level by more than
 * 3 mV the source corrected once and one more cycle) the trip of vin by a 7-probe bisection over
-* +-12 mV (0.19 mV; once more over +-96 mV when it lies at the edge), then three probes
+* +-12 mV (0.19 mV; when it lies at the edge, once more over +-96 mV and then over +-12 mV about
+* what that found), then three probes
 * alternating 2 mV below and above it. Probes 2 (rising) and 3 (falling) are timed from clk falling (50 %) to dout's last
 * crossing of VDD/2 (review D6); a probe whose dout is wrong after the half period, did not
 * move, or crossed more than once counts as the whole half period (20.8 ns); a level with no
@@ -55,8 +56,8 @@ XBd doutb dout vdda 0 sg13g2_buf_1
 * resume (the stop is set from tk as printed to six digits, so the last step may lie up to
 * 5 ps short of tk; 50 ps is the margin).
 .option reltol=1e-4 method=trap
-* the program's length bounds the transient: 2 + 12 + 1 + 11 x (2 + 7 + 7 + 3) = 224 cycles at most
-.tran 0.5n 9500n uic
+* the program's length bounds the transient: 2 + 12 + 1 + 11 x (2 + 7 + 7 + 7 + 3) = 301 cycles at most
+.tran 0.5n 12600n uic
 
 .control
 set num_threads=1
@@ -197,6 +198,30 @@ stop when time > $&tk
     quit
   end
   let trip = hi
+  * after the widened pass the trip is known to 1.5 mV only, too coarse for probes 2 mV from
+  * it: 7 more probes over +-12 mV about it (0.19 mV)
+  if pass > 1
+    let lo = trip - 0.012
+    let hi = trip + 0.012
+    repeat 7
+      let mid = (lo + hi) / 2
+      alter vvin dc = $&mid
+      let tk = tk + per
+      delete all
+stop when time > $&tk
+      resume
+      if time[length(time)-1] < tk - 50p
+        quit 3
+      end
+      let d = v(dout)[length(time)-1]
+      if d > half
+        let hi = mid
+      else
+        let lo = mid
+      end
+    end
+    let trip = hi
+  end
   * three probes, 2 mV below, above, below the trip; probe 1 follows the bisection (unknown start)
   let j = 0
   let wl = 0

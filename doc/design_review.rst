@@ -157,7 +157,7 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - major
      - summed in squares: non-input <= 1.04 mV
      - make contrib prints the non-input sum
-     - make contrib (doc/offset_contributions.md, second-stage latches, schematic): non-input sums 0.47 / 0.70 / 1.67 mV (NAND3 V_SW / midway / VDD - 0.1 V, tt), 0.54 / 0.97 / 2.54 mV (NOR3 V_SW / midway / 0.1 V, tt); met at V_SW and midway, missed at NAND3 VDD - 0.1 V and NOR3 0.1 V (pending latch_budgets)
+     - make contrib (doc/offset_contributions.md, the latches of commit 936bd5d, schematic): non-input sums 0.35 / 0.56 / 1.48 mV (NAND3 V_SW / midway / VDD - 0.1 V, tt), 0.54 / 0.97 / 2.54 mV (NOR3 V_SW / midway / 0.1 V, tt); met at V_SW and midway, missed at NAND3 VDD - 0.1 V and NOR3 0.1 V (pending latch_budgets); at fast (`signoff sim signoff/snorad.toml contrib --corner fast --samples 0`, doc/failures.md 43) NAND3 VDD - 0.1 V 1.96 mV, NOR3 0.1 V 3.86 mV
    * - E3
      - a VDDA-derived step moves 10 %
      - major

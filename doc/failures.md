@@ -365,3 +365,14 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
     the layout, so every sample draws anew: the same NOR3 gave 9.04, 7.71 and 7.81 mV at 0.1 V
     and 3.20, 3.05 and 2.66 mV midway at fast in three layouts, the spread of a 30-sample
     sigma (about 13 %), and the trimmed difference's worst sample 1.75, 1.0 and 1.5 mV.
+44. **decision_time read 20.83 ns at fast: a probe 2 mV below a coarse trip decided 1**
+    (clean-clone CI run of commit 936bd5d: the converter's decision bench, fast, 0.1 V). At
+    0.1 V the trip lay 15 mV from vdac, past the first +-12 mV window, so the widened +-96 mV
+    pass found it to 1.5 mV only; the timed probe 2 mV below that trip came after a 1 and
+    decided 1 again, and the deck counted it as the half period (cmp_core's run of the same deck
+    with its own cells found the trip at 13.5 mV and passed). Cause: the deck's resolution after
+    a widened pass, not the core: with a third pass of 7 probes over +-12 mV about the widened
+    pass's trip (0.19 mV) the same run reads 13.69 mV and 5.79 ns (`signoff sim
+    signoff/snorad.toml decision --corner fast`, and 5.78 ns for signoff/cmp_core.toml's
+    core_decision). The .ci/run CPU sum also broke when make test failed (time's first line
+    then says so); it now reads time's last line.
