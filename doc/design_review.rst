@@ -8,7 +8,7 @@ none, the test or run that covers it, and its result as issue 6 leaves it. Sever
 (the converter does not convert), major (a row of the specification fails), minor (a budget,
 a cost or a later part). Results name their run and whether they come from the schematic or
 the extracted core; "not yet run" names the part that runs it. The CI run meant is the run of
-.ci/run on a clean clone at the commit that closed issue 6's session (see the README).
+.ci/run on a clean clone at commit 133a10a (the README's CI section).
 
 .. list-table::
    :header-rows: 1
@@ -25,37 +25,37 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - critical
      - both latches evaluate while clk is low
      - decision row (core_decision deck, 13 levels, timed from the falling edge)
-     - met: 6.74 / 9.61 / 6.05 ns at tt / slow / fast on the extracted core (core_decision_time of signoff/cmp_core.toml, CI run)
+     - met: 6.77 / 9.58 / 5.78 ns at tt / slow / fast on the extracted core (core_decision_time of signoff/cmp_core.toml, CI run); decision_time 6.79 / 9.58 / 5.79 ns (CI run; the run of 936bd5d read 20.83 ns at fast, a deck fault mended in doc/failures.md 44)
    * - R2
      - vdac about -0.57 V at trial 1, every code 255
      - critical
      - bot = 1 puts a plate at VDDA; non-inverting drivers
      - dc9 and ramp print vdac_min_mv and vdac_max_mv
-     - first cut: -15.4 to 1237 mV (fast); CI run of 9b1789b: vdac_min -8.8 mV (ramp, tt), -11.4 mV (dc9, fast)
+     - first cut: -15.4 to 1237 mV (fast); CI run: vdac_min -8.8 mV (ramp, tt), -11.5 mV (dc9, fast), vdac_max 1229 mV (dc9, fast)
    * - R3
      - wrong path near the range ends: sel polarity undefined
      - critical
      - sel = 1 when vdac > V_SW, then dout is the NAND3 path
      - core_decision prints sel_at_bottom and sel_at_top; fault sel_selb_swap (tests/faults) must raise core_decision_time
-     - sel 0 at 0.1 V and 1 at VDD - 0.1 V at every CI corner (core_decision, extracted); the fault is caught: its first level finds no trip within +-96 mV and the deck ends at 20.83 ns (cmp_core faults check, CI run)
+     - sel 0 at 0.1 V and 1 at VDD - 0.1 V at every CI corner (core_decision, extracted); the fault is caught: its first level finds no trip within +-96 mV and the deck ends at 20.83 ns (cmp_core faults check, CI run: 20.83 ns at every corner)
    * - R4
      - code pinned at 255 at fast: vdac load p too large
      - major
      - p <= 5 % at tt, C_tot >= 30 x vdac gate capacitance (sizing/size.py: C_tot 7.61 pF)
      - dc9 prints top_code
-     - top code 241 / 238 / 244 at tt / slow / fast (CI run of 9b1789b, extracted core; <= 250)
+     - top code 241 / 238 / 244 at tt / slow / fast (CI run, extracted core; <= 250)
    * - R5
      - centred first conversions and shared ramps lean wrong
      - major
      - valid low for two codes; each ramp its own run; the first ten valid codes
      - ramp bench; tests/test_ctrl.py; the 100-phase model sweep
-     - ramp 1.07 LSB (CI run of 9b1789b, tt, extracted core); the 100-phase sweep needs the model (issue 7), not yet run
+     - ramp 1.07 LSB (CI run, tt, extracted core); the 100-phase sweep needs the model (issue 7), not yet run
    * - R6
      - the held trim drifts with V and T (width or current trim acts through ID/gm)
      - major
      - back-gate trim: a ladder fraction of VDDA on each NOR3 input pair's well (doc/failures.md 30)
      - char prints dos_trim_mv for every seed; char --trim-detail (make trim-detail) prints trim_step_mv (1.2 V, 27 C) and trim_step_corner_mv
-     - 0.54 mV a code at tt, -6.1 % slow, +2.0 % fast (latch bench, schematic); extracted: 0.73 mV at tt (char, commit 0f05ef9, mean of 28 samples); make trim-detail (three samples a corner, the char of doc/failures.md 42): ss -13.4 / -7.5 / -8.5 % from 1.2 V, 27 C to 1.08 V, -40 C (sample 1 past the 11 %), ff +7.8 / -1.0 / -1.0 %; at tt and -40 C -18 % (make crossings, commit 9b1789b): missed (pending trim_step); dos_trim worst 0.76 / 1.25 / 1.75 mV at tt / slow / fast (char, 30 samples a corner, every sample run): missed at fast on one sample (pending offset_diff_trimmed)
+     - 0.54 mV a code at tt, -6.1 % slow, +2.0 % fast (latch bench, schematic); extracted: 0.73 mV at tt (char, commit 0f05ef9, mean of 28 samples); make trim-detail (three samples a corner, the char of doc/failures.md 42): ss -13.4 / -7.5 / -8.5 % from 1.2 V, 27 C to 1.08 V, -40 C (sample 1 past the 11 %), ff +7.8 / -1.0 / -1.0 %; at tt and -40 C -18 % (make crossings, commit 9b1789b): missed (pending trim_step); dos_trim worst 0.89 / 1.25 / 1.50 mV at tt / slow / fast (CI run, char, 30 samples a corner, every sample run): met; with the layout of eaad612 (other draws, doc/failures.md 43) 1.75 mV at fast
    * - R7
      - codes stick with controller clock skew
      - major
@@ -73,25 +73,25 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - minor
      - bisections in one ngspice session by stop / alter / resume, no d_cosim (doc/failures.md 24)
      - .ci/run prints each bench's CPU-minutes
-     - CI run of b7f915d: 212.1 CPU-min, 39 min wall on 8 cores: over the 200 ceiling (pending ci_cpu; 231.6 at 9b1789b before the cuts of doc/failures.md 41)
+     - CI run (commit 133a10a): 194.8 CPU-min, 38 min wall on 8 cores, within the 200 ceiling, over the aim of 120; the run of 936bd5d took 200.7 for the same char work (the spread between runs; pending ci_cpu)
    * - R10
      - falling input: 5 LSB at step 1
      - major
      - helper-capacitor trials leaning by motion
      - ramp bench, falling ramp
-     - met in the ramp row (1.07 LSB, falling 1.07 LSB, CI run of 9b1789b)
+     - met in the ramp row (1.07 LSB, falling 1.07 LSB, CI run)
    * - R11
      - slow: neither path in strong inversion near mid-rail
      - major
      - latches sized to decide in weak inversion; SR latches widened for the extracted wires (doc/failures.md 34)
      - core_decision at slow, fine steps about V_SW
-     - 9.61 ns at slow (extracted, CI run), over the plan's 8 ns, within the 10 ns row; 9.73 ns at sf_hot, the slowest crossing (make crossings)
+     - 9.58 ns at slow (extracted, CI run), over the plan's 8 ns, within the 10 ns row; 9.73 ns at sf_hot, the slowest crossing (make crossings, commit 9b1789b, the NAND3 before doc/failures.md 43; not run again)
    * - R12
      - detector crowbar current at V_SW
      - minor
      - starved threshold gate; the OAI21's pull-up starver at 0.15/1u (doc/failures.md 38), the pull-down's 10u one still sets the crowbar current
      - power bench prints det_park_uw
-     - det_park_uw 2.9 uW (power bench at tt, extracted core, commit 9b1789b; budget 3 uW); converter 45.6 uW at tt
+     - det_park_uw 2.9 uW (power bench at tt, extracted core, CI run; budget 3 uW); converter 46.2 uW at tt
    * - R13
      - top-plate droop at fast
      - minor
@@ -115,13 +115,13 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - critical
      - shared-tail latches whose inputs steer; size against energy; contribution table
      - make contrib (doc/offset_contributions.md); power bench
-     - converter 45.6 uW at tt (<= 80; CI run of 9b1789b); NAND3 latch 0.58 to 0.78 pJ a decision (aim 0.6), NOR3 0.36 pJ; make contrib reproduces the first-cut table within 4 %
+     - converter 46.2 uW at tt (<= 80; CI run); NAND3 latch 0.58 to 0.78 pJ a decision before doc/failures.md 43 (aim 0.6; not measured since), NOR3 0.36 pJ; make contrib reproduces the first-cut table within 4 %
    * - D2
      - the held trim misses at ss by V_SW shift and regenerating drift
      - major
      - budget the drifts; char measures both paths at the search conditions' V_SW level too
      - char --trim-detail (make trim-detail) prints os_nand_ttsw_mv, os_nor_ttsw_held_mv, dos_trim_ttsw_mv
-     - moved out of CI with the trim step (char --trim-detail, make trim-detail; doc/failures.md 42); make trim-detail, three samples a corner, extracted core: dos_trim_ttsw_mv 0 / 1.125 / 1.125 mV at slow, 0.375 / 0.375 / 1.875 mV at fast (the last on the sample that misses offset_diff_trimmed, pending)
+     - moved out of CI with the trim step (char --trim-detail, make trim-detail; doc/failures.md 42); make trim-detail, three samples a corner, extracted core: dos_trim_ttsw_mv 0 / 1.125 / 1.125 mV at slow, 0.375 / 0.375 / 1.875 mV at fast (the last on fast sample 3 of commit eaad612's layout, whose held trim left 1.75 mV at fast in char; doc/failures.md 43)
    * - D3
      - fnand forces a stale NAND3 decision below V_LO
      - major
@@ -139,7 +139,7 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - major
      - 200 CPU-minute ceiling; CPU a cycle measured on the extracted core (0.53 s at tt for char)
      - .ci/run prints CPU-minutes
-     - 212.1 CPU-min (CI run of b7f915d): over the ceiling, listed (pending ci_cpu)
+     - 194.8 CPU-min (CI run): within the ceiling, over the aim of 120; 200.7 in the run of 936bd5d (pending ci_cpu)
    * - D6
      - a glitch read as the decision; SR latch sees set and reset
      - major
@@ -151,7 +151,7 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - major
      - char searches through the force pins and the core's decision: NAND3 bisection, one NOR3 decision a trim bit; usertrim runs the codes procedure apart
      - char; usertrim
-     - built; char at trap reltol 1e-4 with an ideal clock source, a stopped session run again under gear (doc/failures.md 42): every one of 90 samples ran (signoff sim char at tt, slow and fast, 30 samples each; two fast samples ran again under gear); before, 4 of 90 stopped (CI run of b7f915d)
+     - built; char at trap reltol 1e-4 with an ideal clock source, a stopped session run again under gear (doc/failures.md 42): every one of 90 samples ran in the CI run, 7 of its 180 sessions again under gear; before, 4 of 90 stopped (CI run of b7f915d)
    * - E2
      - non-input devices budgeted linearly
      - major

@@ -58,47 +58,57 @@ offset_contributions.md and crossings.md: generated records; cmp_core_layout.png
 
 Figures on the core extracted from its layout (capacitance only, through signoff) with the DAC
 and its drivers as schematics, nominal sample unless named. "CI run" is the clean-clone run of
-.ci/run at commit 9b1789b (the CI section below has the later run at b7f915d); the other runs name their
-command and commit.
+.ci/run at commit 133a10a (the CI section below); the other runs name their command and
+commit. Commits eaad612 and 936bd5d changed char (doc/failures.md 42) and the NAND3 latch (43);
+figures from earlier commits say so.
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| decision time, worst over CM 0.1 V to VDD - 0.1 V (row <= 10 ns) | 6.74 ns | 9.61 ns | 6.05 ns | CI run (core_decision_time and decision_time) |
+| decision time, worst over CM 0.1 V to VDD - 0.1 V (row <= 10 ns) | 6.79 ns | 9.58 ns | 5.79 ns | CI run (decision_time; core_decision_time 6.77 / 9.58 / 5.78 ns) |
 | DC error against the fitted line, nine levels (row <= 1.5 LSB) | 0.62 LSB | 0.87 LSB | 0.43 LSB | CI run (dc9) |
 | ramp tracking (row at tt) | 1.07 LSB | | | CI run (ramp) |
 | top code (R4: <= 250) | 241 | 238 | 244 | CI run (dc9) |
-| codes that move with the controller clock at -2 and +2 ns (of 18) | 6 | 1 | 8 | CI run (dc9); each by one code |
-| analog power converting (row <= 80 uW) | 45.6 uW | | | `signoff sim signoff/snorad.toml power --corner tt`, commit 9b1789b; CI run |
-| detector power parked at V_SW | 2.9 uW | | | the same run (det_park_uw) |
-| V_SW (mean over the char samples that ran) | 621.8 mV | 517.8 mV | 725.4 mV | char, 30 samples a corner (`signoff sim signoff/snorad.toml char --corner C --samples 30`, commit 0f05ef9; CI run the same) |
-| offset sigma NAND3 V_SW / midway / VDD - 0.1 V (rows <= 3 mV) | 1.24 / 1.82 / 2.81 mV | 1.52 / 1.74 / 2.78 mV | 1.78 / 1.77 / 3.12 mV | the same runs, 28 / 26 / 24 samples that ran (12 of 90 stop: pending) |
-| offset sigma NOR3 0.1 V / midway / V_SW | 6.09 / 2.24 / 1.79 mV | 5.10 / 1.41 / 1.79 mV | 8.63 / 2.54 / 2.02 mV | the same runs |
-| trim step at 1.2 V, 27 C / at the corner (means) | 0.73 / 0.73 mV a code | 0.70 / 0.62 mV | 0.66 / 0.70 mV | the same runs |
-| trimmed path difference at V_SW, worst (row <= 1.5 mV) | 1.17 mV | 1.56 mV | 2.13 mV | the same runs |
-| kick on vin / vdk at the evaluate edge, 0.1 / 0.36 / 0.62 / 1.1 V | vin 68.7 / 44.2 / -32.0 / -79.0 mV, vdk 74.5 / 46.0 / -31.9 / -84.4 mV; vin - vdk moves -1.4 / -2.2 / -2.2 / +1.0 mV in the first ns; -19.0 / -8.3 / 0.0 / +9.6 fC an edge into vin | | | `signoff sim signoff/cmp_core.toml kick --corner tt`, commit 9b1789b |
+| codes that move with the controller clock at -2 and +2 ns (of 18) | | 1 | 8 | `make skew` at commit eaad612 (the NAND3 before doc/failures.md 43); each by one code |
+| analog power converting (row <= 80 uW) | 46.2 uW | | | CI run (power) |
+| detector power parked at V_SW | 2.9 uW | | | CI run (power, det_park_uw) |
+| V_SW (mean of 30 samples; the search steps 6 mV) | 627.0 mV | 533.5 mV | 731.8 mV | CI run (char, 30 samples a corner, every sample run) |
+| offset sigma NAND3 V_SW / midway / VDD - 0.1 V (rows <= 3 mV) | 1.07 / 1.68 / 2.56 mV | 1.30 / 1.50 / 2.48 mV | 1.25 / 1.74 / 2.57 mV | CI run (char) |
+| offset sigma NOR3 0.1 V / midway / V_SW (rows <= 3 mV) | 5.52 / 1.74 / 1.52 mV | 5.75 / 1.46 / 1.43 mV | 7.81 / 2.66 / 1.91 mV | CI run (char): 0.1 V missed (pending) |
+| trimmed path difference at V_SW, worst of 30 (row <= 1.5 mV) | 0.89 mV | 1.25 mV | 1.50 mV | CI run (char) |
+| trim step at 1.2 V, 27 C / at the corner (three samples) | | 0.644-0.738 / 0.558-0.683 mV a code | 0.706-0.769 / 0.730-0.761 mV a code | `make trim-detail` at commit eaad612; tt 0.73 mV (char, commit 0f05ef9, mean of 28) |
+| kick on vin / vdk at the evaluate edge, 0.1 / 0.36 / 0.62 / 1.1 V | vin 68.7 / 44.2 / -32.0 / -79.0 mV, vdk 74.5 / 46.0 / -31.9 / -84.4 mV; vin - vdk moves -1.4 / -2.2 / -2.2 / +1.0 mV in the first ns; -19.0 / -8.3 / 0.0 / +9.6 fC an edge into vin | | | `signoff sim signoff/cmp_core.toml kick --corner tt`, commit 9b1789b (the NAND3 before 43) |
 | forced conversions, V_LO + 20 mV to V_SW + 50 mV, at 1.2 V and 27 C | within one code | 81 against 91 at 0.42 V (a listed miss) | within one code (0) | `make forced`, commit 9b1789b |
-| layout | 91.5 x 255.0 um, 212 devices, DRC clean, LVS match, 1111 fF of extracted wiring | | | `make layout`, `signoff run signoff/cmp_core.toml --only drc,lvs,pex` |
+| layout | 91.5 x 256.5 um, 212 devices, DRC clean, LVS match, 1118 fF of extracted wiring | | | CI run (`make layout`; signoff/cmp_core.toml drc, lvs, pex) |
+
+The 30-sample sigmas carry about 13 % of sampling spread, and the extracted netlist's device
+order, and so each device's draw, changes with the layout: the same NOR3 drew 7.47 / 7.78 /
+9.04 mV at 0.1 V and 2.29 / 1.81 / 3.20 mV midway with the layout of commit eaad612
+(doc/failures.md 43). NOR3 midway at fast (2.66 mV) is met on this draw, not by a change to
+the NOR3.
 
 The crossings (ss, ff, sf and fs at 1.08 V and -40 or 85 C, and a user's rsil source) are in
-doc/crossings.md (`make crossings`, commit 9b1789b): every row met where its run ran; one run
-stopped. The contribution table of both second-stage latches (schematic, tt and slow) is in
-doc/offset_contributions.md (`make contrib`, the circuits of commit 057a06e). `make demo` at
-commit 9b1789b: the five demo codes within 0.53 LSB of the line fitted on the nine DC levels.
+doc/crossings.md (`make crossings`, commit 9b1789b, before the changes of doc/failures.md 42
+to 44; not run again): every row met where its run ran; one run stopped. The contribution
+table of both latches (schematic, tt and slow) is in doc/offset_contributions.md (`make
+contrib`; its last section is the NAND3 of commit 936bd5d). `make demo` at commit 9b1789b: the
+five demo codes within 0.53 LSB of the line fitted on the nine DC levels.
 
 Latch-alone figures, schematic (the latch benches of the design runs, recorded in
-doc/failures.md 30 to 34 and doc/offset_contributions.md):
+doc/failures.md 30 to 34 and 43 and doc/offset_contributions.md):
 - NAND3 offset sigma predicted from each device's shift (delvto, factuo, dL, dW summed in
-  squares, `make contrib`): 1.55 / 1.64 / 2.24 mV at V_SW / midway / VDD - 0.1 V (tt), 1.50 /
-  1.56 / 1.95 mV (slow).
+  squares, `make contrib`, commit 936bd5d's latch): 1.52 / 1.59 / 2.10 mV at V_SW / midway /
+  VDD - 0.1 V (tt), 1.49 / 1.53 / 1.91 mV (slow); 1.58 / 1.71 / 2.47 mV at fast (`signoff sim
+  signoff/snorad.toml contrib --corner fast --samples 0`).
 - NOR3, the same: 3.04 / 1.84 / 1.59 mV at 0.1 V / midway / V_SW (tt), 2.39 / 1.62 / 1.49 mV
-  (slow). The extracted core's char sigma at 0.1 V is twice the prediction (6.1 mV at tt):
-  not traced.
+  (slow), 4.31 / 2.35 / 1.86 mV (fast). The extracted core's char sigma at 0.1 V is about
+  twice the prediction (5.5 mV at tt): not traced.
 - Trim: 0.542 mV a code at tt, -6.1 % at slow, +2.0 % at fast (V_SW of each corner); monotonic;
   static current 3.5 uA at tt. Settles within 0.05 mV two edges after a code change.
-- Decision (latch alone, 2 mV past the trip, to dn's last crossing): NAND3 4.42 / 6.48 / 3.63 ns
-  at V_SW (tt / slow / fast); NOR3 3.01 / 5.87 / 2.03 ns at V_SW. No SR latch saw both inputs
+- Decision (latch alone, 2 mV past the trip, to dn's last crossing; the NAND3 before doc/failures.md
+  43): NAND3 4.42 / 6.48 / 3.63 ns at V_SW (tt / slow / fast); NOR3 3.01 / 5.87 / 2.03 ns at V_SW. No SR latch saw both inputs
   set. Memory (after a 1 against after a 0): at most 0.016 mV (the bench's step) at tt.
-- Energy a decision, latch with its clock load: NAND3 0.58 to 0.78 pJ, NOR3 0.36 pJ (tt).
+- Energy a decision, latch with its clock load: NAND3 0.58 to 0.78 pJ (before doc/failures.md 43;
+  not measured since), NOR3 0.36 pJ (tt).
 
 The user's trim procedure by codes (`make usertrim`, C1, commit 9b1789b, at tt): on samples 1
 and 3 it found codes 18 and 17 where char's search found 16 and 19 (two codes apart each way,
@@ -108,22 +118,21 @@ stopped at tt). Listed misses (review table, C1).
 
 ## CI
 
-`.ci/run` on a clean clone with an empty HOME at commit b7f915d (8 cores, nothing else
-running): exit 0 in 39 minutes; cmp_core SIGNOFF PASS (DRC, LVS, extraction,
-core_decision_time 9.61 ns worst, both faults caught); snorad SIGNOFF OPEN: 4 of 22 rows met
-(decision_time 9.60 ns at slow, ramp_tracking 1.07 LSB, dc_function 0.87 LSB at slow, power
-45.6 uW), the rest pending (signoff/pending): the seven char rows because 4 of 90 char samples
-stop with 'timestep too small' (tt 21; fast 7, 10, 19), the model, logic and flow rows because
-those parts are not built. CPU: 212.1 CPU-minutes for the whole make test (char 135.1, dc9
-32.2, ramp 14.4, decision 12.7, core_decision 10.1, power 2.5, outrange 2.3): **over the
-200 CPU-minute ceiling** (pending ci_cpu; doc/failures.md 41). The run at commit 9b1789b, with
-other runs beside it, took 231.6.
-
-Over the char samples that ran in that CI run (29 / 30 / 27 at tt / slow / fast), offset sigma
-NAND3 V_SW / midway / top 1.24 / 1.83 / 2.72, 1.47 / 1.71 / 2.68, 1.68 / 1.77 / 3.21 mV; NOR3
-0.1 V / midway / V_SW 6.68 / 1.73 / 1.83, 5.24 / 1.39 / 1.69, 9.24 / 2.74 / 2.55 mV; trimmed
-path difference worst 1.29 / 1.39 / 2.98 mV; trim step at the search conditions 0.71 / 0.70 /
-0.65 mV a code (means).
+`.ci/run` on a clean clone with an empty HOME at commit 133a10a (8 cores, nothing else
+running): exit 0 in 38 minutes; cmp_core SIGNOFF PASS (DRC, LVS, extraction,
+core_decision_time 6.77 / 9.58 / 5.78 ns at tt / slow / fast, both faults caught); snorad
+SIGNOFF OPEN: 10 of 22 rows met (the offset rows but NOR3 at 0.1 V, offset_diff_trimmed 1.50
+mV worst, decision_time 9.58 ns at slow, ramp_tracking 1.07 LSB, dc_function 0.87 LSB at
+slow, power 46.2 uW), the rest pending (signoff/pending): offset_sigma_nor_bot (5.52 / 5.75 /
+7.81 mV) and the model, logic and flow rows, whose parts are not built. Every one of the 90
+char samples ran; 7 of its 180 ngspice sessions stopped under the trapezoidal rule and ran
+again under gear. CPU: 194.8 CPU-minutes for the whole make test (char 139.8, ramp 14.5, dc9
+12.7, decision 11.1, core_decision 9.1, power 2.4, outrange 2.3), within the 200 ceiling,
+over the aim of 120. The run before it (commit 936bd5d, the same char program and netlists,
+the same 7 reruns) took 200.7 with char at 148.8: the CPU count moves by about 5 % between
+runs of the same work, so the margin is within that spread (signoff/pending, ci_cpu). That
+run also read decision_time 20.83 ns at fast, a fault of the deck, mended (doc/failures.md
+44).
 
 The first stage's results (first-cut latches, schematic) are in the history of this file; the
 first cut's block figures, still valid for the blocks that did not change:
