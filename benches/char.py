@@ -140,6 +140,11 @@ class Program:
             self.emit("end")
         self.emit(f'echo "char level {name} $&s_{name} $&lt_{name}"')
 
+    def level_at(self, name, target, tol):
+        """A new DAC level aimed at a top-plate level target (an expression) by the top
+        plate's share of a bottom-plate step from the switch-over (s_sw, lt_sw)."""
+        self.level(name, f"s_sw + ({target} - lt_sw) / {G_TOP}", target, tol)
+
     def read(self, node, var):
         self.emit(f"let {var} = v({node})[length(time)-1]")
 
@@ -295,7 +300,7 @@ def program(vsup, search, full, held_trim=16, ttlevel=None, detail=False):
         # the held code from the start: the NAND3 path and the held residue together
         P.bisect2((("nand_sw", "dnand"), ("nor_held", "dnor")), "lt_sw", 0.008, 6)
         if detail and ttlevel is not None:
-            P.level("ttsw", f"s_sw + ({ttlevel:.6f} - lt_sw) / {G_TOP}", f"{ttlevel:.6f}", 0.003)
+            P.level_at("ttsw", f"{ttlevel:.6f}", 0.003)
             P.bisect2((("nand_ttsw", "dnand"), ("nor_ttsw", "dnor")),
                       "lt_ttsw + x_nand_sw - vt_nand_sw", 0.006, 5)
             # back to the switch-over, the code to 16 in the same settling cycle
@@ -332,17 +337,15 @@ def program(vsup, search, full, held_trim=16, ttlevel=None, detail=False):
         # NAND3 path: midway and top (the NOR3 trim does not reach it); NOR3 path at code 16:
         # midway and bottom (the code set with the midway level, in the same settling cycle)
         top, bot = vsup - 0.1, 0.1
-        P.level("nand_mid", f"s_sw + ((lt_sw + {top:.6f}) / 2 - lt_sw) / {G_TOP}",
-                f"(lt_sw + {top:.6f}) / 2", 0.010)
+        P.level_at("nand_mid", f"(lt_sw + {top:.6f}) / 2", 0.010)
         P.bisect("nand_mid", "vvin", "dnand", "lt_nand_mid + x_nand_sw - vt_nand_sw", 0.010, 4)
-        P.level("nand_top", f"s_sw + ({top:.6f} - lt_sw) / {G_TOP}", f"{top:.6f}", 0.003)
+        P.level_at("nand_top", f"{top:.6f}", 0.003)
         P.bisect("nand_top", "vvin", "dnand", "lt_nand_top + x_nand_sw - vt_nand_sw", 0.010, 4)
         P.trim(16)
         P.statics(fnand=0, fnor=1)
-        P.level("nor_mid", f"s_sw + ((lt_sw + {bot:.6f}) / 2 - lt_sw) / {G_TOP}",
-                f"(lt_sw + {bot:.6f}) / 2", 0.010)
+        P.level_at("nor_mid", f"(lt_sw + {bot:.6f}) / 2", 0.010)
         P.bisect("nor_mid", "vvin", "dnor", "lt_nor_mid + x_nor_sw - vt_nor_sw", 0.010, 4)
-        P.level("nor_bot", f"s_sw + ({bot:.6f} - lt_sw) / {G_TOP}", f"{bot:.6f}", 0.003)
+        P.level_at("nor_bot", f"{bot:.6f}", 0.003)
         P.bisect("nor_bot", "vvin", "dnor", "lt_nor_bot + x_nor_sw - vt_nor_sw", 0.032, 6)
     P.emit('echo "char done"')
     return P
@@ -405,6 +408,7 @@ def main():
                     help="away from 1.2 V, 27 C: the trim's step at 1.2 V, 27 C and at the "
                     "corner, and both paths at the search conditions' V_SW level")
     args = ap.parse_args()
+    detail = args.trim_detail
     e = dict(sb.env(), vin_source=args.vin_source)
     vdd, temp = e["vdd"], e["temp"]
     at_search = abs(vdd - 1.2) < 1e-9 and abs(temp - 27) < 1e-9
@@ -414,7 +418,7 @@ def main():
     else:
         hdr = search_header(e["SIGNOFF_HEADER"], os.path.join(e["SIGNOFF_DIR"], "search_header.spice"))
         sres, code = char_run(dict(e, SIGNOFF_HEADER=hdr), "char_search", 1.2, search=True,
-                              full=False, detail=args.trim_detail)
+                              full=False, detail=detail)
         print(f"# trim search at 1.2 V, 27 C: code {code}, V_SW {sres['level_sw'][1] * 1e3:.2f} mV")
     if code is None:
         raise sb.BenchError("the trim search printed no code")
@@ -424,11 +428,10 @@ def main():
     if not at_search:
         # the search conditions' V_SW level, as the same fraction of this corner's VDD
         res, _ = char_run(e, "char", vdd, search=False, full=True, held_trim=code,
-                          ttlevel=lsw_search * vdd / 1.2, detail=args.trim_detail)
-    detail = args.trim_detail
+                          ttlevel=lsw_search * vdd / 1.2, detail=detail)
     need = ["vsw", "level_sw", "nand_sw", "nand_mid", "nand_top", "nor_bot", "nor_mid", "nor_sw",
             "nor_held"] + (["nor_t2"] if detail else []) + \
-        (["nand_ttsw", "nor_ttsw"] if args.trim_detail and not at_search else [])
+        (["nand_ttsw", "nor_ttsw"] if detail and not at_search else [])
     missing = [n for n in need if n not in res]
     if missing:
         raise sb.BenchError("bisections not printed: " + ", ".join(missing))
@@ -453,7 +456,7 @@ def main():
         # CI's CPU budget: the step and the search conditions' V_SW level away from 1.2 V,
         # 27 C run with --trim-detail (the bench char_detail, make trim-detail)
         print("# trim step and the search conditions' V_SW level: not run (--trim-detail)")
-    if args.trim_detail and not at_search:
+    if detail and not at_search:
         print(f"os_nand_ttsw_mv = {os_mv('nand_ttsw'):.4g}")
         print(f"os_nor_ttsw_held_mv = {os_mv('nor_ttsw'):.4g}")
         print(f"dos_trim_ttsw_mv = {abs(os_mv('nand_ttsw') - os_mv('nor_ttsw')):.4g}")
