@@ -8,7 +8,7 @@ none, the test or run that covers it, and its result as issue 6 leaves it. Sever
 (the converter does not convert), major (a row of the specification fails), minor (a budget,
 a cost or a later part). Results name their run and whether they come from the schematic or
 the extracted core; "not yet run" names the part that runs it. The CI run meant is the run of
-.ci/run on a clean clone at commit 133a10a (the README's CI section).
+.ci/run on a clean clone at commit 624c50c (the README's CI section).
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +73,7 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - minor
      - bisections in one ngspice session by stop / alter / resume, no d_cosim (doc/failures.md 24)
      - .ci/run prints each bench's CPU-minutes
-     - CI run (commit 133a10a): 194.8 CPU-min, 38 min wall on 8 cores, within the 200 ceiling, over the aim of 120; the run of 936bd5d took 200.7 for the same char work (the spread between runs; pending ci_cpu)
+     - CI run (commit 624c50c): 201.6 CPU-min, 38 min wall on 8 cores: over the 200 ceiling; the same simulations took 194.8 at 133a10a and 200.7 at 936bd5d (pending ci_cpu)
    * - R10
      - falling input: 5 LSB at step 1
      - major
@@ -139,7 +139,7 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - major
      - 200 CPU-minute ceiling; CPU a cycle measured on the extracted core (0.53 s at tt for char)
      - .ci/run prints CPU-minutes
-     - 194.8 CPU-min (CI run): within the ceiling, over the aim of 120; 200.7 in the run of 936bd5d (pending ci_cpu)
+     - 201.6 CPU-min (CI run): over the ceiling in two of three runs of the same simulations (194.8 at 133a10a, 200.7 at 936bd5d; pending ci_cpu)
    * - D6
      - a glitch read as the decision; SR latch sees set and reset
      - major

@@ -58,7 +58,7 @@ offset_contributions.md and crossings.md: generated records; cmp_core_layout.png
 
 Figures on the core extracted from its layout (capacitance only, through signoff) with the DAC
 and its drivers as schematics, nominal sample unless named. "CI run" is the clean-clone run of
-.ci/run at commit 133a10a (the CI section below); the other runs name their command and
+.ci/run at commit 624c50c (the CI section below); the other runs name their command and
 commit. Commits eaad612 and 936bd5d changed char (doc/failures.md 42) and the NAND3 latch (43);
 figures from earlier commits say so.
 
@@ -118,7 +118,7 @@ stopped at tt). Listed misses (review table, C1).
 
 ## CI
 
-`.ci/run` on a clean clone with an empty HOME at commit 133a10a (8 cores, nothing else
+`.ci/run` on a clean clone with an empty HOME at commit 624c50c (8 cores, nothing else
 running): exit 0 in 38 minutes; cmp_core SIGNOFF PASS (DRC, LVS, extraction,
 core_decision_time 6.77 / 9.58 / 5.78 ns at tt / slow / fast, both faults caught); snorad
 SIGNOFF OPEN: 10 of 22 rows met (the offset rows but NOR3 at 0.1 V, offset_diff_trimmed 1.50
@@ -126,13 +126,13 @@ mV worst, decision_time 9.58 ns at slow, ramp_tracking 1.07 LSB, dc_function 0.8
 slow, power 46.2 uW), the rest pending (signoff/pending): offset_sigma_nor_bot (5.52 / 5.75 /
 7.81 mV) and the model, logic and flow rows, whose parts are not built. Every one of the 90
 char samples ran; 7 of its 180 ngspice sessions stopped under the trapezoidal rule and ran
-again under gear. CPU: 194.8 CPU-minutes for the whole make test (char 139.8, ramp 14.5, dc9
-12.7, decision 11.1, core_decision 9.1, power 2.4, outrange 2.3), within the 200 ceiling,
-over the aim of 120. The run before it (commit 936bd5d, the same char program and netlists,
-the same 7 reruns) took 200.7 with char at 148.8: the CPU count moves by about 5 % between
-runs of the same work, so the margin is within that spread (signoff/pending, ci_cpu). That
-run also read decision_time 20.83 ns at fast, a fault of the deck, mended (doc/failures.md
-44).
+again under gear. CPU: 201.6 CPU-minutes for the whole make test (char 152.1, ramp 11.6,
+core_decision 10.3, dc9 10.3, decision 9.4, outrange 3.0, power 1.9): **over the 200
+CPU-minute ceiling** (pending ci_cpu). The same simulations took 194.8 at commit 133a10a and
+200.7 at 936bd5d: the count moves by about 5 % between runs. On a 2-core machine that is
+about 101 minutes of simulation if both cores stay busy (an estimate; no 2-core run was made).
+The run of 936bd5d also read decision_time 20.83 ns at fast, a fault of the deck, mended
+(doc/failures.md 44).
 
 The first stage's results (first-cut latches, schematic) are in the history of this file; the
 first cut's block figures, still valid for the blocks that did not change:
