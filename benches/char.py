@@ -51,8 +51,11 @@ import snorad_bench as sb
 # trapezoidal at reltol 1e-4. At 1e-3 the latches' decisions carried up to 3 mV of numerical
 # error, and 15 mV once at 0.1 V (nominal tt and fast samples against 3e-5: doc/failures.md 42),
 # at 3e-4 about 1 mV; at 1e-4 within 0.3 mV of 3e-5. Gear at 1e-4 is closer still but costs half
-# again as much; a session that stops runs once more under gear (char_run).
-OPTIONS = "reltol=1e-4 method=trap"
+# again as much; a session that stops runs once more under gear (char_run). rshunt: 1 TOhm from
+# every node to ground (1 pA at 1 V; it moves the floating top plate by under 0.1 uV over a
+# bisection) gave each node a path at DC; with it the seven sessions that had stopped with
+# 'timestep too small' at node vin (four at fast, three at tt) ran through (doc/failures.md 45).
+OPTIONS = "reltol=1e-4 method=trap rshunt=1e12"
 OPTIONS_RETRY = "reltol=1e-4 method=gear"
 VSW_FRAC = 0.52            # coarse V_SW estimate, a fraction of VDD (tt 0.519, ss 0.497, ff 0.552)
 VSW_HALF_V = 0.048         # V_SW bisection: +-48 mV about the estimate, 4 probes of 2 cycles
@@ -65,10 +68,11 @@ STOP_NS = 1.0              # stops 1 ns after each rising edge of the bench cloc
 TRIM_SETTLE_CYCLES = 1     # cycles after a trim change before its next probe: the probe's is
                            # then the second evaluating edge after the change (the well bias
                            # within 0.05 mV there: doc/failures.md 31)
-INIT_CYCLES = 0            # cycles from the start before the program's first probe: it comes
-                           # at the third falling edge (the V_SW search that follows does not
-                           # use the trim; it and the level's cycle give the NOR3 well bias the
-                           # seven edges it needs from uic)
+FIRST_EDGE = 1             # the rising edge after which the program's first probe is set: the
+                           # V_SW search that follows does not use the trim, and it and the
+                           # level's cycle (seven cycles at least) give the NOR3 well bias the
+                           # seven edges it needs from uic; the third edge, as before, gave
+                           # the same V_SW on tt and fast sample 1 (doc/failures.md 45)
 G_TOP = 0.986              # the top plate's share of a bottom-plate step, read 1 ns before the
                            # evaluating edge (the array's parasitic and the latches' gates; 0.985
                            # and 0.987 down and up from V_SW on tt sample 1)
@@ -99,9 +103,8 @@ class Program:
         self.vdd, self.half = vdd, vdd / 2
         self.cycles = 0
         self.lines = [f"let per = {sb.PERIOD_NS:.6f}n",
-                      f"let tk = {sb.posedge_ns(3) + STOP_NS:.6f}n",
+                      f"let tk = {sb.posedge_ns(FIRST_EDGE) + STOP_NS:.6f}n",
                       "delete all", "stop when time > $&tk", "run"]
-        self.cycle(INIT_CYCLES)
 
     def emit(self, *lines):
         self.lines.extend(lines)
@@ -266,7 +269,7 @@ def deck_body(e, vsup, prog, held_trim, vin_source="rppd"):
         "Vfnand fnand 0 dc 0", "Vfnor fnor 0 dc 0"]
     lines += [f"Vtr{b} tr{b} 0 dc {vsup if (held_trim >> b) & 1 else 0}" for b in range(5)]
     # the transient's length bounds the program by count: its cycles and a margin of 4
-    tstop = sb.posedge_ns(3 + prog.cycles + 4) + STOP_NS
+    tstop = sb.posedge_ns(FIRST_EDGE + prog.cycles + 4) + STOP_NS
     lines += [f".tran 0.5n {tstop:.3f}n uic", ".control", "set num_threads=1",
               "save v(dout) v(sel) v(top) v(dnand) v(dnor)", *prog.lines, ".endc"]
     return "\n".join(lines)
@@ -278,16 +281,20 @@ def program(vsup, search, full, held_trim=16, ttlevel=None, detail=False):
     from held_trim unless the search ran in this session, which starts at code 16); detail
     (`--trim-detail`): the trim's step in every session, and in a corner's session with
     ttlevel both paths again at that top-plate level (V) with the held code. Probe steps: 0.19
-    mV for the NAND3 trip of the search, 0.375 mV for both paths at tt's switch-over and the
-    untrimmed NOR3 trip at a corner's, 0.25 mV for the corner's NAND3 trip and held residue,
+    mV for the NAND3 trip of the search, 0.375 mV for both paths at tt's switch-over, 0.75
+    mV for the untrimmed NOR3 trip at a corner's, 0.25 mV for the corner's NAND3 trip and held residue,
     0.125 mV for the held residue at tt, 0.25 mV for the step, 1.25 mV midway and at VDD - 0.1 V
-    and 1 mV at 0.1 V (against sigmas of 1.2 mV and up: 0.36 and 0.29 mV rms of quantisation),
-    6 mV for V_SW."""
+    and 2 mV at 0.1 V (against sigmas of 1.2 mV and up, 5 mV and up at 0.1 V: 0.36 and 0.58 mV
+    rms of quantisation), 6 mV for V_SW (12 mV in a search session alone). Windows: +-6 mV
+    about the switch-over for the search's NAND3 trip (its sigma 1.1 to 1.3 mV) and about the
+    estimate of the untrimmed NOR3 trip at a corner; a trip outside is found by the wide pass."""
     P = Program(vsup)
     step = STEP_NOM_V * vsup / 1.2
     # V_SW: the lowest bottom-plate level with sel = 1 at the second falling edge after it is
     # set (sel is captured at the falling edge)
-    P.bisect("vsw", "vdac", "sel", f"{VSW_FRAC * vsup:.6f}", VSW_HALF_V, 4, cycles_each=2)
+    # (a search alone needs only a level where the NAND3 path works: 3 probes, 12 mV)
+    P.bisect("vsw", "vdac", "sel", f"{VSW_FRAC * vsup:.6f}", VSW_HALF_V, 4 if full else 3,
+             cycles_each=2)
     P.level("sw", "x_vsw")
     P.statics(fnand=1, fnor=0)
     sw = "sw"               # the switch-over level of the NOR3 trip at code 16
@@ -295,7 +302,7 @@ def program(vsup, search, full, held_trim=16, ttlevel=None, detail=False):
         # both paths at the switch-over, the trim at 16 (the deck's start)
         P.bisect2((("nand_sw", "dnand"), ("nor_sw", "dnor")), "lt_sw", 0.012, 6)
     elif search:
-        P.bisect("nand_sw", "vvin", "dnand", "lt_sw", 0.012, 7)
+        P.bisect("nand_sw", "vvin", "dnand", "lt_sw", 0.006, 6)
     else:
         # the held code from the start: the NAND3 path and the held residue together
         P.bisect2((("nand_sw", "dnand"), ("nor_held", "dnor")), "lt_sw", 0.008, 6)
@@ -312,7 +319,7 @@ def program(vsup, search, full, held_trim=16, ttlevel=None, detail=False):
             P.cycle(TRIM_SETTLE_CYCLES)
         # the untrimmed NOR3 trip: the held trip less the held code's steps (nominal)
         P.bisect("nor_sw", "vvin", "dnor", f"lt_{sw} + x_nor_held - vt_nor_held - "
-                 f"{(held_trim - 16) * step:.6e}", 0.012, 5)
+                 f"{(held_trim - 16) * step:.6e}", 0.006, 4)
     if search:
         P.sar_trim(f"x_nand_sw + {step / 2:.6e}")
     if detail:
@@ -346,7 +353,7 @@ def program(vsup, search, full, held_trim=16, ttlevel=None, detail=False):
         P.level_at("nor_mid", f"(lt_sw + {bot:.6f}) / 2", 0.010)
         P.bisect("nor_mid", "vvin", "dnor", "lt_nor_mid + x_nor_sw - vt_nor_sw", 0.010, 4)
         P.level_at("nor_bot", f"{bot:.6f}", 0.003)
-        P.bisect("nor_bot", "vvin", "dnor", "lt_nor_bot + x_nor_sw - vt_nor_sw", 0.032, 6)
+        P.bisect("nor_bot", "vvin", "dnor", "lt_nor_bot + x_nor_sw - vt_nor_sw", 0.032, 5)
     P.emit('echo "char done"')
     return P
 

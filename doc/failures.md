@@ -376,3 +376,39 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
     signoff/snorad.toml decision --corner fast`, and 5.78 ns for signoff/cmp_core.toml's
     core_decision). The .ci/run CPU sum also broke when make test failed (time's first line
     then says so); it now reads time's last line.
+45. **CI over its CPU ceiling: 201.6 CPU-minutes, char 152 of them** (clean-clone CI run of
+    commit 624c50c; 194.8 and 200.7 for the same simulations in two earlier runs). Cause: a
+    probe cycle of the extracted core costs about 1.2 CPU-s under the trapezoidal rule at
+    reltol 1e-4 (about 130 accepted and 55 rejected points a cycle, nearly all at the two
+    clock edges; 880 Newton iterations, 1.15 ms each, against 0.85 ms on the schematic: the
+    extracted core's 1544 wire capacitances). Tried on char's decks (ngspice rusage, tt and
+    fast sample 1): the time step capped at 2 ns instead of 0.5 ns saved 1 to 8 % of the
+    iterations and nothing measurable over 30 tt samples (68.9 against 70.4 CPU-s a session),
+    while the trips moved by up to 1.3 mV (0.2 to 1.2 mV rms: the latches' decisions near a
+    trip carry that much numerical noise); trtol 14 saved 15 % but moved trips by up to 3 mV and
+    stopped runs. Neither was kept. Mended by count: the first probe is set after the first
+    rising edge instead of the third (the same V_SW on tt and fast sample 1), a search session
+    alone finds V_SW with 3 probes (12 mV; it needs only a level where the NAND3 path works) and
+    the NAND3 trip over +-6 mV with 6 probes (the same 0.19 mV), the corner's untrimmed NOR3
+    trip over +-6 mV with 4 probes (the same 0.75 mV), 0.1 V with 5 probes (2 mV against
+    sigmas of 5 mV and up). And the 'timestep too small' stops at node vin (7 of 150 sessions
+    in CI, each followed by a gear rerun of the whole session), all 1.5 to 2.7 ns after a
+    falling clock edge: rshunt = 1 TOhm on every node (1 pA at 1 V) let all seven stopped
+    decks tried (three at tt, four at fast) run through under the trapezoidal rule; a plain
+    resistor for the bench's XRs did too. It does not remove them all: 3 of 60 slow sessions
+    still stopped there and ran again under gear. Outcome (`signoff sim signoff/snorad.toml
+    char --corner C`, 30 samples, extracted core, this machine's 8 workers): 36.6 / 45.8 /
+    50.3 CPU-minutes at tt / slow / fast (132.7), 5.5 % fewer Newton iterations on tt sample 1
+    (49855 against 52772). Row figures: NAND3 V_SW / midway / top 1.08 / 1.68 / 2.44, 1.30 /
+    1.50 / 2.48, 1.33 / 1.87 / 2.56 mV; NOR3 0.1 V / midway / V_SW 5.89 / 1.76 / 1.58, 5.52 /
+    1.55 / 1.40, 7.69 / 2.68 / 1.98 mV; trimmed difference worst 1.01 / **1.75** / 1.25 mV.
+    The trimmed difference at slow sample 16 (1.75 mV against 1.5; it read at most 1.25 at
+    slow before): the corner's trips agree within 1 uV between this run and a gear reltol
+    3e-5 rerun of the same deck (NAND3 537.078 mV, the held NOR3 535.328 mV at code 17), but
+    the search at 1.2 V, 27 C finds code 17 or 18 by the integration method: its NAND3 trip
+    lies on the boundary between two bisection steps (622.448 or 622.636 mV), and trap with
+    rshunt and gear with rshunt give 17, gear 3e-5, gear 1e-4 and trap 5e-5 with rshunt 18.
+    Both codes leave the trip within half a step at 1.2 V, 27 C; the sample's path difference
+    drifts about 1.45 mV from there to 1.08 V and -40 C (past the budget's 1.15 mV of drift
+    terms), so its trimmed difference at slow is 1.2 or 1.75 mV by the trim's rounding. The
+    row is not met with margin; it stays in signoff/pending (no design attempt on it yet).
