@@ -8,7 +8,7 @@ none, the test or run that covers it, and its result as issue 6 leaves it. Sever
 (the converter does not convert), major (a row of the specification fails), minor (a budget,
 a cost or a later part). Results name their run and whether they come from the schematic or
 the extracted core; "not yet run" names the part that runs it. The CI run meant is the run of
-.ci/run on a clean clone at commit 624c50c (the README's CI section).
+.ci/run on a clean clone at commit 1f6794b (the README's CI section).
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +73,7 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - minor
      - bisections in one ngspice session by stop / alter / resume, no d_cosim (doc/failures.md 24)
      - .ci/run prints each bench's CPU-minutes
-     - CI run (commit 624c50c): 201.6 CPU-min, 38 min wall on 8 cores: over the 200 ceiling; the same simulations took 194.8 at 133a10a and 200.7 at 936bd5d (pending ci_cpu)
+     - CI run (commit 1f6794b): 176.4 CPU-min (char 124.1), 36 min wall on 8 cores: within the 200 ceiling, not at the aim of 120 (pending ci_cpu); the run of 624c50c took 201.6 (doc/failures.md 45)
    * - R10
      - falling input: 5 LSB at step 1
      - major
@@ -139,7 +139,7 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - major
      - 200 CPU-minute ceiling; CPU a cycle measured on the extracted core (0.53 s at tt for char)
      - .ci/run prints CPU-minutes
-     - 201.6 CPU-min (CI run): over the ceiling in two of three runs of the same simulations (194.8 at 133a10a, 200.7 at 936bd5d; pending ci_cpu)
+     - 176.4 CPU-min (CI run): within the ceiling; 201.6 at 624c50c before char's cut (doc/failures.md 45: a probe cycle of the extracted core costs about 1.1 to 1.2 CPU-s at trap reltol 1e-4, not the 0.53 s measured at reltol 1e-3); aim 120 not reached (pending ci_cpu)
    * - D6
      - a glitch read as the decision; SR latch sees set and reset
      - major
@@ -151,7 +151,7 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - major
      - char searches through the force pins and the core's decision: NAND3 bisection, one NOR3 decision a trim bit; usertrim runs the codes procedure apart
      - char; usertrim
-     - built; char at trap reltol 1e-4 with an ideal clock source, a stopped session run again under gear (doc/failures.md 42): every one of 90 samples ran in the CI run, 7 of its 180 sessions again under gear; before, 4 of 90 stopped (CI run of b7f915d)
+     - built; char at trap reltol 1e-4 with an ideal clock source and rshunt 1 TOhm, a stopped session run again under gear (doc/failures.md 42, 45): every one of 90 samples ran in the CI run, 3 of its 150 sessions again under gear (7 of 150 at 624c50c, without rshunt); before, 4 of 90 stopped (CI run of b7f915d)
    * - E2
      - non-input devices budgeted linearly
      - major
@@ -163,7 +163,7 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - major
      - ratiometric trim within 11 %; residue budget 1.45 mV
      - char --trim-detail (make trim-detail): the trim step at 1.2 V, 27 C and at the corner
-     - -6.1 % / +2.0 % (schematic latch bench); extracted, make trim-detail (three samples a corner): ss -13.4 / -7.5 / -8.5 %, ff +7.8 / -1.0 / -1.0 %; tt at -40 C -18 % (make crossings): missed (pending trim_step)
+     - -6.1 % / +2.0 % (schematic latch bench); extracted, make trim-detail (three samples a corner): ss -13.4 / -7.5 / -8.5 %, ff +7.8 / -1.0 / -1.0 %; tt at -40 C -18 % (make crossings): missed (pending trim_step); residue: trimmed path difference worst 1.01 / 1.75 / 1.25 mV at tt / slow / fast (CI run, extracted core), missed at slow sample 16, which drifts about 1.45 mV from 1.2 V, 27 C against 1.15 mV of budgeted drift terms (pending offset_diff_trimmed, doc/failures.md 45)
    * - E4
      - stage-3 parts wait for the drawn core
      - minor

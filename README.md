@@ -58,9 +58,10 @@ offset_contributions.md and crossings.md: generated records; cmp_core_layout.png
 
 Figures on the core extracted from its layout (capacitance only, through signoff) with the DAC
 and its drivers as schematics, nominal sample unless named. "CI run" is the clean-clone run of
-.ci/run at commit 624c50c (the CI section below); the other runs name their command and
-commit. Commits eaad612 and 936bd5d changed char (doc/failures.md 42) and the NAND3 latch (43);
-figures from earlier commits say so.
+.ci/run at commit 1f6794b (the CI section below); the other runs name their command and
+commit. Commits eaad612 and 936bd5d changed char (doc/failures.md 42) and the NAND3 latch (43),
+and 1f6794b char's probe counts and its integration option (45); figures from earlier commits
+say so.
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
@@ -72,9 +73,9 @@ figures from earlier commits say so.
 | analog power converting (row <= 80 uW) | 46.2 uW | | | CI run (power) |
 | detector power parked at V_SW | 2.9 uW | | | CI run (power, det_park_uw) |
 | V_SW (mean of 30 samples; the search steps 6 mV) | 627.0 mV | 533.5 mV | 731.8 mV | CI run (char, 30 samples a corner, every sample run) |
-| offset sigma NAND3 V_SW / midway / VDD - 0.1 V (rows <= 3 mV) | 1.07 / 1.68 / 2.56 mV | 1.30 / 1.50 / 2.48 mV | 1.25 / 1.74 / 2.57 mV | CI run (char) |
-| offset sigma NOR3 0.1 V / midway / V_SW (rows <= 3 mV) | 5.52 / 1.74 / 1.52 mV | 5.75 / 1.46 / 1.43 mV | 7.81 / 2.66 / 1.91 mV | CI run (char): 0.1 V missed (pending) |
-| trimmed path difference at V_SW, worst of 30 (row <= 1.5 mV) | 0.89 mV | 1.25 mV | 1.50 mV | CI run (char) |
+| offset sigma NAND3 V_SW / midway / VDD - 0.1 V (rows <= 3 mV) | 1.08 / 1.68 / 2.44 mV | 1.30 / 1.50 / 2.48 mV | 1.33 / 1.87 / 2.56 mV | CI run (char) |
+| offset sigma NOR3 0.1 V / midway / V_SW (rows <= 3 mV) | 5.89 / 1.76 / 1.58 mV | 5.52 / 1.55 / 1.40 mV | 7.69 / 2.68 / 1.98 mV | CI run (char): 0.1 V missed (pending) |
+| trimmed path difference at V_SW, worst of 30 (row <= 1.5 mV) | 1.01 mV | **1.75 mV** (sample 16) | 1.25 mV | CI run (char): missed at slow (pending; doc/failures.md 45) |
 | trim step at 1.2 V, 27 C / at the corner (three samples) | | 0.644-0.738 / 0.558-0.683 mV a code | 0.706-0.769 / 0.730-0.761 mV a code | `make trim-detail` at commit eaad612; tt 0.73 mV (char, commit 0f05ef9, mean of 28) |
 | kick on vin / vdk at the evaluate edge, 0.1 / 0.36 / 0.62 / 1.1 V | vin 68.7 / 44.2 / -32.0 / -79.0 mV, vdk 74.5 / 46.0 / -31.9 / -84.4 mV; vin - vdk moves -1.4 / -2.2 / -2.2 / +1.0 mV in the first ns; -19.0 / -8.3 / 0.0 / +9.6 fC an edge into vin | | | `signoff sim signoff/cmp_core.toml kick --corner tt`, commit 9b1789b (the NAND3 before 43) |
 | forced conversions, V_LO + 20 mV to V_SW + 50 mV, at 1.2 V and 27 C | within one code | 81 against 91 at 0.42 V (a listed miss) | within one code (0) | `make forced`, commit 9b1789b |
@@ -83,8 +84,10 @@ figures from earlier commits say so.
 The 30-sample sigmas carry about 13 % of sampling spread, and the extracted netlist's device
 order, and so each device's draw, changes with the layout: the same NOR3 drew 7.47 / 7.78 /
 9.04 mV at 0.1 V and 2.29 / 1.81 / 3.20 mV midway with the layout of commit eaad612
-(doc/failures.md 43). NOR3 midway at fast (2.66 mV) is met on this draw, not by a change to
-the NOR3.
+(doc/failures.md 43). NOR3 midway at fast (2.68 mV) is met on this draw, not by a change to
+the NOR3. The trimmed difference's worst sample at slow lies on the trim's rounding boundary:
+the search at 1.2 V, 27 C finds code 17 or 18 by the integration method alone, which leaves
+1.75 or about 1.2 mV at slow (doc/failures.md 45); the CI run of 624c50c read 1.25 mV there.
 
 The crossings (ss, ff, sf and fs at 1.08 V and -40 or 85 C, and a user's rsil source) are in
 doc/crossings.md (`make crossings`, commit 9b1789b, before the changes of doc/failures.md 42
@@ -118,21 +121,24 @@ stopped at tt). Listed misses (review table, C1).
 
 ## CI
 
-`.ci/run` on a clean clone with an empty HOME at commit 624c50c (8 cores, nothing else
-running): exit 0 in 38 minutes; cmp_core SIGNOFF PASS (DRC, LVS, extraction,
+`.ci/run` on a clean clone with an empty HOME at commit 1f6794b (8 cores, nothing else
+running): exit 0 in 36 minutes; cmp_core SIGNOFF PASS (DRC, LVS, extraction,
 core_decision_time 6.77 / 9.58 / 5.78 ns at tt / slow / fast, both faults caught); snorad
-SIGNOFF OPEN: 10 of 22 rows met (the offset rows but NOR3 at 0.1 V, offset_diff_trimmed 1.50
-mV worst, decision_time 9.58 ns at slow, ramp_tracking 1.07 LSB, dc_function 0.87 LSB at
-slow, power 46.2 uW), the rest pending (signoff/pending): offset_sigma_nor_bot (5.52 / 5.75 /
-7.81 mV) and the model, logic and flow rows, whose parts are not built. Every one of the 90
-char samples ran; 7 of its 180 ngspice sessions stopped under the trapezoidal rule and ran
-again under gear. CPU: 201.6 CPU-minutes for the whole make test (char 152.1, ramp 11.6,
-core_decision 10.3, dc9 10.3, decision 9.4, outrange 3.0, power 1.9): **over the 200
-CPU-minute ceiling** (pending ci_cpu). The same simulations took 194.8 at commit 133a10a and
-200.7 at 936bd5d: the count moves by about 5 % between runs. On a 2-core machine that is
-about 101 minutes of simulation if both cores stay busy (an estimate; no 2-core run was made).
-The run of 936bd5d also read decision_time 20.83 ns at fast, a fault of the deck, mended
-(doc/failures.md 44).
+SIGNOFF OPEN: 9 of 22 rows met (the offset rows but NOR3 at 0.1 V, decision_time 9.58 ns at
+slow, ramp_tracking 1.07 LSB, dc_function 0.87 LSB at slow, power 46.2 uW), the rest pending
+(signoff/pending): offset_sigma_nor_bot (5.89 / 5.52 / 7.69 mV), offset_diff_trimmed (1.75 mV
+at slow sample 16, a sample on the trim's rounding boundary: doc/failures.md 45) and the
+model, logic and flow rows, whose parts are not built. Every one of the 90 char samples ran; 3
+of its 150 ngspice sessions (all at slow) stopped under the trapezoidal rule and ran again
+under gear. CPU: 176.4 CPU-minutes for the whole make test (char 124.1, core_decision 13.5,
+ramp 11.3, dc9 9.9, decision 9.2, outrange 2.9, power 1.9; 172.8 in the benches): within the
+200 CPU-minute ceiling, not at the aim of 120, and char over the issue's "about 100" before
+the model's block runs join it (pending ci_cpu). The run of 624c50c took 201.6 (char 152.1);
+char's cut is doc/failures.md 45. The count moves between runs of the same simulations: 194.8
+to 201.6 for three runs of the earlier char, and core_decision's 3 runs read 10.3 and 13.5
+CPU-minutes in the last two, the same deck on the same core. On a 2-core machine 176 CPU-minutes
+are about 88 minutes of simulation if both cores stay busy (an estimate; no 2-core run was
+made).
 
 The first stage's results (first-cut latches, schematic) are in the history of this file; the
 first cut's block figures, still valid for the blocks that did not change:
