@@ -27,7 +27,7 @@ TDEC_MAX_NS = 10.0       # decision_time
 DC_MAX_LSB = 1.5         # dc_function
 DOS_MAX_MV = 1.5         # offset_diff_trimmed
 HALF_PERIOD_NS = 20.8    # core_decision counts a failed probe as the half period (20.83 ns)
-CORE_LEVELS = 13         # core_decision's vdac levels
+CORE_LEVELS = 11         # core_decision's vdac levels (six over the range, five about V_SW)
 
 # (corner, conditions); the first six are the crossings, the last three CI's corners, run
 # here for comparison with the same file versions
@@ -329,8 +329,8 @@ def document(res, ver):
            stamp, "",
            "## Comparator core, DAC and drivers", "",
            "core_decision (benches/core_decision.sp): cmp_core alone, falling clock edge to "
-           "dout at 2 mV past the trip point, 13 vdac levels from 0.1 V to VDD - 0.1 V and "
-           "about V_SW; a probe that fails to decide counts as the half period (20.83 ns). "
+           "dout at 2 mV past the trip point, 11 vdac levels: six from 0.1 V to VDD - 0.1 V "
+           "and five about V_SW; a probe that fails to decide counts as the half period (20.83 ns). "
            "step3 (benches/step3.py): the converter with the controller in the loop, two "
            "warm-up conversions, then 0.2 V, VDD/2 and VDD - 0.2 V; the ideal line is "
            "256 (1 + p) vin / VDD - 0.5 with p = 4.5 %; the last column is the worst "

@@ -14,8 +14,8 @@ import char  # noqa: E402
 
 # core_decision's log, shortened: V_SW 537.6 mV, the worst (9.169 ns) at 0.3 V (NOR3 path)
 LEVELS = [(0.1, 8.31904), (0.3, 9.169), (0.5, 8.42167), (0.7, 4.00902), (0.9, 3.97783),
-          (0.98, 3.97952), (0.5196, 8.66431), (0.5286, 9.03253), (0.5331, 9.01874),
-          (0.5376, 3.50599), (0.5421, 4.49223), (0.5466, 4.48823), (0.5556, 4.1)]
+          (0.98, 3.97952), (0.5196, 8.66431), (0.5331, 9.01874), (0.5376, 3.50599),
+          (0.5421, 4.49223), (0.5556, 4.1)]
 
 
 def core_log(levels=LEVELS, tdec=None, sel=(-0.000356, 1.0001), extra=""):
@@ -94,7 +94,7 @@ def test_core_decision_tdec_must_be_the_worst_level():
     core_log().replace("# level 0.3 V: trip 1.03125 mV", "# level  V: trip  mV"),
     core_log().replace("tdec_ns = ", "tdec = "),
     core_log().replace("sel_at_top = 1.0001000000e+00", "sel_at_top = nan"),
-    core_log(LEVELS[:12]),
+    core_log(LEVELS[:10]),
     core_log(extra="Error: measure  b  find(AT) : out of interval"),
     core_log(extra="doAnalyses: TRAN:  Timestep too small; time = 1.69e-06"),
 ])

@@ -77,7 +77,7 @@ say so.
 | offset sigma NOR3 0.1 V / midway / V_SW (rows <= 3 mV) | 5.89 / 1.76 / 1.58 mV | 5.52 / 1.55 / 1.40 mV | 7.69 / 2.68 / 1.98 mV | CI run (char): 0.1 V missed (pending) |
 | trimmed path difference at V_SW, worst of 30 (row <= 1.5 mV) | 1.01 mV | **1.75 mV** (sample 16) | 1.25 mV | CI run (char): missed at slow (pending; doc/failures.md 45) |
 | trim step at 1.2 V, 27 C / at the corner (three samples) | | 0.644-0.738 / 0.558-0.683 mV a code | 0.706-0.769 / 0.730-0.761 mV a code | `make trim-detail` at commit eaad612; tt 0.73 mV (char, commit 0f05ef9, mean of 28) |
-| kick on vin / vdk at the evaluate edge, 0.1 / 0.36 / 0.62 / 1.1 V | vin 68.7 / 44.2 / -32.0 / -79.0 mV, vdk 74.5 / 46.0 / -31.9 / -84.4 mV; vin - vdk moves -1.4 / -2.2 / -2.2 / +1.0 mV in the first ns; -19.0 / -8.3 / 0.0 / +9.6 fC an edge into vin | | | `signoff sim signoff/cmp_core.toml kick --corner tt`, commit 9b1789b (the NAND3 before 43) |
+| kick on vin / vdk at the evaluate edge, 0.1 / 0.36 / 0.62 / 1.1 V | vin 68.7 / 44.5 / +29.8 / -79.8 mV, vdk 74.5 / 46.3 / +31.5 / -85.1 mV; vin - vdk moves -1.4 / -2.2 / -2.2 / +1.0 mV in the first ns; -19.0 / -8.3 / +0.1 / +9.7 fC an edge into vin | | | `signoff sim signoff/cmp_core.toml kick --corner tt`, commit ac88335 (the NAND3 of 43); at 0.62 V the two latches' kicks nearly cancel (0.1 fC) and the peak is the larger of two lobes of opposite sign: it read -32.0 / -31.9 mV at commit 9b1789b |
 | forced conversions, V_LO + 20 mV to V_SW + 50 mV, at 1.2 V and 27 C | within one code | 81 against 91 at 0.42 V (a listed miss) | within one code (0) | `make forced`, commit 9b1789b |
 | layout | 91.5 x 256.5 um, 212 devices, DRC clean, LVS match, 1118 fF of extracted wiring | | | CI run (`make layout`; signoff/cmp_core.toml drc, lvs, pex) |
 
@@ -90,11 +90,14 @@ the search at 1.2 V, 27 C finds code 17 or 18 by the integration method alone, w
 1.75 or about 1.2 mV at slow (doc/failures.md 45); the CI run of 624c50c read 1.25 mV there.
 
 The crossings (ss, ff, sf and fs at 1.08 V and -40 or 85 C, and a user's rsil source) are in
-doc/crossings.md (`make crossings`, commit 9b1789b, before the changes of doc/failures.md 42
-to 44; not run again): every row met where its run ran; one run stopped. The contribution
+doc/crossings.md (`make crossings` at commit ac88335, 48 CPU-minutes, 17 minutes' wall time;
+its report regenerated from the same runs after crossings/report.py was mended to read the
+decision deck's 11 levels): every run ran and every row was met; the slowest decision is 9.58
+ns at slow, then 9.38 ns at sf_hot (fs_hot, which stopped at 9b1789b, 9.25 ns); the trimmed
+difference with the rsil source 1.25 mV at -40 C (nominal sample). The contribution
 table of both latches (schematic, tt and slow) is in doc/offset_contributions.md (`make
-contrib`; its last section is the NAND3 of commit 936bd5d). `make demo` at commit 9b1789b: the
-five demo codes within 0.53 LSB of the line fitted on the nine DC levels.
+contrib`; its last section is the NAND3 of commit 936bd5d). `make demo` at commit ac88335 (as at
+9b1789b): the five demo codes within 0.53 LSB of the line fitted on the nine DC levels.
 
 Latch-alone figures, schematic (the latch benches of the design runs, recorded in
 doc/failures.md 30 to 34 and 43 and doc/offset_contributions.md):

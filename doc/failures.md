@@ -412,3 +412,20 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
     drifts about 1.45 mV from there to 1.08 V and -40 C (past the budget's 1.15 mV of drift
     terms), so its trimmed difference at slow is 1.2 or 1.75 mV by the trim's rounding. The
     row is not met with margin; it stays in signoff/pending (no design attempt on it yet).
+46. **A held trim two codes off at tt: the trapezoidal rule's single decisions do not repeat
+    near a trip** (CI run of commit 1f6794b, char, tt sample 2: trimmed difference 1.01 mV at
+    the search's own conditions, where the trim should leave half a step, about 0.35 mV). The
+    SAR kept code 18's bit although the held bisection puts the NOR3 trip at code 18 0.6 mV
+    above the SAR's vin. The same deck with the code held four more cycles at 18 decided 0, 0,
+    1, 0, 0 for the same vin (trap reltol 1e-4 with rshunt); under gear reltol 3e-5 it decided
+    0 every cycle, the SAR found code 17 and the held difference read 0.14 mV. So a single
+    decision within about 0.6 mV of a trip carries numerical noise under the rule CI uses, and
+    char's trim search (one decision a bit, review E1) and its trips take it in: the signed
+    trimmed difference at tt spreads 0.42 mV rms over 30 samples (rounding alone would give
+    0.2), and a trim step taken from two trips 8 codes apart carries several per cent of it.
+    Not mended: gear at reltol 3e-5 costs 1.8 to 1.9 times the CPU, gear at 1e-4 about 1.2
+    times (69588 against 57787 Newton iterations on fast sample 1), which CI's ceiling does not
+    hold for all of char; a vote of three decisions on the trim's last bits, or the search
+    sessions alone under gear, are the next things to try and to cost. The slow sample 16 of
+    item 45 is a separate matter: its NAND3 trip lies on the rounding boundary and even the
+    gear runs split between codes 17 and 18.
