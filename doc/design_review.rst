@@ -55,7 +55,7 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - major
      - back-gate trim: a ladder fraction of VDDA on each NOR3 input pair's well (doc/failures.md 30)
      - char prints dos_trim_mv for every seed; char --trim-detail (make trim-detail) prints trim_step_mv (1.2 V, 27 C) and trim_step_corner_mv
-     - 0.54 mV a code at tt, -6.1 % slow, +2.0 % fast (latch bench, schematic); extracted: 0.73 mV at tt (char, commit 0f05ef9, mean of 28 samples); make trim-detail (three samples a corner, the char of doc/failures.md 42): ss -13.4 / -7.5 / -8.5 % from 1.2 V, 27 C to 1.08 V, -40 C (sample 1 past the 11 %), ff +7.8 / -1.0 / -1.0 %; at tt and -40 C -18 % (make crossings, commit 9b1789b): missed (pending trim_step); dos_trim worst 0.89 / 1.25 / 1.50 mV at tt / slow / fast (CI run, char, 30 samples a corner, every sample run): met; with the layout of eaad612 (other draws, doc/failures.md 43) 1.75 mV at fast
+     - 0.54 mV a code at tt, -6.1 % slow, +2.0 % fast (latch bench, schematic); extracted: 0.73 mV at tt (char, commit 0f05ef9, mean of 28 samples); make trim-detail (three samples a corner, the char of doc/failures.md 42): ss -13.4 / -7.5 / -8.5 % from 1.2 V, 27 C to 1.08 V, -40 C (sample 1 past the 11 %), ff +7.8 / -1.0 / -1.0 %; at tt and -40 C +12.7 % (make crossings, commit ac88335, rppd control; -18 % at 9b1789b): missed (pending trim_step); dos_trim worst 1.01 / 1.75 / 1.25 mV at tt / slow / fast (CI run, char, 30 samples a corner, every sample run): missed at slow sample 16 (pending offset_diff_trimmed, doc/failures.md 45); 0.89 / 1.25 / 1.50 mV in the CI run of 624c50c and 1.75 mV at fast with the layout of eaad612 (other draws, doc/failures.md 43)
    * - R7
      - codes stick with controller clock skew
      - major
@@ -85,7 +85,7 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - major
      - latches sized to decide in weak inversion; SR latches widened for the extracted wires (doc/failures.md 34)
      - core_decision at slow, fine steps about V_SW
-     - 9.58 ns at slow (extracted, CI run), over the plan's 8 ns, within the 10 ns row; 9.73 ns at sf_hot, the slowest crossing (make crossings, commit 9b1789b, the NAND3 before doc/failures.md 43; not run again)
+     - 9.58 ns at slow (extracted, CI run), over the plan's 8 ns, within the 10 ns row; 9.38 ns at sf_hot, the slowest crossing, every crossing run (make crossings, commit ac88335)
    * - R12
      - detector crowbar current at V_SW
      - minor
@@ -103,7 +103,7 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - major
      - force pins fnand / fnor; the user's procedure by codes (benches/usertrim.py, make usertrim)
      - usertrim against char's search on the same sample
-     - make usertrim at tt (commit 9b1789b, extracted core): codes 18 and 17 by the user's procedure against char's 16 and 19 on samples 1 and 3, residue by codes 0.22 mV; sample 2 stopped ('timestep too small'); ss and ff not run: listed misses
+     - make usertrim (commit ac88335, extracted core): at tt codes 16 and 14 by the user's procedure against char's 15 and 17 on samples 1 and 2, sample 3 stopped ('timestep too small'); nominal ss and ff at 1.2 V, 27 C: 14 against 16 and 16 against 15: listed misses; char's single-decision search carries numerical noise (doc/failures.md 46)
    * - C2
      - a channel change leans on another channel's history
      - minor
@@ -163,7 +163,7 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - major
      - ratiometric trim within 11 %; residue budget 1.45 mV
      - char --trim-detail (make trim-detail): the trim step at 1.2 V, 27 C and at the corner
-     - -6.1 % / +2.0 % (schematic latch bench); extracted, make trim-detail (three samples a corner): ss -13.4 / -7.5 / -8.5 %, ff +7.8 / -1.0 / -1.0 %; tt at -40 C -18 % (make crossings): missed (pending trim_step); residue: trimmed path difference worst 1.01 / 1.75 / 1.25 mV at tt / slow / fast (CI run, extracted core), missed at slow sample 16, which drifts about 1.45 mV from 1.2 V, 27 C against 1.15 mV of budgeted drift terms (pending offset_diff_trimmed, doc/failures.md 45)
+     - -6.1 % / +2.0 % (schematic latch bench); extracted, make trim-detail (three samples a corner): ss -13.4 / -7.5 / -8.5 %, ff +7.8 / -1.0 / -1.0 %; tt at -40 C +12.7 % (make crossings at ac88335, rppd control; -18 % at 9b1789b; a step from two trips carries the numerical noise of doc/failures.md 46): missed (pending trim_step); residue: trimmed path difference worst 1.01 / 1.75 / 1.25 mV at tt / slow / fast (CI run, extracted core), missed at slow sample 16, which drifts about 1.45 mV from 1.2 V, 27 C against 1.15 mV of budgeted drift terms (pending offset_diff_trimmed, doc/failures.md 45)
    * - E4
      - stage-3 parts wait for the drawn core
      - minor

@@ -116,10 +116,12 @@ doc/failures.md 30 to 34 and 43 and doc/offset_contributions.md):
 - Energy a decision, latch with its clock load: NAND3 0.58 to 0.78 pJ (before doc/failures.md 43;
   not measured since), NOR3 0.36 pJ (tt).
 
-The user's trim procedure by codes (`make usertrim`, C1, commit 9b1789b, at tt): on samples 1
-and 3 it found codes 18 and 17 where char's search found 16 and 19 (two codes apart each way,
-residue by codes 0.22 mV); sample 2 stopped ('timestep too small'); ss and ff not run (make
-stopped at tt). Listed misses (review table, C1).
+The user's trim procedure by codes (`make usertrim`, C1, at commit ac88335; the ss and ff lines
+run by hand after tt's stopped make): at tt it found codes 16 and 14 on samples 1 and 2 where
+char's search found 15 and 17 (residue by codes -0.29 and 0 mV); sample 3 stopped ('timestep
+too small' in the converter deck); on the nominal ss and ff samples at 1.2 V, 27 C it found 14
+and 16 against char's 16 and 15. Listed misses (review table, C1); char's own search carries
+the numerical noise of doc/failures.md 46.
 
 
 ## CI
