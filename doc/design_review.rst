@@ -61,13 +61,13 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - major
      - SR latches hold each path's decision; falling-edge sel flop
      - make skew: dc9 --skew, the controller clock at -2, 0, +2 ns, slow and fast
-     - codes that move with the controller clock at -2 / +2 ns: 6 / 1 / 8 of 18 at tt / slow / fast, each by one code, none stuck (CI run of 9b1789b, dc9); since doc/failures.md 42 the skewed runs are outside CI (make skew, dc9 --skew): make skew on the extracted core, the char and dc9 of doc/failures.md 42: 1 of 18 at slow, 8 of 18 at fast (skew_code_diffs)
+     - codes that move with the controller clock at -2 / +2 ns: 6 / 1 / 8 of 18 at tt / slow / fast, each by one code, none stuck (CI run of 9b1789b, dc9); since doc/failures.md 42 the skewed runs are outside CI (make skew, dc9 --skew): make skew on the extracted core, the char and dc9 of doc/failures.md 42: 1 of 18 at slow, 8 of 18 at fast (skew_code_diffs); again at commit ac88335 (the NAND3 of doc/failures.md 43): 8 of 18 at fast, each by one code; slow's -2 ns run stopped with 'timestep too small' at the bench's vin node (no figure)
    * - R8
      - kickback offsets with the real source and array
      - major
      - vdac reaches the latches through XRk matched to the user's 5 kOhm; the array's top plate floats in the benches as in use
      - kick bench (cmp_core.toml, no row); char with the floating array
-     - kick on vin 68.7 / 44.2 / -32.0 / -79.0 mV at 0.1 / 0.36 / 0.62 / 1.1 V, vdk within 6 mV of vin, vin - vdk moving 1.0 to 2.2 mV in the first ns, at most 19 fC an edge (`signoff sim signoff/cmp_core.toml kick --corner tt`, extracted, commit 9b1789b); not yet reduced
+     - kick on vin 68.7 / 44.5 / +29.8 / -79.8 mV at 0.1 / 0.36 / 0.62 / 1.1 V (at 0.62 V two lobes of +29.8 and -28.5 mV), vdk within 6 mV of vin, vin - vdk moving 1.0 to 2.2 mV in the first ns, at most 19 fC an edge (`signoff sim signoff/cmp_core.toml kick --corner tt`, extracted, commit ac88335; -32.0 mV at 0.62 V at commit 9b1789b, before the NAND3 of doc/failures.md 43); not yet reduced
    * - R9
      - char too long for CI
      - minor
@@ -127,7 +127,7 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - major
      - fnand gated by the V_LO gate in cmp_core (doc/failures.md 28)
      - benches/forced.py (make forced)
-     - forced conversions (make forced, extracted core, commit 9b1789b): tt within one code of the free codes; ss at 1.2 V, 27 C: fnand at V_LO + 20 mV gave 81 against 91, a listed miss, cause not traced (pending forced_slow)
+     - forced conversions (make forced, extracted core, commit ac88335, the same codes as at 9b1789b): tt within one code of the free codes; ss at 1.2 V, 27 C: fnand at V_LO + 20 mV gave 81 against 91, a listed miss, cause not traced (pending forced_slow)
    * - D4
      - amux4's on-resistance breaks XRk's match
      - major

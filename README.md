@@ -69,7 +69,7 @@ say so.
 | DC error against the fitted line, nine levels (row <= 1.5 LSB) | 0.62 LSB | 0.87 LSB | 0.43 LSB | CI run (dc9) |
 | ramp tracking (row at tt) | 1.07 LSB | | | CI run (ramp) |
 | top code (R4: <= 250) | 241 | 238 | 244 | CI run (dc9) |
-| codes that move with the controller clock at -2 and +2 ns (of 18) | | 1 | 8 | `make skew` at commit eaad612 (the NAND3 before doc/failures.md 43); each by one code |
+| codes that move with the controller clock at -2 and +2 ns (of 18) | | run stopped (1 at eaad612) | 8 | `make skew` at commit ac88335: fast 8, each by one code, as at eaad612; slow's -2 ns run stopped ('timestep too small' at the bench's vin node, no figure) |
 | analog power converting (row <= 80 uW) | 46.2 uW | | | CI run (power) |
 | detector power parked at V_SW | 2.9 uW | | | CI run (power, det_park_uw) |
 | V_SW (mean of 30 samples; the search steps 6 mV) | 627.0 mV | 533.5 mV | 731.8 mV | CI run (char, 30 samples a corner, every sample run) |
@@ -78,7 +78,7 @@ say so.
 | trimmed path difference at V_SW, worst of 30 (row <= 1.5 mV) | 1.01 mV | **1.75 mV** (sample 16) | 1.25 mV | CI run (char): missed at slow (pending; doc/failures.md 45) |
 | trim step at 1.2 V, 27 C / at the corner (three samples) | | 0.644-0.738 / 0.558-0.683 mV a code | 0.706-0.769 / 0.730-0.761 mV a code | `make trim-detail` at commit eaad612; tt 0.73 mV (char, commit 0f05ef9, mean of 28) |
 | kick on vin / vdk at the evaluate edge, 0.1 / 0.36 / 0.62 / 1.1 V | vin 68.7 / 44.5 / +29.8 / -79.8 mV, vdk 74.5 / 46.3 / +31.5 / -85.1 mV; vin - vdk moves -1.4 / -2.2 / -2.2 / +1.0 mV in the first ns; -19.0 / -8.3 / +0.1 / +9.7 fC an edge into vin | | | `signoff sim signoff/cmp_core.toml kick --corner tt`, commit ac88335 (the NAND3 of 43); at 0.62 V the two latches' kicks nearly cancel (0.1 fC) and the peak is the larger of two lobes of opposite sign: it read -32.0 / -31.9 mV at commit 9b1789b |
-| forced conversions, V_LO + 20 mV to V_SW + 50 mV, at 1.2 V and 27 C | within one code | 81 against 91 at 0.42 V (a listed miss) | within one code (0) | `make forced`, commit 9b1789b |
+| forced conversions, V_LO + 20 mV to V_SW + 50 mV, at 1.2 V and 27 C | within one code | 81 against 91 at 0.42 V (a listed miss) | within one code (0) | `make forced` at commit ac88335 (the same codes as at 9b1789b) |
 | layout | 91.5 x 256.5 um, 212 devices, DRC clean, LVS match, 1118 fF of extracted wiring | | | CI run (`make layout`; signoff/cmp_core.toml drc, lvs, pex) |
 
 The 30-sample sigmas carry about 13 % of sampling spread, and the extracted netlist's device
