@@ -50,11 +50,14 @@ import snorad_bench as sb
 
 # trapezoidal at reltol 1e-4. At 1e-3 the latches' decisions carried up to 3 mV of numerical
 # error, and 15 mV once at 0.1 V (nominal tt and fast samples against 3e-5: doc/failures.md 42),
-# at 3e-4 about 1 mV; at 1e-4 within 0.3 mV of 3e-5. Gear at 1e-4 is closer still but costs half
-# again as much; a session that stops runs once more under gear (char_run). rshunt: 1 TOhm from
-# every node to ground (1 pA at 1 V; it moves the floating top plate by under 0.1 uV over a
-# bisection) gave each node a path at DC; with it the seven sessions that had stopped with
-# 'timestep too small' at node vin (four at fast, three at tt) ran through (doc/failures.md 45).
+# at 3e-4 about 1 mV; at 1e-4 within 0.3 mV of 3e-5, though a single decision within about 0.6 mV
+# of a trip may not repeat from cycle to cycle (doc/failures.md 46). Gear at 1e-4 is closer still
+# but takes about a fifth more Newton iterations; a session that stops runs once more under gear
+# (char_run). rshunt: 1 TOhm from every node to ground (1 pA at 1 V; it moves the floating top
+# plate by under 0.1 uV over a bisection) gave each node a path at DC; with it the six decks
+# tried that had stopped with 'timestep too small' at node vin (four at fast, two at tt) ran
+# through; 3 of 150 sessions still stopped there in the CI run of 1f6794b, all at slow
+# (doc/failures.md 45).
 OPTIONS = "reltol=1e-4 method=trap rshunt=1e12"
 OPTIONS_RETRY = "reltol=1e-4 method=gear"
 VSW_FRAC = 0.52            # coarse V_SW estimate, a fraction of VDD (tt 0.519, ss 0.497, ff 0.552)

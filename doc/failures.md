@@ -393,8 +393,8 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
     trip over +-6 mV with 4 probes (the same 0.75 mV), 0.1 V with 5 probes (2 mV against
     sigmas of 5 mV and up). And the 'timestep too small' stops at node vin (7 of 150 sessions
     in CI, each followed by a gear rerun of the whole session), all 1.5 to 2.7 ns after a
-    falling clock edge: rshunt = 1 TOhm on every node (1 pA at 1 V) let all seven stopped
-    decks tried (three at tt, four at fast) run through under the trapezoidal rule; a plain
+    falling clock edge: rshunt = 1 TOhm on every node (1 pA at 1 V) let all six stopped
+    decks tried (two at tt, four at fast) run through under the trapezoidal rule; a plain
     resistor for the bench's XRs did too. It does not remove them all: 3 of 60 slow sessions
     still stopped there and ran again under gear. Outcome (`signoff sim signoff/snorad.toml
     char --corner C`, 30 samples, extracted core, this machine's 8 workers): 36.6 / 45.8 /
