@@ -143,7 +143,10 @@ char's cut is doc/failures.md 45. The count moves between runs of the same simul
 to 201.6 for three runs of the earlier char, and core_decision's 3 runs read 10.3 and 13.5
 CPU-minutes in the last two, the same deck on the same core. On a 2-core machine 176 CPU-minutes
 are about 88 minutes of simulation if both cores stay busy (an estimate; no 2-core run was
-made).
+made). A second clean-clone run at commit 91cc335 (docs, crossings/report.py and its test
+changed since 1f6794b) gave the same verdicts and figures, exit 0 in 36 minutes, 177.4
+CPU-minutes (char 126.2, ramp 12.4, dc9 10.9, core_decision 10.7, decision 9.6, power 2.0,
+outrange 2.6).
 
 The first stage's results (first-cut latches, schematic) are in the history of this file; the
 first cut's block figures, still valid for the blocks that did not change:
