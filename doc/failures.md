@@ -429,3 +429,14 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
     sessions alone under gear, are the next things to try and to cost. The slow sample 16 of
     item 45 is a separate matter: its NAND3 trip lies on the rounding boundary and even the
     gear runs split between codes 17 and 18.
+    Analysis for the next attempt (no change made): the latches' offset drift from tt to slow
+    at V_SW, predicted from each device's trip shift per mV of delvto at both corners times the
+    kit's delvto sigma, summed in squares (`signoff sim signoff/snorad.toml contrib --corner
+    tt,slow --samples 0`, schematic latches of this commit, nominal models; factuo, dL and dW
+    not counted): NAND3 0.14 mV (cross NMOS XM3/XM4 0.07 each, cross PMOS XM9/XM10 0.07
+    each), NOR3 0.28 mV (cross NMOS XM9/XM10 0.16 each, cross PMOS XM3/XM4 0.12 each), about
+    0.31 mV for the path difference. The input pairs' shifts do not move. char's signed
+    untrimmed difference against the held code leaves about 0.4 mV rms of drift at slow over
+    30 samples, and slow sample 16 drifts about 1.45 mV: the Vt terms alone do not explain
+    that sample, so factuo's drift, the trim step's and the numerical noise above are next to
+    measure.
