@@ -146,7 +146,9 @@ are about 88 minutes of simulation if both cores stay busy (an estimate; no 2-co
 made). A second clean-clone run at commit 91cc335 (docs, crossings/report.py and its test
 changed since 1f6794b) gave the same verdicts and figures, exit 0 in 36 minutes, 177.4
 CPU-minutes (char 126.2, ramp 12.4, dc9 10.9, core_decision 10.7, decision 9.6, power 2.0,
-outrange 2.6).
+outrange 2.6). A third run at commit a380ce7 (docs and comments since 91cc335): the same verdicts,
+exit 0 in 30 minutes, 144.8 CPU-minutes (char 101.0) for the same simulations, so the count
+moves by a fifth between runs on this machine.
 
 The first stage's results (first-cut latches, schematic) are in the history of this file; the
 first cut's block figures, still valid for the blocks that did not change:
