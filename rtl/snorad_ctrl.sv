@@ -2,7 +2,10 @@
 //
 // Twelve clock cycles a conversion (24 MHz -> 2 MS/s):
 //   cycle 0      top-plate reset: every bottom plate at VSSA, rst_top high from the rising
-//                edge to mid-cycle (falls half a cycle before the first trial);
+//                edge to mid-cycle (falls half a cycle before the first trial); hold high
+//                for the whole cycle, so that the comparators' clock stays high and no latch
+//                evaluates (and kicks the top plate through XRk) while the top plate is
+//                reset (review F2);
 //   cycles 1-10  one decision each: at the rising edge the previous decision is taken from
 //                dout and the next trial is applied; the comparators evaluate in the low half;
 //   cycle 11     the tenth decision is taken and the code is put out with valid.
@@ -27,6 +30,9 @@ module snorad_ctrl (
     input  logic [4:0] trim_in,
     output logic [9:0] bot,       // registered bottom-plate pattern
     output logic       rst_top,   // top-plate reset, glitch-free
+    output logic       hold,      // comparators held in reset: high through cycle 0 and reset;
+                                  // changes only just after a rising edge, so clk | hold is
+                                  // glitch-free (snorad_afe ORs it into the comparators' clock)
     output logic [7:0] code,
     output logic       valid,
     output logic [4:0] trim
@@ -147,4 +153,5 @@ module snorad_ctrl (
         else        rn <= rp;
     end
     assign rst_top = rp & ~rn;
+    assign hold    = rp;
 endmodule

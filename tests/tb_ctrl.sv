@@ -4,7 +4,7 @@
 module tb_ctrl;
     logic clk = 0, rst_n = 0, dout = 0, lean = 1;
     logic [1:0] chan = 0; logic [4:0] trim_in = 5'd16;
-    logic [9:0] bot; logic rst_top, valid; logic [7:0] code; logic [4:0] trim;
+    logic [9:0] bot; logic rst_top, hold, valid; logic [7:0] code; logic [4:0] trim;
     snorad_ctrl dut(.*);
     real vin;            // input in DAC units (VDD/256)
     real slope = 0;      // units a clock cycle
