@@ -1,0 +1,1 @@
+"""SNORAD real-number model: model.py runs it (tb_model.sv, snorad_afe_model.sv)."""
