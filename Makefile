@@ -88,7 +88,7 @@ $(addprefix crossing-,$(XRUNS)): crossing-%:
 # the user's trim procedure by codes against char's search (review C1; not in CI): three
 # seeds at tt, the nominal samples of ss and ff, all at the search conditions 1.2 V, 27 C
 SEARCH_AT := --at vdd=1.2 --at vddd=1.2 --at temp=27
-.PHONY: usertrim forced skew trim-detail
+.PHONY: usertrim forced skew trim-detail vlo sndr-full mc200 ramp-phases
 usertrim: rtl layout
 	signoff sim signoff/snorad.toml usertrim --corner tt --samples 3
 	signoff sim signoff/snorad.toml usertrim --corner slow --samples 0 $(SEARCH_AT)
@@ -112,3 +112,22 @@ skew: rtl layout
 trim-detail: rtl layout
 	signoff sim signoff/snorad.toml char_detail --corner slow --samples 3
 	signoff sim signoff/snorad.toml char_detail --corner fast --samples 3
+
+# the V_LO gate's threshold and free conversions from V_LO - 3 to V_LO + 3 mV (review F4; not in
+# CI): tt, slow and fast
+vlo: rtl layout
+	signoff sim signoff/snorad.toml vlo --corner tt,slow,fast -j 3
+
+# the model's SNDR on a 12500-sample record at every corner (not in CI)
+sndr-full: rtl layout
+	signoff sim signoff/snorad.toml sndr_full --corner tt,slow,fast -j 3
+
+# 200 mismatch samples through char and the model at every corner (not in CI: about 75
+# CPU-seconds a sample on the machine of the README's CI section, 750 CPU-minutes in all)
+mc200: rtl layout
+	signoff sim signoff/snorad.toml char --corner tt,slow,fast --samples 200
+
+# the lean policy's worst case over 100 start phases of each ramp, on the model (review R5; not
+# in CI)
+ramp-phases: rtl layout
+	signoff sim signoff/snorad.toml ramp_phases --corner tt

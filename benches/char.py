@@ -46,6 +46,7 @@ import os
 import re
 import sys
 
+import blocks
 import snorad_bench as sb
 
 # trapezoidal at reltol 1e-4. At 1e-3 the latches' decisions carried up to 3 mV of numerical
@@ -165,6 +166,22 @@ class Program:
         self.read_top(f"vt_{name}")
         self.emit(f'echo "char bisect {name} $&x_{name} $&vt_{name} $&edge_{name}"')
 
+    def delay(self, name, xref, over=2e-3):
+        """The decision time on dout (the path the force pins select) 2 mV past the trip
+        xref: one probe `over` below it (decides 0), one above (decides 1); the time from the
+        second probe's falling clock edge to dout's last crossing of VDD / 2 in its low half
+        (the model's tdec). Prints 'char delay <name> <ns> <first> <second>'."""
+        self.emit(f"let vq = {xref} - {over:.6e}", "alter vvin dc = $&vq")
+        self.cycle()
+        self.read("dout", "dq0")
+        self.emit(f"let vq = {xref} + {over:.6e}", "alter vvin dc = $&vq")
+        self.cycle()
+        self.read("dout", "dq1")
+        self.emit(f"let tfe = tk - {STOP_NS:.3f}n - per / 2",
+                  f"meas tran tq_{name} when v(dout)={self.half:.4f} cross=LAST",
+                  f"let tq = (tq_{name} - tfe) * 1e9",
+                  f'echo "char delay {name} $&tq $&dq0 $&dq1"')
+
     def bisect(self, name, src, node, centre, half_v, nprobe, wide_only=False,
                cycles_each=1):
         """The lowest value of source src giving node = 1, about centre (a control-language
@@ -232,11 +249,24 @@ class Program:
             self.window_end(n)
             self.emit("end")
 
-    def sar_trim(self, vin_expr):
-        """One forced NOR3 decision a trim bit, MSB first, with vin at vin_expr, read on the
-        core's dout: a bit stays set while the NOR3 trip lies below vin (dout = 1). Leaves
-        b0..b4 and code."""
-        self.emit(f"let vsar = {vin_expr}", "alter vvin dc = $&vsar")
+    def trim_to(self, var):
+        """The trim pins to the code held in the runtime variable var (its bits by floor)."""
+        for b in range(5):
+            self.emit(f"let vb{b} = (floor({var} / {2 ** b}) - 2 * floor({var} / {2 ** (b + 1)}))"
+                      f" * {self.vdd:.6f}")
+        self.statics(**{f"t{b}": f"vb{b}" for b in range(5)})
+
+    def sar_trim(self, xref):
+        """The trim search at the NAND3 trip xref (a runtime variable): one forced NOR3
+        decision a trim bit, MSB first, with vin at xref, read on the core's dout; a bit stays
+        set while the NOR3 trip lies below vin (dout = 1), so the SAR leaves code c, the
+        largest code whose trip lies below xref. Then (review F5) the NOR3 trips at c and at
+        its neighbour across xref (c + 1 if c's trip lies at or below xref, else c - 1: a
+        single decision within about 0.6 mV of a trip may go either way, doc/failures.md 46)
+        are bisected, and the code whose trip lies nearer xref is kept and set: the
+        rounding uses the sample's own step, not a typed one. Leaves code, and the lines
+        'char bisect trim_c / trim_n' and 'char trimpair <sar code> <neighbour> <kept>'."""
+        self.emit(f"alter vvin dc = $&{xref}")
         self.statics(fnand=0, fnor=1)
         self.trim(0)
         for b in range(4, -1, -1):
@@ -246,8 +276,19 @@ class Program:
             self.read("dout", "d")
             self.emit(f"if d < {self.half:.4f}", f"let b{b} = 0",
                       f"alter vtr{b} dc = 0", "end")
-        self.emit("let code = b4 * 16 + b3 * 8 + b2 * 4 + b1 * 2 + b0",
-                  'echo "char found $&code"')
+        self.emit("let code = b4 * 16 + b3 * 8 + b2 * 4 + b1 * 2 + b0", "let csar = code")
+        # the trips of c and its neighbour: 5 probes over +-2.5 mV about xref (0.16 mV; a
+        # trip one code further out than the SAR thought is found by the wide pass)
+        self.cycle(TRIM_SETTLE_CYCLES)
+        self.bisect("trim_c", "vvin", "dnor", xref, 2.5e-3, 5)
+        self.emit("let cn = code + 1", f"if x_trim_c > {xref}", "let cn = code - 1", "end",
+                  "if cn > 31", "let cn = 30", "end", "if cn < 0", "let cn = 1", "end")
+        self.trim_to("cn")
+        self.cycle(TRIM_SETTLE_CYCLES)
+        self.bisect("trim_n", "vvin", "dnor", xref, 2.5e-3, 5)
+        self.emit(f"if abs(x_trim_n - {xref}) < abs(x_trim_c - {xref})", "let code = cn", "end")
+        self.trim_to("code")
+        self.emit('echo "char trimpair $&csar $&cn $&code"', 'echo "char found $&code"')
 
 
 def deck_body(e, vsup, prog, held_trim, vin_source="rppd"):
@@ -304,11 +345,14 @@ def program(vsup, search, full, held_trim=16, ttlevel=None, detail=False):
     if search and (full or detail):
         # both paths at the switch-over, the trim at 16 (the deck's start)
         P.bisect2((("nand_sw", "dnand"), ("nor_sw", "dnor")), "lt_sw", 0.012, 6)
+        if full:
+            P.delay("nand", "x_nand_sw")
     elif search:
         P.bisect("nand_sw", "vvin", "dnand", "lt_sw", 0.006, 6)
     else:
         # the held code from the start: the NAND3 path and the held residue together
         P.bisect2((("nand_sw", "dnand"), ("nor_held", "dnor")), "lt_sw", 0.008, 6)
+        P.delay("nand", "x_nand_sw")
         if detail and ttlevel is not None:
             P.level_at("ttsw", f"{ttlevel:.6f}", 0.003)
             P.bisect2((("nand_ttsw", "dnand"), ("nor_ttsw", "dnor")),
@@ -324,7 +368,7 @@ def program(vsup, search, full, held_trim=16, ttlevel=None, detail=False):
         P.bisect("nor_sw", "vvin", "dnor", f"lt_{sw} + x_nor_held - vt_nor_held - "
                  f"{(held_trim - 16) * step:.6e}", 0.006, 4)
     if search:
-        P.sar_trim(f"x_nand_sw + {step / 2:.6e}")
+        P.sar_trim("x_nand_sw")
     if detail:
         # the step: code 8 when the untrimmed NOR3 trip lies above the NAND3 trip, else 24
         P.emit("let t2up = 1", "if x_nor_sw > x_nand_sw", "let t2up = 0", "end")
@@ -338,12 +382,13 @@ def program(vsup, search, full, held_trim=16, ttlevel=None, detail=False):
                  0.004, 5)
     if full:
         if search:
-            # the held trim's residue at the switch-over (the code just found)
-            for b in range(5):
-                P.emit(f"let vb{b} = b{b} * {vsup:.6f}")
-            P.statics(**{f"t{b}": f"vb{b}" for b in range(5)})
-            P.cycle(TRIM_SETTLE_CYCLES)
-            P.bisect("nor_held", "vvin", "dnor", "x_nand_sw", 0.004, 6)
+            # the held trim's residue at the switch-over: the kept code's trip, bisected by
+            # the search (trim_c or trim_n); measured again only where --trim-detail moved
+            # the code since
+            if detail:
+                P.trim_to("code")
+                P.cycle(TRIM_SETTLE_CYCLES)
+                P.bisect("nor_held", "vvin", "dnor", "x_nand_sw", 0.004, 6)
         # NAND3 path: midway and top (the NOR3 trim does not reach it); NOR3 path at code 16:
         # midway and bottom (the code set with the midway level, in the same settling cycle)
         top, bot = vsup - 0.1, 0.1
@@ -357,6 +402,7 @@ def program(vsup, search, full, held_trim=16, ttlevel=None, detail=False):
         P.bisect("nor_mid", "vvin", "dnor", "lt_nor_mid + x_nor_sw - vt_nor_sw", 0.010, 4)
         P.level_at("nor_bot", f"{bot:.6f}", 0.003)
         P.bisect("nor_bot", "vvin", "dnor", "lt_nor_bot + x_nor_sw - vt_nor_sw", 0.032, 5)
+        P.delay("nor", "x_nor_bot")
     P.emit('echo "char done"')
     return P
 
@@ -407,7 +453,68 @@ def char_run(e, name, vsup, **kw):
                             + ", ".join(edges))
     m = re.search(r"^char found (\S+)\s*$", out, re.M)
     code = int(round(float(m.group(1)))) if m else None
+    for n, t, d0, d1 in re.findall(r"^char delay (\w+) (\S+) (\S+) (\S+)\s*$", out, re.M):
+        # the probe below the trip must decide 0 and the one above 1, and dout cross after
+        # the falling edge, else the time is another cycle's
+        ok = float(d0) < 0.5 * vsup < float(d1) and 0.0 < float(t) < sb.PERIOD_NS / 2
+        res["delay_" + n] = (float(t) if ok else None, 0.0, 0.0)
+    m = re.search(r"^char trimpair (\S+) (\S+) (\S+)\s*$", out, re.M)
+    if m:
+        res["trimpair"] = tuple(int(round(float(v))) for v in m.groups())
     return res, code
+
+
+def trim_pair(r):
+    """The search's result (review F5): the SAR's code, its neighbour, the kept code, the
+    kept code's trip less the NAND3 trip (mV: the residue at the search conditions) and the
+    sample's own step (mV a code, from the two trips)."""
+    if "trimpair" not in r or "trim_c" not in r or "trim_n" not in r:
+        raise sb.BenchError("the trim search printed no trip pair")
+    csar, cn, kept = r["trimpair"]
+    if kept not in (csar, cn) or abs(cn - csar) != 1:
+        raise sb.BenchError(f"trim pair garbled: SAR {csar}, neighbour {cn}, kept {kept}")
+    x_kept = r["trim_c"][0] if kept == csar else r["trim_n"][0]
+    resid = (x_kept - r["nand_sw"][0]) * 1e3
+    step = (r["trim_n"][0] - r["trim_c"][0]) / (cn - csar) * 1e3
+    return csar, cn, kept, resid, step
+
+
+def measure(e, detail=False, quiet=False):
+    """char's sessions on this corner and sample: the trim search at 1.2 V, 27 C, then the
+    corner with the code held. Returns (res, sres, code): the corner's results, the search's,
+    the held code. dc9 and sndr call it for the model's block runs."""
+    vdd, temp = e["vdd"], e["temp"]
+    at_search = abs(vdd - 1.2) < 1e-9 and abs(temp - 27) < 1e-9
+    if at_search:
+        res, code = char_run(e, "char", vdd, search=True, full=True)
+        sres = res
+    else:
+        hdr = search_header(e["SIGNOFF_HEADER"], os.path.join(e["SIGNOFF_DIR"], "search_header.spice"))
+        sres, code = char_run(dict(e, SIGNOFF_HEADER=hdr), "char_search", 1.2, search=True,
+                              full=False, detail=detail)
+        if not quiet:
+            print(f"# trim search at 1.2 V, 27 C: code {code}, "
+                  f"V_SW {sres['level_sw'][1] * 1e3:.2f} mV")
+    if code is None:
+        raise sb.BenchError("the trim search printed no code")
+    if "level_sw" not in sres:
+        raise sb.BenchError("the trim search printed no V_SW level")
+    lsw_search = sres["level_sw"][1]        # the top plate at V_SW, search conditions
+    csar, cn, kept, _, _ = trim_pair(sres)
+    if at_search and not detail:
+        # the held code's trip at the switch-over is the kept one of the search's pair
+        res["nor_held"] = res["trim_c"] if kept == csar else res["trim_n"]
+    if not at_search:
+        # the search conditions' V_SW level, as the same fraction of this corner's VDD
+        res, _ = char_run(e, "char", vdd, search=False, full=True, held_trim=code,
+                          ttlevel=lsw_search * vdd / 1.2, detail=detail)
+    need = ["vsw", "level_sw", "nand_sw", "nand_mid", "nand_top", "nor_bot", "nor_mid", "nor_sw",
+            "nor_held"] + (["nor_t2"] if detail else []) + \
+        (["nand_ttsw", "nor_ttsw"] if detail and not at_search else [])
+    missing = [n for n in need if n not in res]
+    if missing:
+        raise sb.BenchError("bisections not printed: " + ", ".join(missing))
+    return res, sres, code
 
 
 def main():
@@ -420,31 +527,9 @@ def main():
     args = ap.parse_args()
     detail = args.trim_detail
     e = dict(sb.env(), vin_source=args.vin_source)
-    vdd, temp = e["vdd"], e["temp"]
-    at_search = abs(vdd - 1.2) < 1e-9 and abs(temp - 27) < 1e-9
-    if at_search:
-        res, code = char_run(e, "char", vdd, search=True, full=True)
-        sres = res
-    else:
-        hdr = search_header(e["SIGNOFF_HEADER"], os.path.join(e["SIGNOFF_DIR"], "search_header.spice"))
-        sres, code = char_run(dict(e, SIGNOFF_HEADER=hdr), "char_search", 1.2, search=True,
-                              full=False, detail=detail)
-        print(f"# trim search at 1.2 V, 27 C: code {code}, V_SW {sres['level_sw'][1] * 1e3:.2f} mV")
-    if code is None:
-        raise sb.BenchError("the trim search printed no code")
-    if "level_sw" not in sres:
-        raise sb.BenchError("the trim search printed no V_SW level")
-    lsw_search = sres["level_sw"][1]        # the top plate at V_SW, search conditions
-    if not at_search:
-        # the search conditions' V_SW level, as the same fraction of this corner's VDD
-        res, _ = char_run(e, "char", vdd, search=False, full=True, held_trim=code,
-                          ttlevel=lsw_search * vdd / 1.2, detail=detail)
-    need = ["vsw", "level_sw", "nand_sw", "nand_mid", "nand_top", "nor_bot", "nor_mid", "nor_sw",
-            "nor_held"] + (["nor_t2"] if detail else []) + \
-        (["nand_ttsw", "nor_ttsw"] if detail and not at_search else [])
-    missing = [n for n in need if n not in res]
-    if missing:
-        raise sb.BenchError("bisections not printed: " + ", ".join(missing))
+    at_search = abs(e["vdd"] - 1.2) < 1e-9 and abs(e["temp"] - 27) < 1e-9
+    res, sres, code = measure(e, detail)
+    csar, cn, kept, resid, own_step = trim_pair(sres)
 
     def os_mv(n):
         return (res[n][0] - res[n][1]) * 1e3
@@ -457,6 +542,11 @@ def main():
         print(f"os_{n}_mv = {os_mv(n):.4g}")
     print(f"vsw_mv = {res['level_sw'][1] * 1e3:.4g}")
     print(f"trim_code = {code}")
+    print(f"# trim search: SAR code {csar}, neighbour {cn}, kept {kept}")
+    print(f"trim_residue_mv = {resid:.4g}")
+    print(f"trim_step_own_mv = {own_step:.4g}")
+    print(f"trim_residue_half_steps = {abs(resid) / (abs(own_step) / 2):.4g}"
+          if own_step else "# trim step: the pair's trips are equal")
     print(f"dos_untrimmed_mv = {abs(os_mv('nand_sw') - os_mv('nor_sw')):.4g}")
     print(f"dos_trim_mv = {abs(os_mv('nand_sw') - os_mv('nor_held')):.4g}")
     if detail:
@@ -470,6 +560,19 @@ def main():
         print(f"os_nand_ttsw_mv = {os_mv('nand_ttsw'):.4g}")
         print(f"os_nor_ttsw_held_mv = {os_mv('nor_ttsw'):.4g}")
         print(f"dos_trim_ttsw_mv = {abs(os_mv('nand_ttsw') - os_mv('nor_ttsw')):.4g}")
+    # the real-number model on this sample's block runs: the DAC run here, the offsets,
+    # V_SW, the held trim and the decision times above; a triangle through it after the trim
+    tdec = blocks.delays(res)
+    print(f"tdec_nand_ns = {tdec[0]:.4g}")
+    print(f"tdec_nor_ns = {tdec[1]:.4g}")
+    r, nl, _ = blocks.dac_run(e, core=False)
+    prm = blocks.params(e, r, nl, res, code, tdec_ns=tdec, seed=blocks.seed(e))
+    dens = blocks.model_density(e, prm)
+    print("# model (its parameters: model_tri/model.params in the run folder): missing codes "
+          + (" ".join(str(c) for c in dens.missing) or "none"))
+    print(f"dnl_lsb = {dens.dnl_lsb:.4g}")
+    print(f"inl_lsb = {dens.inl_lsb:.4g}")
+    print(f"missing_codes = {len(dens.missing)}")
 
 
 if __name__ == "__main__":

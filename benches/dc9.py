@@ -1,21 +1,30 @@
 """dc9: nine DC levels, 0.1 V to VDD - 0.1 V, on transistors with the controller in the loop.
 
-The extracted core, the DAC and its drivers as schematics; lean = 1; trim at its zero code 16
-(the trim search through the user's pins runs in usertrim, not here: signoff/pending,
-dc9_trim). The converter's gain and offset are fitted at the corner (measure/fit.py); err_lsb
-is the worst |code - line|. At slow and fast the same levels are converted again with the
+The extracted core, the DAC and its drivers as schematics; lean = 1. The trim is the one char's
+search finds at 1.2 V, 27 C on this corner's process (benches/char.py's sessions run first, on
+the core alone: they are also the real-number model's block runs). The converter's gain and
+offset are fitted at the corner (measure/fit.py); err_lsb is the worst |code - line|. Then the
+model (model/, its parameters from char's sessions and the DAC's block run with the core,
+benches/blocks.py) converts the same nine levels: model_diff_lsb is the worst |model code -
+transistor code|. At slow and fast the same levels are converted again with the
 controller's clock shifted by -2 and +2 ns against the IP's (finding R7) when the command line
 says --skew (the bench 'skew', `make skew`, at slow and fast, outside CI: the skewed runs cost
 20 CPU-minutes of CI's 200 and no row judges them): the number of codes that differ is printed
 (skew_code_diffs). top_code is the code of the top level
-(finding R4: <= 250 at fast). model_diff_lsb needs the real-number model, not built yet.
+(finding R4: <= 250 at fast).
 """
 import argparse
 import sys
 
+import blocks
+import char
 import snorad_bench as sb
 sys.path.insert(0, sb.ROOT)
 from measure import fit  # noqa: E402
+
+
+MODEL_PER_LEVEL = 3     # the model's conversions a level; the last one is read (valid after
+                        # the first two of the run)
 
 
 def main():
@@ -24,8 +33,10 @@ def main():
                     help="also convert with the controller's clock shifted by -2 and +2 ns")
     skews = (-2.0, 2.0) if ap.parse_args().skew else ()
     e = sb.env()
+    res, _, trim = char.measure(e, quiet=True)
+    print(f"# trim searched at 1.2 V, 27 C: code {trim}")
     lv = sb.nine_levels(e["vdd"])
-    base, out = sb.dc_run(e, "dc9", lv)
+    base, out = sb.dc_run(e, "dc9", lv, trim=trim)
     vin, code = [v for v, _ in base], [c for _, c in base]
     gain, offset = fit.fit_line(vin, code)
     err = fit.worst(fit.errors_lsb(vin, code, gain, offset))
@@ -35,10 +46,23 @@ def main():
     if not skews:
         print("# controller clock skew: not run (dc9.py --skew, make skew)")
     for skew in skews:
-        other, _ = sb.dc_run(e, f"dc9_skew{skew:+.0f}", lv, skew_ns=skew)
+        other, _ = sb.dc_run(e, f"dc9_skew{skew:+.0f}", lv, trim=trim, skew_ns=skew)
         d = sum(1 for (_, a), (_, b) in zip(base, other) if a != b)
         print(f"# controller clock {skew:+.0f} ns: codes " + " ".join(str(c) for _, c in other))
         differ += d
+    # the model on the same levels: the DAC's block run with the core (its load sets the gain)
+    r, nl, _ = blocks.dac_run(e, core=True)
+    prm = blocks.params(e, r, nl, res, trim, tdec_ns=blocks.delays(res), seed=blocks.seed(e))
+    got = blocks.run_model(e, prm, {"kind": "dc", "levels": lv, "n": MODEL_PER_LEVEL},
+                           "model_dc9")
+    mcode = [got[MODEL_PER_LEVEL * (i + 1) - 1] for i in range(len(lv))]
+    if not all(v for _, _, v, _ in mcode):
+        raise sb.BenchError("a model conversion read for a level is not valid")
+    diff = [mc - c for (_, mc, _, _), c in zip(mcode, code)]
+    print("# model codes " + " ".join(str(mc) for _, mc, _, _ in mcode))
+    print("# model - transistor " + " ".join(f"{d:+d}" for d in diff))
+    # a code is the converter's LSB, so the code difference is the difference in LSB
+    print(f"model_diff_lsb = {max(abs(d) for d in diff)}")
     m = sb.measures(out)
     print(f"gain_codes_per_v = {gain:.6g}")
     print(f"offset_codes = {offset:.6g}")
