@@ -55,7 +55,12 @@ XBd doutb dout vdda 0 sg13g2_buf_1
 * transient ends the run (exit 3) rather than start it again from zero: the guard after each
 * resume (the stop is set from tk as printed to six digits, so the last step may lie up to
 * 5 ps short of tk; 50 ps is the margin).
-.option reltol=1e-4 method=trap
+* rshunt: 1 TOhm from every node to ground (1 pA at 1 V; it moves the floating top plate by
+* under 0.1 uV over a level's probes), as char has it (doc/failures.md 45): on the core redrawn
+* with the V_LO gate's Schmitt trigger the trapezoidal rule rang at clk and stopped at tt, at the
+* first level about V_SW; with rshunt the same deck ran through (6.64 ns; gear at 1e-4 also ran
+* through, at a quarter more CPU: doc/failures.md 49)
+.option reltol=1e-4 method=trap rshunt=1e12
 * the program's length bounds the transient: 2 + 12 + 1 + 11 x (2 + 7 + 7 + 7 + 3) = 301 cycles at most
 .tran 0.5n 12600n uic
 

@@ -54,7 +54,15 @@ def _inline(path):
         return f.read().replace("$ROOT", ROOT)
 
 
-def deck(e, title, body, options="reltol=1e-3 method=gear"):
+# The converter decks' integration: gear at reltol 1e-4. At 1e-3 the step control let the step
+# grow across the evaluate edge's kick on vin and vdk (90 mV at 0.1 V, fast) and Newton then
+# failed on it ('timestep too small' at node vin, dc9 at fast, 0.92 us into the run, on the core
+# redrawn for review F4; the same stop as a search session of the last review's draw); at 1e-4
+# the same deck ran through at about the same CPU a simulated ns (doc/failures.md 49).
+CONVERTER_OPTIONS = "reltol=1e-4 method=gear"
+
+
+def deck(e, title, body, options=CONVERTER_OPTIONS):
     """A whole deck: the corner's header, the blocks (cmp_core, cdac, dac_drv from signoff:
     the core extracted from its layout unless --schematic), the parent snorad_afe, the bench
     wiring, body."""

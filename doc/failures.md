@@ -440,3 +440,42 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
     30 samples, and slow sample 16 drifts about 1.45 mV: the Vt terms alone do not explain
     that sample, so factuo's drift, the trim step's and the numerical noise above are next to
     measure.
+
+## Third stage: the review's repairs (F1 to F5), the model, the logic and the flow
+
+47. **The NOR3 evaluated in cycle 0 and kicked the top plate while its reset switch opened**
+    (review F2, found by reading: rst_top falls on the falling edge at which the always-clocked
+    NOR3 evaluates and kicks vdk, about 19 fC at the bottom of the range, through XRk into a top
+    plate still tied to VSSA; cycle 1's reset edge takes that charge back from the floating
+    plate, up to about 2.5 mV, moving with where rst_top falls against clk). Fix (a change to
+    the plan's controller ports): the controller's new output hold, its registered cycle-0
+    flag, high through cycle 0 and while in reset, changes only just after a rising edge; in
+    snorad_afe a kit OR2 (drive 2) makes the core's clock clk OR hold, so no latch evaluates in
+    cycle 0 (a cycle of latch energy a conversion saved as well). The benches' d_cosim vector
+    carries hold; usertrim's sequencer bench (outside CI), whose 32-bit output vector is full,
+    still clocks its core in cycle 0. Outcome: `make skew` (slow and fast) in the record of
+    review F2 in doc/design_review.rst.
+48. **The V_LO gate sat mid-rail when the SAR parked vdac at V_LO** (review F4: g2 up to 0.50 V at
+    tt and 0.66 V at slow; lob, a weakly driven node, swung up to 0.18 V above VDDA with the
+    clock). Cause: a starved inverter pair has no full-rail decision for an input that stays
+    at its threshold, and the SAR converges vdac on vin. Fix: the second stage is a Schmitt
+    trigger (a 0.15 / 0.5 um stack and a minimum feedback pair) followed by two minimum
+    inverters that drive lob; the first, vdac-facing stage is unchanged. Schematic DC sweep of
+    the gate alone: 7 / 4 / 17 mV of hysteresis on vdac at tt / slow / fast, about 5 uA
+    through the gate at its threshold at tt. Outcome (`signoff sim signoff/snorad.toml vlo
+    --corner C`, extracted core, commit dc44c91): V_LO up / down 315.9 / 308.4 mV at tt, 381.6
+    / 377.9 mV at slow, 250.6 / 233.6 mV at fast; the gate's crowbar above the core's static
+    current 3.5 / 16.4 uA at slow / fast; free conversions from V_LO - 3 to V_LO + 3 mV in 1 mV
+    steps rise monotonically and lie within 0.44 / 0.56 / 0.40 LSB of the line fitted on them
+    and V_LO -+ 20 mV; VDDA's mean current a conversion 40 / 38 / 47 uA at most there.
+49. **The redrawn core stopped two benches with 'timestep too small'** (core_decision at tt,
+    first level about V_SW, node clk, trapezoidal at reltol 1e-4; dc9 at fast, 0.92 us into the
+    run, node vin, gear at reltol 1e-3), after the V_LO gate's redraw (48) moved the extracted
+    netlist. At vin the evaluate edge's kick lifts vin and vdk by about 90 mV at 0.1 V at
+    fast and rings for a nanosecond; at reltol 1e-3 the step control let the step grow across
+    it and Newton then failed. Tried on the stopped decks: core_decision with rshunt 1 TOhm
+    (as char, 45) ran through, 6.64 ns at tt (gear at 1e-4 too, 6.46 ns, at a quarter more
+    CPU); dc9's deck to 1 us with rshunt at 1e-3 ran through at 1.8 times the CPU, with gear at
+    reltol 1e-4 at 1.09 times. Fix: core_decision with rshunt 1 TOhm; the converter decks
+    (benches/snorad_bench.py) at gear reltol 1e-4, the tolerance signoff/snorad.toml already
+    names, where they ran at 1e-3. Every converter figure of this stage is at 1e-4.
