@@ -8,12 +8,28 @@ BUILD   := build
 
 all: rtl
 
-# the controller for d_cosim (Icarus): one vvp a bench top
-rtl: $(BUILD)/rtl/ctrl_cosim.vvp $(BUILD)/rtl/blk_seq.vvp
+# the controller for d_cosim (Icarus): one vvp a bench top; and the model's build
+rtl: $(BUILD)/rtl/ctrl_cosim.vvp $(BUILD)/rtl/blk_seq.vvp model
 
 $(BUILD)/rtl/%.vvp: benches/cosim/%.sv $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -s $* -o $@ $^
+
+# the real-number model's run (model/model.py runs it): the Verilator build of its three
+# sources, made once; sources.sha256 names what it was built from (model.py checks it)
+VERILATOR ?= verilator
+MODEL_SV  := model/tb_model.sv model/snorad_afe_model.sv $(RTL)
+.PHONY: model
+model: $(BUILD)/model/tb_model
+
+$(BUILD)/model/tb_model: $(MODEL_SV) model/verilator.vlt
+	rm -rf $(BUILD)/model
+	mkdir -p $(BUILD)/model
+	sha256sum $(MODEL_SV) > $(BUILD)/model/sources.sha256
+	$(VERILATOR) --binary --timing --x-assign 0 --x-initial 0 \
+	  --top-module tb_model --Mdir $(BUILD)/model/obj -o ../tb_model \
+	  -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O0 OPT_GLOBAL=-O2 OBJCACHE=" \
+	  model/verilator.vlt $(MODEL_SV) > $(BUILD)/model/build.log
 
 # one conversion run at tt: codes against the input
 demo: rtl layout
@@ -112,6 +128,11 @@ skew: rtl layout
 trim-detail: rtl layout
 	signoff sim signoff/snorad.toml char_detail --corner slow --samples 3
 	signoff sim signoff/snorad.toml char_detail --corner fast --samples 3
+
+# the datasheet's curves (doc/*.png) from the run folders that `make test` leaves (not in CI)
+.PHONY: plots
+plots: model
+	$(PYTHON) doc/plots.py
 
 # the V_LO gate's threshold and free conversions from V_LO - 3 to V_LO + 3 mV (review F4; not in
 # CI): tt, slow and fast

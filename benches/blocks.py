@@ -120,10 +120,12 @@ def dac_run(e, name="dac", core=True):
     return r, nl, v[0]
 
 
-def params(e, r, nl, char_res, code, tdec_ns=(10.0, 10.0), noise_mv=0.0, seed=1,
+def params(e, r, nl, char_res, code, tdec_ns=(10.0, 10.0), noise=(0.0, 0.0), seed=1,
            det_late_mv=0.0):
     """The model's parameter dict from the DAC run and char's results (res as char_run
-    returns them: name -> (trip, top, edge))."""
+    returns them: name -> (trip, top, edge)); noise is each path's rms comparator noise in mV,
+    (NAND3, NOR3), as noise_run returns it."""
+    noise_nand, noise_nor = noise
     def os_pair(n):
         trip, top, _ = char_res[n]
         return (top, (trip - top) * 1e3)
@@ -146,7 +148,8 @@ def params(e, r, nl, char_res, code, tdec_ns=(10.0, 10.0), noise_mv=0.0, seed=1,
         "os_nor": [x for n in ("nor_bot", "nor_mid", "nor_sw") for x in os_pair(n)],
         "trim_step_mv": step,
         "trim_code": code,
-        "noise_mv": noise_mv,
+        "noise_nand_mv": noise_nand,
+        "noise_nor_mv": noise_nor,
         "tdec_nand_ns": tdec_ns[0],
         "tdec_nor_ns": tdec_ns[1],
         "seed": seed,
@@ -173,7 +176,7 @@ def noise_deck(e, cm):
                 # the white part: the mean density from 10 to 100 MHz (V/sqrt(Hz)); the
                 # sweep starts at 1 MHz with 10 points a decade, so points 10 to 20
                 "setplot noise1", "let fr = frequency", "let nzw = mean(inoise_spectrum[10,20])",
-                'echo "noise band $&fr[10] $&fr[20]"',
+                "let fa = fr[10]", "let fb = fr[20]", 'echo "noise band $&fa $&fb"',
                 f'echo "noise density {p} $&nzw"', "destroy all"]
     return "\n".join(lines + ctl + [".endc"])
 
@@ -231,7 +234,8 @@ def triangle(e, n=TRI_CONVERSIONS):
 
 
 def run_model(e, prm, stim, name, lean=1):
-    """The model on prm; its folder in the run folder; [(t_ns, code, valid, vin_last)]."""
+    """The model on prm (the Verilator build of make model); its folder in the run folder;
+    [(t_ns, code, valid, vin_last)]."""
     from model import model as rnm
     try:
         return rnm.run(prm, stim, os.path.join(e["SIGNOFF_DIR"], name), lean=lean)

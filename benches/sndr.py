@@ -36,8 +36,7 @@ def main():
     noise = blocks.noise_run(e, res["level_sw"][1], tdec)
     print(f"noise_nand_mv = {noise[0]:.4g}")
     print(f"noise_nor_mv = {noise[1]:.4g}")
-    prm = blocks.params(e, r, nl, res, trim, tdec_ns=tdec, noise_mv=max(noise),
-                        seed=blocks.seed(e))
+    prm = blocks.params(e, r, nl, res, trim, tdec_ns=tdec, noise=noise, seed=blocks.seed(e))
     n, cycles = RECORD[args.full]
     if abs(cycles * FS / n - FIN) > 1e-6:
         raise sb.BenchError(f"{n} samples do not hold {cycles} cycles of {FIN} Hz")

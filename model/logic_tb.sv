@@ -13,7 +13,7 @@
 // parameters. Errors are in LSB of the model's array: x = vin / lsb_v, code centre code + 0.5.
 // Bounds: the plan's 1.4 LSB (leaning) and 2.4 LSB (centred) by construction, plus a margin of
 // the model's own effects made from its parameter file: the largest path offset (the NOR3's
-// with its trim), the largest vdac error and three sigma of noise, in LSB.
+// with its trim), the largest vdac error and three sigma of the noisier path, in LSB.
 // Prints "check <name> ok|FAIL <what>" a check, "checks = N" (checks run) and
 // "failures = N" (failed checks; a check that ran fewer times than its minimum fails).
 `timescale 1ns/1ps
@@ -327,7 +327,8 @@ module logic_tb;
             if (v < 0) v = -v;
             if (v > m_nl) m_nl = v;
         end
-        return (m_os + m_nl + 3.0 * afe.p_noise_mv) * 1e-3 / lsb;
+        v = (afe.p_noise_nand_mv > afe.p_noise_nor_mv) ? afe.p_noise_nand_mv : afe.p_noise_nor_mv;
+        return (m_os + m_nl + 3.0 * v) * 1e-3 / lsb;
     endfunction
 
     // ---- the main process ----

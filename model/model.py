@@ -1,16 +1,22 @@
 """The real-number model run of SNORAD: model/tb_model.sv, model/snorad_afe_model.sv and
-rtl/snorad_ctrl.sv in Icarus Verilog.
+rtl/snorad_ctrl.sv, built by Verilator into build/model/tb_model (`make model`), or compiled
+by Icarus Verilog on request.
 
-run(params, stimulus, workdir, lean=1) writes the parameter file, compiles the three sources
-into workdir, runs vvp and returns one (t_ns, code, valid, vin_last_v) a conversion, from the
-first after reset. Any failure raises ModelError: a compile error, a model $fatal, no
-model_done line, a garbled line, fewer conversions than asked.
+run(params, stimulus, workdir, lean=1) writes the parameter file into workdir, runs the
+Verilator build on it and returns one (t_ns, code, valid, vin_last_v) a conversion, from the
+first after reset. The build must be there and made from the sources as they are now (make
+model writes build/model/sources.sha256 beside it): otherwise ModelError says "run make
+model"; no other simulator stands in. simulator="icarus" compiles the same three sources
+with iverilog -g2012 into workdir and runs vvp instead (the tests compare the two). Any
+failure raises ModelError: a missing or out-of-date build, a compile error, a model $fatal,
+no model_done line, a garbled line, fewer conversions than asked.
 
 The parameter file (what snorad_afe_model.sv reads): one "name value [value ...]" a line,
 '#' comments. Names: vdda_v, c_ff (c9..c0, dummy), cpar_ff, nl (pairs vlin_v err_v, may be
 absent), vsw_v, vlo_v, det_late_mv, os_nand and os_nor (pairs cm_v os_mv), trim_step_mv,
-trim_code, noise_mv, tdec_nand_ns, tdec_nor_ns, seed. The model, not this module, checks the
-names and counts, so a test of a bad file reaches the model's own checks.
+trim_code, noise_nand_mv and noise_nor_mv (each path's rms comparator noise, one gaussian
+draw a decision of that path), tdec_nand_ns, tdec_nor_ns, seed. The model, not this module,
+checks the names and counts, so a test of a bad file reaches the model's own checks.
 
 stimulus (dict), by kind:
     {"kind": "dc", "levels": [V, ...], "n": conversions a level}
@@ -18,6 +24,7 @@ stimulus (dict), by kind:
     {"kind": "sine", "offset": V, "amp": V, "freq_hz": Hz, "phase_deg": deg, "n": conversions}
     {"kind": "ramp", "start": V, "slope": V/s, "n": conversions}
 """
+import hashlib
 import math
 import os
 import re
@@ -25,6 +32,9 @@ import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = ["model/tb_model.sv", "model/snorad_afe_model.sv", "rtl/snorad_ctrl.sv"]
+MODEL_BIN = os.path.join(ROOT, "build", "model", "tb_model")            # make model
+MODEL_STAMP = os.path.join(ROOT, "build", "model", "sources.sha256")    # sha256sum SOURCES
+SIMULATORS = ("verilator", "icarus")
 UNIT_FF = 29.74
 WEIGHTS = (110, 64, 32, 16, 16, 8, 4, 2, 2, 1)   # c9 .. c0; the dummy is one more unit
 
@@ -49,7 +59,8 @@ def ideal_params(vdda=1.2, unit_ff=UNIT_FF):
         "os_nor": [0.6, 0.0],
         "trim_step_mv": 0.73,
         "trim_code": 16,
-        "noise_mv": 0.0,
+        "noise_nand_mv": 0.0,
+        "noise_nor_mv": 0.0,
         "tdec_nand_ns": 6.8,
         "tdec_nor_ns": 6.8,
         "seed": 1,
@@ -168,29 +179,66 @@ def parse(text, expected):
     return res
 
 
-def run_file(params_path, stimulus, workdir, lean=1):
-    """The model run on an existing parameter file (run() writes one)."""
-    os.makedirs(workdir, exist_ok=True)
-    args, expected = _plusargs(stimulus, workdir)
+def _check_build():
+    """The Verilator build is there and was made from SOURCES as they are now."""
+    if not os.access(MODEL_BIN, os.X_OK):
+        raise ModelError(f"{MODEL_BIN} is missing: run make model")
+    try:
+        with open(MODEL_STAMP) as f:
+            text = f.read()
+    except OSError:
+        raise ModelError(f"{MODEL_STAMP} is missing: run make model") from None
+    built = {}
+    for line in text.splitlines():
+        m = re.fullmatch(r"([0-9a-f]{64}) [ *](\S+)", line)
+        if not m:
+            raise ModelError(f"{MODEL_STAMP}: garbled line {line!r}: run make model")
+        built[m.group(2)] = m.group(1)
+    if sorted(built) != sorted(SOURCES):
+        raise ModelError(f"{MODEL_STAMP} names {sorted(built)}, not {sorted(SOURCES)}: "
+                         "run make model")
+    for src in SOURCES:
+        with open(os.path.join(ROOT, src), "rb") as f:
+            if hashlib.sha256(f.read()).hexdigest() != built[src]:
+                raise ModelError(f"{MODEL_BIN} was built from another {src}: run make model")
+
+
+def _icarus(workdir):
+    """Compile SOURCES with Icarus into workdir; the command that runs the result."""
     vvp = os.path.join(workdir, "tb_model.vvp")
     c = subprocess.run(["iverilog", "-g2012", "-s", "tb_model", "-o", vvp] +
                        [os.path.join(ROOT, s) for s in SOURCES],
                        capture_output=True, text=True)
     if c.returncode != 0:
         raise ModelError("iverilog failed: " + (c.stderr or c.stdout).strip()[-2000:])
-    r = subprocess.run(["vvp", "-n", vvp, f"+params={os.path.abspath(params_path)}",
-                        f"+lean={int(lean)}"] + args,
-                       cwd=workdir, capture_output=True, text=True)
+    return ["vvp", "-n", vvp]
+
+
+def run_file(params_path, stimulus, workdir, lean=1, simulator="verilator"):
+    """The model run on an existing parameter file (run() writes one)."""
+    if simulator not in SIMULATORS:
+        raise ModelError(f"unknown simulator {simulator!r} (one of {', '.join(SIMULATORS)})")
+    workdir = os.path.abspath(workdir)         # the run's own folder is its working folder
+    os.makedirs(workdir, exist_ok=True)
+    args, expected = _plusargs(stimulus, workdir)
+    if simulator == "verilator":
+        _check_build()
+        cmd = [MODEL_BIN]
+    else:
+        cmd = _icarus(workdir)
+    r = subprocess.run(cmd + [f"+params={os.path.abspath(params_path)}", f"+lean={int(lean)}"] +
+                       args, cwd=workdir, capture_output=True, text=True)
     if r.returncode != 0:
-        raise ModelError(f"vvp failed (exit {r.returncode}): " +
+        raise ModelError(f"{simulator} run failed (exit {r.returncode}): " +
                          (r.stdout + r.stderr).strip()[-2000:])
     return parse(r.stdout, expected)
 
 
-def run(params, stimulus, workdir, lean=1):
-    """Write params into workdir, compile, run; one (t_ns, code, valid, vin_last_v) a
+def run(params, stimulus, workdir, lean=1, simulator="verilator"):
+    """Write params into workdir and run the model on them (simulator "verilator": the build
+    of make model; "icarus": compiled into workdir); one (t_ns, code, valid, vin_last_v) a
     conversion."""
     os.makedirs(workdir, exist_ok=True)
     path = os.path.join(workdir, "model.params")
     write_params(params, path)
-    return run_file(path, stimulus, workdir, lean)
+    return run_file(path, stimulus, workdir, lean, simulator)

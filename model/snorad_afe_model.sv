@@ -1,6 +1,6 @@
 // snorad_afe_model: real-number model of snorad_afe (comparator core, capacitor DAC, drivers).
 // Ports: vin clk rst hold d[9:0] trim[4:0] fnand fnor dout; observation: vdac sel
-//   vin    real, the input voltage at the latches (Icarus 13 takes real ports)
+//   vin    real, the input voltage at the latches (a real port: Icarus 13 and Verilator 5)
 //   clk    both latches evaluate at its falling edge; rst = the controller's rst_top
 //   hold   the comparators held in reset (no latch evaluates while it is 1)
 //   d      bottom-plate pattern, d[9] the 110-unit capacitor; d[k] = 1 puts plate k at VDDA
@@ -24,17 +24,24 @@
 //   NOR3      at a falling edge with hold = 0:
 //             dnor = (vin > vdac + os_nor(vdac) + (trim - 16) * trim_step + n)
 //             os_path(cm): pwl through the path's (cm_v, os_mv) pairs, flat outside them.
-//   noise     n: gaussian, sigma noise_mv, a new draw a decision ($dist_normal on the file's
-//             seed, in steps of 1e-6 sigma); noise_mv = 0 draws nothing.
+//   noise     n: gaussian, sigma noise_nand_mv on the NAND3 path and noise_nor_mv on the NOR3
+//             path, a new draw at each decision of that path; one sequence for both paths
+//             ($dist_normal on the file's seed, in steps of 1e-6 sigma; at an edge the NAND3
+//             path draws first); a path whose sigma is 0 draws nothing.
 //   dout      = sel ? dnand : dnor; a path's new decision shows tdec_<path>_ns after the falling
 //             edge (later than the next rising edge: the controller takes the old one).
 //   vin       read at the falling-edge instant (no sample-and-hold).
 //   With hold = 1 neither latch evaluates (both SR latches hold).
 // Unknowns: the SR latches and the detector flop power up unknown (x); the top plate's charge
 // is unknown until rst has been 1 with d known; an x on hold, trim, d, fnand or fnor makes
-// what it reaches x. The parameter file: one "name value [value ...]" a line, '#' comments; an
-// unreadable file, an unknown, repeated or missing name, a garbled number or a wrong count of
-// values is a $fatal.
+// what it reaches x. Verilator is two-state: there every x is 0 (build/model is made with
+// --x-assign 0 --x-initial 0), so the latches and the detector power up at 0 and no pin is
+// ever unknown. tb_model's conversions read neither: the detector decides at every falling
+// edge from reset on, and a latch decides at each trial's falling edge before the controller
+// takes that decision.
+// The parameter file: one "name value [value ...]" a line, '#' comments; an unreadable file,
+// an unknown, repeated or missing name, a garbled number (anything but [+-]digits[.digits]
+// [e[+-]digits]) or a wrong count of values is a $fatal.
 `timescale 1ns/1ps
 module snorad_afe_model (
     input  real        vin,
@@ -52,7 +59,8 @@ module snorad_afe_model (
     // ---- parameters (from the file) ----
     localparam int NTAB = 64;           // most pairs in a table
     localparam int T_NL = 0, T_OSN = 1, T_OSR = 2;
-    real p_vdda, p_cpar, p_vsw, p_vlo, p_late_mv, p_tstep_mv, p_noise_mv, p_tdn, p_tdr;
+    real p_vdda, p_cpar, p_vsw, p_vlo, p_late_mv, p_tstep_mv, p_tdn, p_tdr;
+    real p_noise_nand_mv, p_noise_nor_mv;
     real p_c[0:10];                     // c9 .. c0, dummy (fF)
     real tab_x[0:2][0:NTAB-1];          // nl: vlin (V); os_*: cm (V)
     real tab_y[0:2][0:NTAB-1];          // nl: error (V); os_*: offset (mV)
@@ -64,12 +72,13 @@ module snorad_afe_model (
     real lsb_v;                         // vdda * (mean unit) / Ctot: one code of an ideal-ratio array
 
     // ---- parameter file ----
-    localparam int NNAME = 15;
+    localparam int NNAME = 16;
     string NAMES[NNAME] = '{"vdda_v", "c_ff", "cpar_ff", "vsw_v", "vlo_v", "det_late_mv",
-                            "os_nand", "os_nor", "trim_step_mv", "trim_code", "noise_mv",
-                            "tdec_nand_ns", "tdec_nor_ns", "seed", "nl"};   // nl may be absent
+                            "os_nand", "os_nor", "trim_step_mv", "trim_code", "noise_nand_mv",
+                            "noise_nor_mv", "tdec_nand_ns", "tdec_nor_ns", "seed",
+                            "nl"};   // nl may be absent
     bit    seen[NNAME];
-    string fname, line, tok, extra, name;
+    string fname, line, tok, name;
     string toks[$];
     real   vals[$];
     real   rv;
@@ -110,6 +119,29 @@ module snorad_afe_model (
             $fatal(1, "snorad_afe_model: %s line %0d: %s = %g is out of range", fname, lineno, name, v);
     endtask
 
+    // a plain decimal number: [+-]digits[.digits][(e|E)[+-]digits], a digit before the exponent
+    // ($sscanf's %f alone takes "1.2.3" as 1.2 in Verilator)
+    function automatic bit is_number(input string s);
+        int i, nd;
+        i = 0;
+        nd = 0;
+        if (i < s.len() && (s[i] == "+" || s[i] == "-")) i++;
+        while (i < s.len() && s[i] >= "0" && s[i] <= "9") begin i++; nd++; end
+        if (i < s.len() && s[i] == ".") begin
+            i++;
+            while (i < s.len() && s[i] >= "0" && s[i] <= "9") begin i++; nd++; end
+        end
+        if (nd == 0) return 0;
+        if (i < s.len() && (s[i] == "e" || s[i] == "E")) begin
+            i++;
+            if (i < s.len() && (s[i] == "+" || s[i] == "-")) i++;
+            nd = 0;
+            while (i < s.len() && s[i] >= "0" && s[i] <= "9") begin i++; nd++; end
+            if (nd == 0) return 0;
+        end
+        return i == s.len();
+    endfunction
+
     initial begin
         tab_n[T_NL] = 0; tab_n[T_OSN] = 0; tab_n[T_OSR] = 0;
         for (int i = 0; i < NNAME; i++) seen[i] = 0;
@@ -140,8 +172,8 @@ module snorad_afe_model (
             name = toks[0];
             vals.delete();
             for (int i = 1; i < toks.size(); i++) begin
-                extra = "";
-                if ($sscanf(toks[i], "%f%s", rv, extra) != 1 || rv != rv || rv > 1e30 || rv < -1e30)
+                if (!is_number(toks[i]) || $sscanf(toks[i], "%f", rv) != 1
+                    || rv > 1e30 || rv < -1e30)
                     $fatal(1, "snorad_afe_model: %s line %0d: %s: '%s' is not a number",
                            fname, lineno, name, toks[i]);
                 vals.push_back(rv);
@@ -177,10 +209,11 @@ module snorad_afe_model (
                             $fatal(1, "snorad_afe_model: %s: trim_code %0d is not 0 to 31",
                                    fname, trim_code);
                     end
-                10: take_real(p_noise_mv, 0);
-                11: take_real(p_tdn, 0);
-                12: take_real(p_tdr, 0);
-                13: take_int(seed);
+                10: take_real(p_noise_nand_mv, 0);
+                11: take_real(p_noise_nor_mv, 0);
+                12: take_real(p_tdn, 0);
+                13: take_real(p_tdr, 0);
+                14: take_int(seed);
                 default: take_table(T_NL, 1, NTAB);
             endcase
         end
@@ -230,12 +263,12 @@ module snorad_afe_model (
     initial vdac = 0.0;
     always @(d, rst, tab_ready) if (tab_ready) begin
         if (rst === 1'b1) begin
-            top_known = (^d !== 1'bx);
+            top_known = !$isunknown(d);
             if (top_known) qref = qtab[d];
             vdac = 0.0;
             vdac_known = top_known;
         end else if (rst === 1'b0) begin
-            vdac_known = top_known && (^d !== 1'bx);
+            vdac_known = top_known && !$isunknown(d);
             if (vdac_known) begin
                 vdac_lin = p_vdda * (qtab[d] - qref) / ctot;
                 vdac = vdac_lin + pwl(T_NL, vdac_lin);
@@ -256,9 +289,10 @@ module snorad_afe_model (
     int   n_late = 0;       // falling edges at which the detector was late (observation)
     initial sel = 1'bx;
 
-    function automatic real noise_v();
-        if (p_noise_mv == 0.0) return 0.0;
-        return p_noise_mv * 1e-3 * $dist_normal(seed, 0, 1000000) / 1.0e6;
+    // a gaussian draw of sigma sigma_mv (V); none for sigma 0
+    function automatic real noise_v(input real sigma_mv);
+        if (sigma_mv == 0.0) return 0.0;
+        return sigma_mv * 1e-3 * $dist_normal(seed, 0, 1000000) / 1.0e6;
     endfunction
 
     always @(negedge clk) if (tab_ready) begin
@@ -268,11 +302,12 @@ module snorad_afe_model (
                                    && p_vsw - vdac < p_late_mv * 1e-3) n_late++;
         else det = (vdac > p_vsw);
         vdac_last = vdac;
-        if (fnor === 1'b1)                          sel = 1'b0;
-        else if (fnor !== 1'b0 || fnand === 1'bx || fnand === 1'bz) sel = 1'bx;
-        else if (fnand === 1'b1 && !vdac_known)     sel = 1'bx;
-        else if (fnand === 1'b1 && vdac > p_vlo)    sel = 1'b1;
-        else                                        sel = det;
+        // the select (two $isunknown calls: Icarus 13 finds a concatenation of known bits unknown)
+        if (fnor === 1'b1)                              sel = 1'b0;
+        else if ($isunknown(fnor) || $isunknown(fnand)) sel = 1'bx;
+        else if (fnand === 1'b1 && !vdac_known)         sel = 1'bx;
+        else if (fnand === 1'b1 && vdac > p_vlo)        sel = 1'b1;
+        else                                            sel = det;
         // the latches
         if (hold === 1'b0) begin
             if (!vdac_known) begin
@@ -280,17 +315,18 @@ module snorad_afe_model (
                 dnor  <= #(p_tdr) 1'bx;
             end else begin
                 if (vdac > p_vlo) begin
-                    thr = vdac + pwl(T_OSN, vdac) * 1e-3 + noise_v();
+                    thr = vdac + pwl(T_OSN, vdac) * 1e-3 + noise_v(p_noise_nand_mv);
                     dnand <= #(p_tdn) (vin > thr);
                 end
-                if (^trim === 1'bx) dnor <= #(p_tdr) 1'bx;
+                if ($isunknown(trim)) dnor <= #(p_tdr) 1'bx;
                 else begin
-                    itrim = trim;
-                    thr = vdac + (pwl(T_OSR, vdac) + (itrim - 16) * p_tstep_mv) * 1e-3 + noise_v();
+                    itrim = int'(trim);
+                    thr = vdac + (pwl(T_OSR, vdac) + (itrim - 16) * p_tstep_mv) * 1e-3
+                          + noise_v(p_noise_nor_mv);
                     dnor <= #(p_tdr) (vin > thr);
                 end
             end
-        end else if (hold !== 1'b1) begin
+        end else if ($isunknown(hold)) begin
             dnand <= #(p_tdn) 1'bx;
             dnor  <= #(p_tdr) 1'bx;
         end

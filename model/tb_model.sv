@@ -1,4 +1,5 @@
-// tb_model: the model run of SNORAD: rtl/snorad_ctrl.sv driving snorad_afe_model (Icarus).
+// tb_model: the model run of SNORAD: rtl/snorad_ctrl.sv driving snorad_afe_model, built into
+// build/model by `make model` (Verilator); Icarus runs the same sources.
 // Plusargs:
 //   +params=FILE      the model's parameter file (its trim_code drives trim_in)
 //   +lean=0|1         the controller's lean input (default 1); chan is 0
@@ -61,9 +62,13 @@ module tb_model;
         return v;
     endfunction
 
+    function automatic bit blank(input byte c);      // tab, blank, LF, CR
+        return c == 8'd9 || c == 8'd32 || c == 8'd10 || c == 8'd13;
+    endfunction
+
     task automatic read_levels(input string fn);
-        integer fd, n, k;
-        string line, extra;
+        integer fd, n, a, b;
+        string line;
         real v;
         fd = $fopen(fn, "r");
         if (fd == 0) $fatal(1, "tb_model: cannot read %s", fn);
@@ -71,19 +76,17 @@ module tb_model;
             line = "";
             n = $fgets(line, fd);
             if (n == 0) break;
-            k = 0;
-            while (k < line.len() && line[k] != "#") k++;
-            if (k == 0) continue;
-            line = line.substr(0, k - 1);
-            extra = "";
-            n = $sscanf(line, "%f%s", v, extra);
-            if (n == 1) levels.push_back(v);
-            else
-                // nothing but blanks (tab, blank, LF, CR) may stand on a line without a level
-                for (int i = 0; i < line.len(); i++)
-                    if (line[i] != 8'd9 && line[i] != 8'd32 && line[i] != 8'd10 && line[i] != 8'd13)
-                        $fatal(1, "tb_model: %s: garbled level line '%s'", fn, line);
-            extra = "";
+            // the line up to a '#', without the blanks around it: one number or nothing
+            b = 0;
+            while (b < line.len() && line[b] != "#") b++;
+            a = 0;
+            while (a < b && blank(line[a])) a++;
+            while (b > a && blank(line[b - 1])) b--;
+            if (a == b) continue;
+            line = line.substr(a, b - 1);
+            if (!afe.is_number(line) || $sscanf(line, "%f", v) != 1)
+                $fatal(1, "tb_model: %s: garbled level line '%s'", fn, line);
+            levels.push_back(v);
         end
         $fclose(fd);
         if (levels.size() == 0) $fatal(1, "tb_model: %s holds no level", fn);

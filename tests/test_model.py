@@ -1,5 +1,6 @@
 """Known-answer tests of the real-number model (model/snorad_afe_model.sv driven by
-rtl/snorad_ctrl.sv through model/tb_model.sv and model/model.py).
+rtl/snorad_ctrl.sv through model/tb_model.sv and model/model.py). They run the Verilator build
+(make model), as the benches do; the Icarus run of the same sources is compared with it.
 
 The controller's arithmetic: dout = 1 when vin > vdac, and the code is the sum of the decided
 weights, so for a static input x = vin * 256 / VDD (ideal array) every decision agrees with
@@ -9,6 +10,7 @@ swapped sign would move the code.
 """
 import math
 import os
+import re
 import statistics
 import subprocess
 import sys
@@ -102,6 +104,14 @@ def test_missing_or_bad_parameter_fails(tmp_path):
     p["vsw_volts"] = 0.6
     with pytest.raises(rnm.ModelError, match="unknown name"):
         rnm.run(p, stim, str(tmp_path / "unknown"))
+    # one noise for both paths is no longer a parameter; each path's must be given
+    p = rnm.ideal_params()
+    del p["noise_nor_mv"]
+    with pytest.raises(rnm.ModelError, match="noise_nor_mv is missing"):
+        rnm.run(p, stim, str(tmp_path / "nor_noise"))
+    p["noise_nor_mv"], p["noise_mv"] = 0.0, 0.0
+    with pytest.raises(rnm.ModelError, match="unknown name 'noise_mv'"):
+        rnm.run(p, stim, str(tmp_path / "one_noise"))
     p = rnm.ideal_params()
     p["c_ff"] = p["c_ff"][:10]
     with pytest.raises(rnm.ModelError, match="c_ff takes 11"):
@@ -111,30 +121,54 @@ def test_missing_or_bad_parameter_fails(tmp_path):
     with pytest.raises(rnm.ModelError, match="1 to 5 pairs"):
         rnm.run(p, stim, str(tmp_path / "pairs"))
     # a garbled number and an unreadable file reach the model's own checks
+    # (0.6.27, 6e and - pass Verilator's $sscanf %f, as 0.6, 6 and 0: the model's own check)
     bad = tmp_path / "garbled.params"
     rnm.write_params(rnm.ideal_params(), str(bad))
-    bad.write_text(bad.read_text().replace("vsw_v 0.627", "vsw_v 0.6x27"))
-    with pytest.raises(rnm.ModelError, match="not a number"):
-        rnm.run_file(str(bad), stim, str(tmp_path / "garbled"))
+    good = bad.read_text()
+    for garbled in ("0.6x27", "0.6.27", "6e", "-", "nan"):
+        bad.write_text(re.sub(r"^vsw_v .*$", f"vsw_v {garbled}", good, flags=re.M))
+        with pytest.raises(rnm.ModelError, match=f"'{re.escape(garbled)}' is not a number"):
+            rnm.run_file(str(bad), stim, str(tmp_path / "garbled"))
     with pytest.raises(rnm.ModelError, match="cannot read"):
         rnm.run_file(str(tmp_path / "absent.params"), stim, str(tmp_path / "absent"))
 
 
+def noisy(nand_lsb, nor_lsb, **kw):
+    return dict(rnm.ideal_params(), noise_nand_mv=nand_lsb * LSB_MV,
+                noise_nor_mv=nor_lsb * LSB_MV, **kw)
+
+
 def test_noise_off_is_seed_free_and_noise_spreads_by_its_sigma(tmp_path):
-    x = 100.5                                     # a code centre
+    x = 100.5                                     # a code centre, on the NOR3 path
     stim = {"kind": "dc", "levels": [x * VDD / 256], "n": 300}
     p = rnm.ideal_params()
     a = [c for _, c, _, _ in rnm.run(dict(p, seed=1), stim, str(tmp_path / "s1"))]
     b = [c for _, c, _, _ in rnm.run(dict(p, seed=99), stim, str(tmp_path / "s99"))]
     assert a == b == [100] * 300
     for nz in (1.0, 2.0):                        # sigma in LSB
-        got = rnm.run(dict(p, noise_mv=nz * LSB_MV, seed=7), stim, str(tmp_path / f"n{nz}"))
+        got = rnm.run(noisy(nz, nz, seed=7), stim, str(tmp_path / f"n{nz}"))
         sd = statistics.pstdev([c for _, c, _, _ in got])
         assert nz / 1.5 < sd < nz * 1.5, (nz, sd)
     # another seed draws another sequence
-    c1 = [c for _, c, _, _ in rnm.run(dict(p, noise_mv=LSB_MV, seed=7), stim, str(tmp_path / "n7"))]
-    c2 = [c for _, c, _, _ in rnm.run(dict(p, noise_mv=LSB_MV, seed=8), stim, str(tmp_path / "n8"))]
+    c1 = [c for _, c, _, _ in rnm.run(noisy(1, 1, seed=7), stim, str(tmp_path / "n7"))]
+    c2 = [c for _, c, _, _ in rnm.run(noisy(1, 1, seed=8), stim, str(tmp_path / "n8"))]
     assert c1 != c2
+
+
+def test_each_path_has_its_own_noise(tmp_path):
+    # 60.5 LSB (0.284 V) is decided by the NOR3 path, 180.5 LSB (0.846 V) by the NAND3 path
+    # (vsw 0.627 V = 133.8 LSB): 1.5 LSB of noise on one path spreads that level's codes by
+    # about 1.5 LSB and leaves the other level's at its floor
+    lv = [60.5 * VDD / 256, 180.5 * VDD / 256]
+    stim = {"kind": "dc", "levels": lv, "n": 200}
+    for nand, nor in ((0.0, 1.5), (1.5, 0.0)):
+        got = rnm.run(noisy(nand, nor, seed=3), stim, str(tmp_path / f"p{nand}_{nor}"))
+        low = [c for _, c, _, _ in got[:200]]
+        high = [c for _, c, _, _ in got[200:]]
+        noisy_codes, quiet = (low, high) if nor else (high, low)
+        assert quiet == [quiet[0]] * 200 and quiet[0] in (60, 180), (nand, nor, quiet[:5])
+        sd = statistics.pstdev(noisy_codes)
+        assert 1.0 < sd < 2.25, (nand, nor, sd)
 
 
 def test_ramp_and_vin_at_last_decision(tmp_path):
@@ -172,7 +206,7 @@ def test_params_round_trip_and_garbled_file(tmp_path):
     f = tmp_path / "p.params"
     rnm.write_params(p, str(f))
     assert rnm.read_params(str(f)) == p
-    f.write_text(f.read_text() + "noise_mv 0.1\n")
+    f.write_text(f.read_text() + "noise_nor_mv 0.1\n")
     with pytest.raises(rnm.ModelError, match="given twice"):
         rnm.read_params(str(f))
     f.write_text("vdda_v 1.2\nvsw_v abc\n")
@@ -204,7 +238,55 @@ def test_compile_error_raises(tmp_path, monkeypatch):
     broken.write_text("module broken; this is not verilog\nendmodule\n")
     monkeypatch.setattr(rnm, "SOURCES", rnm.SOURCES + [str(broken)])
     with pytest.raises(rnm.ModelError, match="iverilog failed"):
-        rnm.run(rnm.ideal_params(), {"kind": "dc", "levels": [0.5], "n": 1}, str(tmp_path / "c"))
+        rnm.run(rnm.ideal_params(), {"kind": "dc", "levels": [0.5], "n": 1}, str(tmp_path / "c"),
+                simulator="icarus")
+
+
+def test_missing_or_stale_build_raises(tmp_path, monkeypatch):
+    stim = {"kind": "dc", "levels": [0.5], "n": 1}
+    p = rnm.ideal_params()
+    with pytest.raises(rnm.ModelError, match="unknown simulator"):
+        rnm.run(p, stim, str(tmp_path / "u"), simulator="vcs")
+    # the stamp of make model, with one source's hash changed: built from another source
+    stamp = tmp_path / "sources.sha256"
+    lines = open(rnm.MODEL_STAMP).read().splitlines()
+    assert sorted(line.split()[1] for line in lines) == sorted(rnm.SOURCES)
+    lines[1] = ("0" if lines[1][0] != "0" else "1") + lines[1][1:]
+    stamp.write_text("\n".join(lines) + "\n")
+    monkeypatch.setattr(rnm, "MODEL_STAMP", str(stamp))
+    with pytest.raises(rnm.ModelError, match="built from another .*run make model"):
+        rnm.run(p, stim, str(tmp_path / "stale"))
+    stamp.write_text("")
+    with pytest.raises(rnm.ModelError, match="run make model"):
+        rnm.run(p, stim, str(tmp_path / "empty"))
+    monkeypatch.setattr(rnm, "MODEL_STAMP", str(tmp_path / "absent.sha256"))
+    with pytest.raises(rnm.ModelError, match="missing: run make model"):
+        rnm.run(p, stim, str(tmp_path / "nostamp"))
+    # no build: an error, not a run in another simulator
+    monkeypatch.setattr(rnm, "MODEL_BIN", str(tmp_path / "absent" / "tb_model"))
+    with pytest.raises(rnm.ModelError, match="missing: run make model"):
+        rnm.run(p, stim, str(tmp_path / "nobin"))
+    assert not (tmp_path / "nobin" / "tb_model.vvp").exists()
+
+
+def test_verilator_and_icarus_give_the_same_conversions(tmp_path):
+    # a parameter set that reaches every equation: the array's parasitic and bow, both paths'
+    # offsets against common mode, the trim, the detector a cycle late near vsw, unequal
+    # decision times; a rising and falling triangle (lean 1) and DC levels around vsw (lean 0)
+    p = dict(rnm.ideal_params(), cpar_ff=228.4, nl=[0.0, 0.0, 0.6, 4e-4, 1.2, 0.0],
+             det_late_mv=10.0, os_nand=[0.627, 0.3, 0.85, -0.2, 1.1, 0.6],
+             os_nor=[0.1, -1.0, 0.36, -0.5, 0.627, -0.9], trim_code=19, trim_step_mv=0.7,
+             tdec_nand_ns=6.8, tdec_nor_ns=9.5, seed=11)
+    tri = {"kind": "triangle", "vmin": 0.1, "vmax": 1.1, "period_s": 300 * 12 * 41.667e-9,
+           "n": 300}
+    dc = {"kind": "dc", "levels": [0.35, 0.61, 0.622, 0.628, 0.635, 0.9], "n": 20}
+    for name, prm, stim, lean in (("tri", p, tri, 1), ("dc", p, dc, 0),
+                                  ("noisy", dict(p, noise_nand_mv=1.1, noise_nor_mv=2.3), tri, 1)):
+        got = {sim: rnm.run(prm, stim, str(tmp_path / f"{name}_{sim}"), lean, simulator=sim)
+               for sim in rnm.SIMULATORS}
+        assert got["verilator"] == got["icarus"], name
+        codes = [c for _, c, _, _ in got["verilator"]]
+        assert len(set(codes)) > (100 if stim is tri else 5), name
 
 
 def test_model_pins_alone(tmp_path):
