@@ -1,0 +1,313 @@
+# SNORAD datasheet (first draft)
+
+8-bit, 2 MS/s successive-approximation digitizer with rail-to-rail input and no
+sample-and-hold, for IHP SG13G2 sg13_lv devices at 1.2 V.
+
+Draft status: the figures below come from named runs only. `TBD (CI run)` marks a figure that
+the next clean-clone CI run gives; no value in this draft is estimated.
+Every figure says whether it comes from the model (the real-number model, model/), the
+schematic, or the extracted layout (the comparator core cmp_core, drawn by layout/cmp_core.py
+and extracted capacitance only; the DAC and its drivers stay schematics in every converter
+bench). Runs named here:
+
+| run | what |
+|---|---|
+| CI 1f6794b | `.ci/run` on a clean clone at commit 1f6794b (second stage; the README's CI section). The core and snorad_afe have changed since: the controller's hold ORed into the comparators' clock (commit 2e11ef6) and the V_LO gate's Schmitt trigger (commit dc44c91) |
+| kick ac88335 | `signoff sim signoff/cmp_core.toml kick --corner tt` at commit ac88335 |
+| D1 | `signoff sim signoff/snorad.toml char --corner tt --samples 3` on the work tree at commit dc44c91 (this draft; 3 samples, not the rows' 30) |
+| D2 | `signoff sim signoff/cmp_core.toml core_decision --corner tt`, twice, on the work tree at commit dc44c91 (this draft): both stopped, see Known limits |
+
+## What it is
+
+SNORAD converts an on-die voltage between 0.1 V and VDDA - 0.1 V, fed through 5 kOhm, into an
+8-bit code every 500 ns (24 MHz clock, twelve cycles a conversion), with VDDA as its only
+reference. It has no sample-and-hold: the input goes straight to two latch comparators, a
+NAND3 latch with NMOS inputs for the upper part of the range and a NOR3 latch with PMOS inputs
+for the lower part, and a range detector on the DAC voltage hands the decision over from one to
+the other through a transmission-gate mux at the switch-over voltage V_SW (about 0.52 VDDA). A
+5-bit static trim on the NOR3 path, set once at 1.2 V and 27 C, cancels the offset difference
+between the two paths so that the hand-over leaves no code step. The DAC is 256 units of the
+kit's MIM capacitor with redundant weights 110 64 32 16 16 8 4 2 2 1; a SystemVerilog
+controller (rtl/snorad_ctrl.sv) runs ten decisions a conversion, leans the redundancy toward
+the input's motion, and adds the decided weights into the code. The IP is two parts: the
+analog part snorad_afe (ip/snorad_afe.spice) and the controller snorad_ctrl.
+
+## Pins
+
+### Analog part: snorad_afe
+
+Port order: `vin clk rst hold d9 .. d0 trim4 .. trim0 fnand fnor dout vdda vssa`. Logic levels
+are VSSA and VDDA.
+
+| pin | dir | level | meaning, and when it is valid |
+|---|---|---|---|
+| vin | in | 0.1 V to VDDA - 0.1 V | the input, from the user's source through 5 kOhm (the source resistance is part of the design: the latches' reference input vdk is fed from the DAC through a matched 5 kOhm kit resistor XRk, so both latch inputs see the same clock kick). Read by the latches at each falling edge of cycles 1 to 10; see Input kick |
+| clk | in | VSSA / VDDA | 24 MHz. Both latches evaluate while clk is low; the range detector's flop captures at the falling edge |
+| rst | in | VSSA / VDDA | top-plate reset: high with every d = 0 in cycle 0 (from the controller's rst_top) |
+| hold | in | VSSA / VDDA | comparators held in reset: the core's clock is clk OR hold (a kit OR2), so with hold high no latch evaluates. From the controller's hold: high through cycle 0 and while in reset, changing only just after a rising edge, while clk is high |
+| d9 .. d0 | in | VSSA / VDDA | bottom-plate pattern (d9 the 110-unit capacitor). d = 1 puts the plate at VDDA through non-inverting drivers on VDDA. Applied at the rising edge; the drivers settle to 0.1 LSB in 6.5 ns at worst at slow (schematic, first cut; the README's dac_drv figures), before the falling edge |
+| trim4 .. trim0 | in | VSSA / VDDA | NOR3-path offset trim, offset binary, 16 = no correction; static, set once at 1.2 V and 27 C and held (see Trim) |
+| fnand | in | VSSA / VDDA | test input: 1 forces the NAND3 path while the DAC voltage is above V_LO (0.31 / 0.38 / 0.25 V at tt / slow / fast, schematic); 0 in use |
+| fnor | in | VSSA / VDDA | test input: 1 forces the NOR3 path; 0 in use |
+| dout | out | VSSA / VDDA | the decision, 1 when vin is above the DAC voltage; valid within 10 ns after the falling edge (row decision_time), held to the next falling edge |
+| vdda, vssa | supply | 1.08 to 1.32 V | analog supply and reference; VSSA is ground |
+
+Inside snorad_afe, the core cmp_core (ip/cmp_core.spice; ports `vin vdk vdac clk trim4 .. trim0
+fnand fnor dout sel dnand dnor vdda vssa`) also has sel (1 when the DAC voltage is above V_SW,
+captured at the falling edge: the NAND3 path drives dout), dnand and dnor (each path's held
+decision, for observation) and vdk (the latches' reference input, the DAC top plate through
+XRk). These are nodes of snorad_afe, not pins of the IP.
+
+### Controller: snorad_ctrl
+
+Synthesisable SystemVerilog on the kit's standard cells, supply VDDD (the benches hold VDDD
+equal to VDDA at every corner; a VDDD that differs from VDDA was not run).
+
+| pin | dir | width | meaning, and when it is valid |
+|---|---|---|---|
+| clk | in | 1 | the same 24 MHz clock as snorad_afe's clk. A skew of -2 or +2 ns between the two moved 8 of 18 codes of the DC bench by one code at fast (`make skew` at commit ac88335, extracted core); the slow run at -2 ns stopped ('timestep too small'), no figure |
+| rst_n | in | 1 | asynchronous reset, active low. Release it within about 10 ns after a rising edge, clear of the falling edge: the register behind rst_top is clocked on the falling edge and has an asynchronous reset, and a release at half a period failed its recovery check by 3 ps at slow (flow/README.md). The first rising edge after the release starts cycle 0 |
+| dout | in | 1 | from snorad_afe's dout; sampled at the rising edges that end cycles 1 to 10 |
+| lean | in | 1 | static: 1 leans the redundancy toward the input's motion, judged from the last two codes of the channel (rising, falling or flat); 0 centres every trial |
+| chan | in | 2 | the input channel now converted (for a later input mux), sampled at the rising edge that starts cycle 0; a change clears the history |
+| trim_in | in | 5 | the trim code; passes through to trim |
+| bot | out | 10 | to snorad_afe's d9 .. d0 (bot[9] = d9); registered, changes within 5 ns of the rising edge (flow constraint) |
+| rst_top | out | 1 | to snorad_afe's rst: high from the rising edge that starts cycle 0 to the falling edge of cycle 0, and while in reset |
+| hold | out | 1 | to snorad_afe's hold: high through cycle 0 and while in reset |
+| code | out | 8 | the conversion's result, the sum of the decided weights. Changes at the rising edge that starts cycle 11, together with valid, and is held for the twelve cycles to the next |
+| valid | out | 1 | 1 when code is a valid conversion; low for the first two conversions after reset and after a change of chan (the leaning needs two codes of history) |
+| trim | out | 5 | trim_in, to snorad_afe's trim4 .. trim0 |
+
+### Conversion timing
+
+Cycle 0: the top plate is reset with every bottom plate at VSSA and the comparators held
+(hold); rst_top falls at mid-cycle. Cycles 1 to 10: one decision each: the rising edge takes
+the previous decision and applies the next trial, the latches evaluate in the low half. Cycle
+11: the tenth decision is taken and code and valid are put out. The input that a code stands
+for is the input at its last decisions (the falling edge of cycle 10): with no
+sample-and-hold, the redundant steps absorb the input's motion during the conversion (row
+ramp_tracking). The code runs about 4.5 % above vin x 256 / VDDA by design (the top plate's
+load scales every trial); the DC bench's fitted line takes it out.
+
+## Operating range
+
+| quantity | range |
+|---|---|
+| VDDA (analog supply and reference) | 1.08 to 1.32 V (1.2 V typical) |
+| VDDD (controller) | equal to VDDA in every bench |
+| temperature | -40 to 85 C |
+| input | 0.1 V to VDDA - 0.1 V, driven through 5 kOhm. Inputs at 0 V and VDDA through the 5 kOhm give codes 0 and 255 and the next in-range conversion is right (outrange bench at tt, which `make test` runs and fails on a wrong code; it passed in CI 1f6794b) |
+| clock | 24 MHz, 12 cycles a conversion: 2 MS/s |
+| trim | set once at 1.2 V and 27 C, then held over the whole range |
+| corners judged | tt (tt, 1.2 V, 27 C); slow (ss, 1.08 V, -40 C, passives wcs); fast (ff, 1.32 V, 85 C, passives bcs); 30 fixed-seed mismatch samples a corner where matching matters |
+
+1 LSB is VDDA / 256 / (1 + p), with p the top plate's load: about 4.49 mV at 1.2 V for p =
+4.5 %.
+
+## Results
+
+One row a specification row (signoff/snorad.limits.toml). tt, slow and fast are the corners
+above. Limits are the specification's.
+
+| row | figure | limit | tt | slow | fast | source | run |
+|---|---|---|---|---|---|---|---|
+| offset_sigma_nand_sw | NAND3 path offset sigma before trim, at V_SW | <= 3 mV | 1.08 mV | 1.30 mV | 1.33 mV | extracted layout | CI 1f6794b (30 samples a corner) |
+| offset_sigma_nand_mid | NAND3 path, midway up its range | <= 3 mV | 1.68 mV | 1.50 mV | 1.87 mV | extracted layout | CI 1f6794b |
+| offset_sigma_nand_top | NAND3 path, at VDD - 0.1 V | <= 3 mV | 2.44 mV | 2.48 mV | 2.56 mV | extracted layout | CI 1f6794b |
+| offset_sigma_nor_bot | NOR3 path, at 0.1 V | <= 3 mV | **5.89 mV** | **5.52 mV** | **7.69 mV** | extracted layout | CI 1f6794b: missed (Known limits) |
+| offset_sigma_nor_mid | NOR3 path, midway | <= 3 mV | 1.76 mV | 1.55 mV | 2.68 mV | extracted layout | CI 1f6794b |
+| offset_sigma_nor_sw | NOR3 path, at V_SW | <= 3 mV | 1.58 mV | 1.40 mV | 1.98 mV | extracted layout | CI 1f6794b |
+| offset_diff_trimmed | \|NAND3 - NOR3 offset\| at V_SW, trim searched at 1.2 V, 27 C and held, worst sample | <= 1.5 mV | 1.01 mV | **1.75 mV** (sample 16) | 1.25 mV | extracted layout | CI 1f6794b: missed at slow (Known limits) |
+| decision_time | clock edge to dout, 2 mV past the trip, mux included, worst over CM 0.1 V to VDD - 0.1 V | <= 10 ns | 6.79 ns | 9.58 ns | 5.79 ns | extracted layout | CI 1f6794b; on the core of dc44c91 the tt run stopped (D2, Known limits) |
+| ramp_tracking | ramps at the peak slope of 24.8 kHz at -2 dBFS, ten conversions each: worst \|code - input at the last decision\| after the DC fit | <= 2.5 LSB (tt) | 1.07 LSB | (tt only) | (tt only) | extracted layout | CI 1f6794b |
+| dc_function | nine DC levels: worst \|code - fitted line\| | <= 1.5 LSB | 0.62 LSB | 0.87 LSB | 0.43 LSB | extracted layout | CI 1f6794b (at trim 16, Known limits: dc9_trim) |
+| power | analog supply power converting at 2 MS/s, 1.2 V, 27 C | <= 80 uW (tt) | 46.2 uW | (tt only) | (tt only) | extracted layout | CI 1f6794b |
+| model_agreement | \|model code - transistor code\| on the nine DC levels | <= 1 LSB | TBD (CI run) | TBD (CI run) | TBD (CI run) | model against extracted layout | |
+| model_dnl | code-density DNL from a triangle, after trim, worst sample | <= 0.7 LSB | TBD (CI run); D1: 0.121 LSB worst of 3 samples | TBD (CI run) | TBD (CI run) | model | D1 (3 samples) |
+| model_missing_codes | codes of the range that never occur | 0 | TBD (CI run); D1: 0 in 3 samples | TBD (CI run) | TBD (CI run) | model | D1 (3 samples) |
+| model_sndr | SNDR in 250 kHz, 24.8 kHz at -2 dBFS, 2 MS/s | >= 46 dB | TBD (CI run) | TBD (CI run) | TBD (CI run) | model | |
+| logic_bench | failed checks of the controller's self-checking bench around the model | 0 | TBD (CI run) | | | RTL in Icarus (no corner) | |
+| logic_reset | controller output bits unknown after reset, Icarus | 0 | TBD (CI run) | | | RTL in Icarus (no corner) | |
+| flow_route | routing violations, the kit's stock OpenROAD flow | 0 | TBD (CI run) | | | routed controller | |
+| flow_setup_slow | worst setup slack, slow Liberty corner, 5 % derate, 24 MHz | >= 0 ns | TBD (CI run) | | | routed controller | |
+| flow_hold_slow | worst hold slack, slow, 5 % derate | >= 0 ns | TBD (CI run) | | | routed controller | |
+| flow_setup_fast | worst setup slack, fast, 5 % derate, 24 MHz | >= 0 ns | TBD (CI run) | | | routed controller | |
+| flow_hold_fast | worst hold slack, fast, 5 % derate | >= 0 ns | TBD (CI run) | | | routed controller | |
+
+Stretch rows (printed, gate nothing), on the CI 1f6794b figures above: offset sigma <= 2 mV
+a point is met at every corner at NAND3 V_SW and midway and NOR3 V_SW, at tt and slow only at
+NOR3 midway (2.68 mV at fast), and at no corner at NAND3 VDD - 0.1 V and NOR3 0.1 V; model SNDR
+>= 50 dB: TBD (CI run).
+
+The comparator core alone (signoff/cmp_core.toml, extracted layout): core_decision_time 6.77 /
+9.58 / 5.78 ns at tt / slow / fast (<= 10 ns), DRC clean, LVS match, 212 devices, 91.5 x 256.5
+um, 1118 fF of extracted wiring (CI 1f6794b). The layout of commit dc44c91 has 218 devices
+(`python3 layout/cmp_core.py` on this draft's work tree prints it); its DRC, LVS and decision
+time: TBD (CI run).
+
+D1's other figures at tt (3 samples; sigmas of 3 samples are no row's figure): trim codes 14 /
+17 / 10, trimmed path difference 0.323 / 0.040 / 0.476 mV, V_SW 634.1 / 628.4 / 628.3 mV
+(extracted layout); model DNL 0.063 / 0.053 / 0.121 LSB, no missing code (model). The model's
+sources have changed since D1 and are still changing in the work tree: re-run on D1's
+parameter files, one later state gave the same DNL for samples 1 and 2 and 0.112 LSB for sample
+3 (doc/model_density.png was drawn then, from sample 1); the state at the end of this draft no
+longer reads D1's parameter files (unknown name 'noise_mv').
+
+## Error budget (against model_sndr)
+
+The static errors of the converter, in LSB rms within the 250 kHz band, and the SNDR they
+allow together. The terms are taken as uncorrelated, so they add in power.
+
+Signal: full scale is the input range, 0.1 V to VDDA - 0.1 V, 1.0 V peak to peak at 1.2 V, or
+1.0 V / 4.49 mV = 222.9 LSB. At -2 dBFS the amplitude is 222.9 / 2 x 10^(-2/20) = 88.5 LSB, and
+the signal is 88.5 / sqrt(2) = 62.6 LSB rms.
+
+| term | budget (LSB rms, in band) | where it comes from | SNDR with this term alone | share of the error power | measured |
+|---|---|---|---|---|---|
+| quantisation | 0.14 | 1 / sqrt(12) = 0.289 LSB rms over 0 to 1 MHz, white, of which sqrt(250 / 1000) falls in the band: 0.144 | 20 log10(62.6 / 0.14) = 53.0 dB | 28.6 % | TBD |
+| input motion | 0.10 | the input moving during the conversion (no sample-and-hold), left after the redundant steps | 55.9 dB | 14.6 % | TBD |
+| INL and DNL | 0.15 | the DAC's capacitor mismatch, its top-plate load's nonlinearity, the paths' offset against common mode | 52.4 dB | 32.8 % | TBD |
+| noise | 0.10 | comparator noise (an estimate from .noise; ngspice's devices are silent in a transient) | 55.9 dB | 14.6 % | TBD |
+| hand-over | 0.08 | the trimmed offset difference between the paths at V_SW, and a detector late near V_SW | 57.9 dB | 9.3 % | TBD |
+| total | sqrt(0.14^2 + 0.10^2 + 0.15^2 + 0.10^2 + 0.08^2) = 0.262 | | 20 log10(62.6 / 0.262) = 47.6 dB | 100 % | TBD (CI run: model_sndr) |
+
+Against the row's 46 dB the budget leaves 1.6 dB: the total may grow to 62.6 / 10^(46/20) =
+0.314 LSB rms. The stretch row's 50 dB would need 0.198 LSB rms, less than the budget's total.
+Harmonics of 24.8 kHz up to the tenth (248 kHz) fall in the band, so the INL's distortion
+counts in full. With 1 LSB taken at 4.46 mV (p = 5 %) in place of 4.49 mV the signal is 63.0
+LSB rms and every SNDR above moves by 0.05 dB.
+
+## Input kick
+
+Each falling (evaluating) clock edge kicks both latch inputs through their source resistance.
+The user's node behind the 5 kOhm sees it; so does any other circuit on that node. Figures at
+the evaluating edge, vin and vdac held at each level with vin 1 mV above (extracted layout,
+kick ac88335; the core has changed since: F2 and F4 in the runs table):
+
+| level | 0.1 V | 0.36 V | 0.62 V | 1.1 V |
+|---|---|---|---|---|
+| peak kick on vin (mV, from 1 ns before the edge) | 68.7 | 44.5 | +29.8 | -79.8 |
+| peak kick on vdk (mV) | 74.5 | 46.3 | +31.5 | -85.1 |
+| vin - vdk, change over the first ns (mV) | -1.4 | -2.2 | -2.2 | +1.0 |
+| charge into vin over the first 2 ns (fC an edge) | -19.0 | -8.3 | +0.1 | +9.7 |
+
+At 0.62 V (about V_SW at tt) the two latches' kicks nearly cancel (0.1 fC) and the peak is the
+larger of two lobes of opposite sign (+29.8 and -28.5 mV); it read -32.0 mV at commit 9b1789b.
+The matched XRk keeps the two latch inputs within 1.0 to 2.2 mV of each other in the first ns,
+while the decision forms. The kick was taken with the bench's source behind 5 kOhm of the
+kit's rppd, the same device as XRk; a source of another resistor type (rsil) was run for the
+trimmed path difference at -40 and 85 C (`make crossings` at commit ac88335: 1.25 mV at -40
+C, nominal sample, extracted layout), not for the kick.
+
+## Trim
+
+The NOR3 path's trim is found once, at VDDA = 1.2 V and 27 C, through the pins alone: the
+force pins, the input and the code. The controller converts normally with lean = 0. This is
+the procedure that benches/usertrim.py runs (its sequencer, run_usertrim in
+benches/cosim/blk_seq.sv):
+
+1. Set trim_in = 16 (no correction), fnand = 1, fnor = 0: every decision comes from the NAND3
+   path. Choose a code step c near V_SW (the bench takes c = 139, about 0.52 VDDA). Convert
+   twice at the expected input for c, so that valid is high.
+2. Find the input at which the code steps from c - 1 to c, by bisection over whole
+   conversions: set vin, convert, move the window down when the code reaches c and up when it
+   does not. The bench takes 8 conversions over +-2 LSB, one input step of VDDA / 16384
+   (73 uV at 1.2 V) at the end. Call that input x.
+3. Set fnand = 0, fnor = 1: every decision comes from the NOR3 path. Set vin to x plus half a
+   nominal trim step (the bench adds 4 steps of VDDA / 16384, 0.29 mV). Then, bit 4 first and
+   bit 0 last, set the bit on top of the bits kept so far, convert once, and keep the bit when
+   the code still reaches c. After five conversions the kept bits are the trim code: the NOR3
+   path's code step then lies within about half a trim step of the NAND3 path's.
+4. To check, with that trim held, find the NOR3 path's c - 1 to c step as in step 2 (the bench
+   takes 6 conversions over +-0.5 LSB); its distance from x is the residue left at V_SW.
+5. Set fnor = 0 and keep trim_in at the code found, over the whole supply and temperature
+   range.
+
+The procedure takes 2 + 8 + 5 + 6 = 21 conversions, 10.5 us at 2 MS/s. The input source must
+step by well under the trim step: 0.73 mV a code on the extracted core at tt (char, commit
+0f05ef9, mean of 28 samples, 0.61 to 0.87 mV).
+
+Against char's own search (force pins and the core's decision, bisection): `make usertrim` at
+commit ac88335 found codes 16 and 14 where char found 15 and 17 (tt, samples 1 and 2; residue
+by codes -0.29 and 0 mV), 14 against 16 (ss, nominal sample) and 16 against 15 (ff, nominal
+sample), all at 1.2 V, 27 C, extracted layout; tt sample 3 stopped ('timestep too small' in
+the converter deck). These are listed misses (Known limits: usertrim_c1).
+
+## Known limits
+
+From signoff/pending as it stands at commit 031f512, in words, each with its figure and run.
+Rows of the specification that are not met:
+
+- NOR3 offset at 0.1 V (offset_sigma_nor_bot): sigma 5.89 / 5.52 / 7.69 mV at tt / slow / fast
+  against 3 mV (CI 1f6794b, extracted layout, 30 samples a corner). At 0.1 V the NOR3 input
+  pair is out of headroom and its cross-coupled devices decide. The latch alone predicts 3.04 /
+  2.39 / 4.31 mV (schematic, `make contrib`); the gap to the extracted core is not traced.
+  Three design attempts (doc/failures.md 32) did not meet it.
+- Trimmed path difference (offset_diff_trimmed): 1.75 mV at slow, sample 16, against 1.5 mV;
+  1.01 / 1.25 mV worst at tt / fast (CI 1f6794b, extracted layout). The sample sits on the
+  trim's rounding boundary at 1.2 V, 27 C (code 17 or 18 by the integration method alone; 18
+  would leave about 1.2 mV), and its difference drifts about 1.45 mV from 1.2 V, 27 C to 1.08
+  V, -40 C.
+- The model rows (model_agreement, model_dnl, model_missing_codes, model_sndr), the logic rows
+  (logic_bench, logic_reset) and the flow rows (flow_route, flow_setup_slow, flow_hold_slow,
+  flow_setup_fast, flow_hold_fast) stand in signoff/pending as not built. The model, the
+  controller's benches and the flow script have landed since (commits a334272, 031f512,
+  082d5b5); their figures: TBD (CI run).
+
+Found while drafting, not yet in signoff/pending:
+
+- The decision deck at tt on the core of commit dc44c91 (the V_LO gate's Schmitt trigger)
+  stopped twice at the same point, 'timestep too small' with trouble at node clk at 4.84 us,
+  during the first level about V_SW, after V_SW (616.8 mV) and the six fixed levels (D2,
+  extracted layout). The same deck ran through on the earlier core (6.77 ns,
+  doc/decision_time.png). decision_time in snorad's configuration runs the same deck.
+
+Plan budgets and parts (printed, gate nothing):
+
+- Trim step (trim_step): 0.73 mV a code on the extracted core at tt (char, commit 0f05ef9,
+  mean of 28 samples) against the plan's 0.5 to 0.6 mV; from 1.2 V, 27 C to 1.08 V, -40 C the
+  step moves -13.4 / -7.5 / -8.5 % on the ss process and +7.8 / -1.0 / -1.0 % to 1.32 V, 85 C
+  on ff (`make trim-detail`, three samples, extracted layout); +12.7 % at tt and -40 C (`make
+  crossings`, ac88335). Each step figure carries several per cent of noise from single
+  decisions.
+- Trim forward bias (trim_forward_bias): a NOR3 input source rises up to 139 mV above its well
+  at fast, code 0, V_SW (latch bench, schematic) against the plan's 0.1 V.
+- Latch budgets (latch_budgets): the design sigma of 1.8 mV a path is missed at NAND3 VDD -
+  0.1 V (2.10 / 1.91 / 2.47 mV at tt / slow / fast) and NOR3 0.1 V (3.04 / 2.39 / 4.31 mV)
+  (`make contrib`, schematic latches); the decision takes 9.58 ns at slow (extracted layout,
+  CI 1f6794b) against the plan's 8 ns (row 10 ns).
+- DC bench trim (dc9_trim): dc_function converts at trim code 16, not at a trim searched at
+  1.2 V, 27 C as its row states; the search by codes runs in `make usertrim`.
+- Forced conversions at slow (forced_slow): on the ss process at 1.2 V, 27 C, fnand at 0.420 V
+  (V_LO + 20 mV) gave code 81 against 91 free (`make forced`, ac88335); at tt and ff within one
+  code. Cause not traced; the V_LO gate has changed since (dc44c91).
+- User's trim by codes (usertrim_c1): codes 1 to 3 away from char's search (Trim above).
+- CI cost (ci_cpu): 176.4 CPU-minutes for the whole make test at 1f6794b, within the 200
+  ceiling, above the aim of 120.
+- Parts not yet built or run: the real-number model's own line (real_number_model), the logic
+  bench and flow (logic_bench_flow), the planted faults w5 drawn at 8 units (fault_dac_weight)
+  and w9 added as 1 (fault_w9_as_1), the long runs `make mc200` and `make sndr-full`
+  (mc200_sndr_full), the four-input analog mux (amux4; the controller already takes chan), and
+  this datasheet (datasheet).
+
+## Curves
+
+Drawn by `python3 doc/plots.py` (`make plots`) from run folders; each title names its run and
+what was simulated. The ones in this draft come from work-tree runs, not CI; `make plots`
+after a CI run redraws them from CI's folders.
+
+- doc/model_density.png: the model's code density and DNL from a triangle over 0.1 V to VDDA
+  - 0.1 V (23998 valid conversions), model re-run on the parameters of D1's tt sample 1 (block
+  runs on the extracted core, the DAC schematic): max |DNL| 0.063 LSB, no missing code.
+- doc/model_spectrum.png: the model's output spectrum, 24.8 kHz at -2 dBFS, 2500 samples (31
+  cycles), dBFS against the ideal code scale, the 250 kHz band edge marked; model re-run on the
+  parameters of a work-tree sndr run at tt before commit dc44c91 (block runs on the extracted
+  core, the DAC schematic). Its legend's 46.02 dB is that run's, not a row figure.
+- doc/offset_hist.png: each path's offset before trim at its three points, one value a sample,
+  with the sigma that signoff prints: D1, three samples at tt only (extracted layout; the DAC
+  schematic). A CI run gives 30 samples at each corner.
+- doc/decision_time.png: decision time at 2 mV past the trip against common mode, V_SW
+  marked: a work-tree run of `signoff sim signoff/cmp_core.toml core_decision --corner tt`
+  before commit dc44c91 (extracted layout): 6.77 ns worst, at VDD - 0.1 V.
+- doc/cmp_core_layout.png: the comparator core's layout (`make layout-png`, KLayout with the
+  kit's layer colours).
