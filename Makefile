@@ -104,7 +104,7 @@ $(addprefix crossing-,$(XRUNS)): crossing-%:
 # the user's trim procedure by codes against char's search (review C1; not in CI): three
 # seeds at tt, the nominal samples of ss and ff, all at the search conditions 1.2 V, 27 C
 SEARCH_AT := --at vdd=1.2 --at vddd=1.2 --at temp=27
-.PHONY: usertrim forced skew trim-detail vlo sndr-full mc200 ramp-phases
+.PHONY: usertrim forced skew trim-detail vlo sndr-full mc200 ramp-phases f1
 usertrim: rtl layout
 	signoff sim signoff/snorad.toml usertrim --corner tt --samples 3
 	signoff sim signoff/snorad.toml usertrim --corner slow --samples 0 $(SEARCH_AT)
@@ -152,3 +152,11 @@ mc200: rtl layout
 # in CI)
 ramp-phases: rtl layout
 	signoff sim signoff/snorad.toml ramp_phases --corner tt
+
+# review F1: each path on the wrong side of V_SW and sel stepped every cycle (not in CI; about
+# 13 CPU-minutes)
+f1: layout
+	signoff sim signoff/cmp_core.toml f1_nand_low --corner slow
+	signoff sim signoff/cmp_core.toml f1_nand_low --corner tt
+	signoff sim signoff/cmp_core.toml f1_sel_step --corner slow
+	signoff sim signoff/cmp_core.toml f1_sel_step --corner tt

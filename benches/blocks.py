@@ -34,6 +34,11 @@ C_NOM_FF = 256 * 29.74        # the array's drawn total (ip/cdac.spice): scales 
 PATTERN_NS = 25.0
 TRI_CONVERSIONS = 24000       # a triangle's conversions: about 100 hits a code
 RESET_NS = 30.0
+# the range detector's late window (review F1): sel is a cycle late when vdac stepped and now lies
+# within this of V_SW; the larger of the falling and rising windows of `make f1` (f1_sel_step on
+# the extracted core of commit dc44c91: falling / rising 113.3 / 77.2 mV at slow, 39.6 / 25.5 mV
+# at tt); fast was not run, and its detector is faster than tt's, so tt's window stands in
+DET_LATE_MV = {"tt": 39.6, "slow": 113.3, "fast": 39.6}
 # V_LO on the schematic (cmp_core's V_LO gate alone, DC sweep of vdac up, this commit's gate):
 # the model uses it only with fnand = 1
 VLO_V = {"tt": 0.316, "slow": 0.382, "fast": 0.251}
@@ -121,7 +126,7 @@ def dac_run(e, name="dac", core=True):
 
 
 def params(e, r, nl, char_res, code, tdec_ns=(10.0, 10.0), noise=(0.0, 0.0), seed=1,
-           det_late_mv=0.0):
+           det_late_mv=None):
     """The model's parameter dict from the DAC run and char's results (res as char_run
     returns them: name -> (trip, top, edge)); noise is each path's rms comparator noise in mV,
     (NAND3, NOR3), as noise_run returns it."""
@@ -143,7 +148,8 @@ def params(e, r, nl, char_res, code, tdec_ns=(10.0, 10.0), noise=(0.0, 0.0), see
         "nl": [x for pair in nl for x in pair],
         "vsw_v": char_res["level_sw"][1],
         "vlo_v": VLO_V.get(e["corner"], VLO_V["tt"]),
-        "det_late_mv": det_late_mv,
+        "det_late_mv": (DET_LATE_MV.get(e["corner"], DET_LATE_MV["tt"])
+                        if det_late_mv is None else det_late_mv),
         "os_nand": [x for n in ("nand_sw", "nand_mid", "nand_top") for x in os_pair(n)],
         "os_nor": [x for n in ("nor_bot", "nor_mid", "nor_sw") for x in os_pair(n)],
         "trim_step_mv": step,
@@ -156,53 +162,92 @@ def params(e, r, nl, char_res, code, tdec_ns=(10.0, 10.0), noise=(0.0, 0.0), see
     }
 
 
+def _device(cell, name):
+    """The size part (w= l= ng= as= ad= ps= pd=) of one device of ip/<cell>.spice, so that the
+    noise run uses the latch's own input pair and tail."""
+    with open(os.path.join(sb.ROOT, "ip", cell + ".spice")) as f:
+        for line in f:
+            tok = line.split("$")[0].split()
+            if tok and tok[0] == name:
+                return " ".join(t for t in tok[1:] if "=" in t)
+    raise sb.BenchError(f"ip/{cell}.spice has no device {name}")
+
+
 def noise_deck(e, cm):
-    """.noise of the core at the evaluation's balance point: clk low (both latches
-    evaluating), vin and vdk equal at cm through their 5 kOhm, the nominal devices (the
-    operating point is then the symmetric, metastable one from which a decision starts);
-    output the difference of each latch's integrating nodes (mp, mn), input the vin source."""
-    lines = ["Vdda vdda 0 {vdd}", f"Vsrc vsrc 0 dc {cm:.6f} ac 1",
-             "XRs vsrc vin 0 rppd w=1u l=18.5u", f"Vdac top 0 {cm:.6f}",
-             "XRk top vdk 0 rppd w=1u l=18.5u", "Vclk clk 0 0", "Vfn fnand 0 0", "Vfr fnor 0 0",
-             "Vt4 tr4 0 {vdd}"] + [f"Vt{b} tr{b} 0 0" for b in range(4)]
-    lines.append("XC vin vdk top clk tr4 tr3 tr2 tr1 tr0 fnand fnor dout sel dnand dnor vdda 0 "
-                 "cmp_core")
-    ctl = [".control", "set num_threads=1", "op"]
-    for p in ("n", "r"):
-        ctl += [f"let bal_{p} = abs(v(xc.x{p}_mp) - v(xc.x{p}_mn))",
-                f'echo "noise balance {p} $&bal_{p}"']
-    for p in ("n", "r"):
-        ctl += [f"noise v(xc.x{p}_mp, xc.x{p}_mn) vsrc dec 10 1e6 1e9",
+    """.noise of each latch's input pair in the evaluation's first instant: its tail on, its
+    drains (the integrating nodes mp, mn) at the rail they are reset to, gates at cm; the
+    pair's own devices and tail (ip/cmp_nand3.spice, ip/cmp_nor3.spice, schematic sizes; the
+    NOR3 pair's wells at VDDA, the trim's code-16 taps lie near it). The drains sit on 100 Ohm
+    noiseless loads to their reset rail, so they stay there; output the load difference, input
+    the vin-side gate. The cross devices, which act only once the drains have moved, are left
+    out: this is the integration's noise, the part the latch's gain does not divide."""
+    n = {k: _device("cmp_nand3", k) for k in ("XM1a", "XM1b", "XM2a", "XM2b", "XM0")}
+    p = {k: _device("cmp_nor3", k) for k in ("XM1a", "XM1b", "XM2a", "XM2b", "XT")}
+    lines = ["Vdda vdda 0 {vdd}", f"Vin vp 0 dc {cm:.6f} ac 1", f"Vcm vm 0 dc {cm:.6f}",
+             # NAND3: NMOS pair on a shared tail (clkb high), drains reset to VDDA
+             f"XNM1a nmp vp ntail 0 sg13_lv_nmos {n['XM1a']}",
+             f"XNM1b nmp vp ntail 0 sg13_lv_nmos {n['XM1b']}",
+             f"XNM2a nmn vm ntail 0 sg13_lv_nmos {n['XM2a']}",
+             f"XNM2b nmn vm ntail 0 sg13_lv_nmos {n['XM2b']}",
+             f"XNM0 ntail vdda 0 0 sg13_lv_nmos {n['XM0']}",
+             "RNp nmp vdda 100 noisy=0", "RNn nmn vdda 100 noisy=0",
+             # NOR3: PMOS pair on its tail (clk low), drains reset to VSSA
+             f"XRT rt 0 vdda vdda sg13_lv_pmos {p['XT']}",
+             f"XRM1a rmp vp rt vdda sg13_lv_pmos {p['XM1a']}",
+             f"XRM1b rmp vp rt vdda sg13_lv_pmos {p['XM1b']}",
+             f"XRM2a rmn vm rt vdda sg13_lv_pmos {p['XM2a']}",
+             f"XRM2b rmn vm rt vdda sg13_lv_pmos {p['XM2b']}",
+             "RRp rmp 0 100 noisy=0", "RRn rmn 0 100 noisy=0"]
+    ctl = [".control", "set num_threads=1", "op",
+           'echo "noise current n $&@n.xnm0.nsg13_lv_nmos[ids] r $&@n.xrt.nsg13_lv_pmos[ids]"']
+    for q, (a, b) in (("n", ("nmp", "nmn")), ("r", ("rmp", "rmn"))):
+        ctl += [f"noise v({a}, {b}) vin dec 10 1e6 1e9",
                 # the white part: the mean density from 10 to 100 MHz (V/sqrt(Hz)); the
                 # sweep starts at 1 MHz with 10 points a decade, so points 10 to 20
                 "setplot noise1", "let fr = frequency", "let nzw = mean(inoise_spectrum[10,20])",
                 "let fa = fr[10]", "let fb = fr[20]", 'echo "noise band $&fa $&fb"',
-                f'echo "noise density {p} $&nzw"', "destroy all"]
+                f'echo "noise density {q} $&nzw"', "destroy all"]
     return "\n".join(lines + ctl + [".endc"])
 
 
-def noise_run(e, cm, tdec_ns, name="noise"):
-    """Each path's comparator noise (mV rms, NAND3 then NOR3), an estimate: the input-referred
-    white density at the balance point (noise_deck) over the noise bandwidth of an integration
-    as long as the path's decision time, 1 / (2 t_dec). ngspice's devices are silent in a
-    transient, so a clocked latch's noise can only be estimated so; the balance point's
-    input stage sits in triode (its drains near the tail), so the estimate is high against a
-    decision that starts from drains reset to the far rail."""
+MIM_FF_UM2 = 1.5      # cap_cmim's area capacitance (the kit's figure)
+HANDOVER_V = 0.4      # how far the integrating drains move before the cross devices conduct
+                      # and regeneration takes over: about a threshold voltage
+
+
+def _mim_ff(cell, name):
+    """A MIM capacitor's area capacitance (fF) from its w and l in ip/<cell>.spice."""
+    size = dict(t.split("=") for t in _device(cell, name).split())
+    um = [float(size[k].rstrip("u")) for k in ("w", "l")]
+    return MIM_FF_UM2 * um[0] * um[1]
+
+
+def noise_run(e, cm, name="noise"):
+    """Each path's comparator noise (mV rms, NAND3 then NOR3) at common mode cm, an estimate:
+    the input pair's input-referred white density in the evaluation's first instant
+    (noise_deck) over the noise bandwidth 1 / (2 T) of its integration, T the time in which
+    half the tail current (the op's) moves the integration capacitor (the path's MIM, its area
+    capacitance only: the shorter T, the more noise) by HANDOVER_V. ngspice's devices are
+    silent in a transient, so a clocked latch's noise can only be estimated so; the cross
+    devices' noise after the handover, divided by the integration's gain, is left out. (The
+    latch's balance point with clk low, tried first, put the NOR3 pair in triode at slow and
+    gave 17 mV: doc/failures.md 50.)"""
     out = sb.run(e, name, sb.deck(e, name, noise_deck(e, cm)))
     band = re.findall(r"^noise band (\S+) (\S+)\s*$", out, re.M)
     if len(band) != 2 or any(abs(float(a) - 1e7) > 1 or abs(float(b) - 1e8) > 1
                              for a, b in band):
         raise sb.BenchError(f"{name}: the white band is not 10 to 100 MHz: {band}")
-    bal = dict(re.findall(r"^noise balance (\w) (\S+)\s*$", out, re.M))
+    cur = re.search(r"^noise current n (\S+) r (\S+)\s*$", out, re.M)
+    if not cur or not all(abs(float(x)) > 1e-7 for x in cur.groups()):
+        raise sb.BenchError(f"{name}: a tail carries no current: {cur.groups() if cur else None}")
     dens = dict(re.findall(r"^noise density (\w) (\S+)\s*$", out, re.M))
-    if set(bal) != {"n", "r"} or set(dens) != {"n", "r"}:
-        raise sb.BenchError(f"{name}: the balance points or densities were not printed")
-    for p, b in bal.items():
-        if float(b) > 1e-3:
-            raise sb.BenchError(f"{name}: latch {p} is not at its balance point ({b} V apart)")
+    if set(dens) != {"n", "r"}:
+        raise sb.BenchError(f"{name}: the densities were not printed")
+    cint = (_mim_ff("cmp_nand3", "XCx1"), _mim_ff("cmp_nor3", "XCi1"))
     res = []
-    for p, t in zip(("n", "r"), tdec_ns):
-        res.append(float(dens[p]) * (1.0 / (2 * t * 1e-9)) ** 0.5 * 1e3)
+    for q, itail, c in zip(("n", "r"), cur.groups(), cint):
+        t_int = c * 1e-15 * HANDOVER_V / (abs(float(itail)) / 2)
+        res.append(float(dens[q]) * (1.0 / (2 * t_int)) ** 0.5 * 1e3)
     return tuple(res)
 
 

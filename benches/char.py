@@ -167,7 +167,7 @@ class Program:
         self.emit(f'echo "char bisect {name} $&x_{name} $&vt_{name} $&edge_{name}"')
 
     def delay(self, name, xref, over=2e-3):
-        """The decision time on dout (the path the force pins select) 2 mV past the trip
+        """The decision time on dout (the path the force pins select) `over` (2 mV) past the trip
         xref: one probe `over` below it (decides 0), one above (decides 1); the time from the
         second probe's falling clock edge to dout's last crossing of VDD / 2 in its low half
         (the model's tdec). Prints 'char delay <name> <ns> <first> <second>'."""
@@ -402,7 +402,12 @@ def program(vsup, search, full, held_trim=16, ttlevel=None, detail=False):
         P.bisect("nor_mid", "vvin", "dnor", "lt_nor_mid + x_nor_sw - vt_nor_sw", 0.010, 4)
         P.level_at("nor_bot", f"{bot:.6f}", 0.003)
         P.bisect("nor_bot", "vvin", "dnor", "lt_nor_bot + x_nor_sw - vt_nor_sw", 0.032, 5)
-        P.delay("nor", "x_nor_bot")
+        # the NOR3 path's decision time at the switch-over, its slowest point, last (so that
+        # every trip above runs as it did without it): back to V_SW's level, the NOR3 forced
+        # and at code 16, 3 mV past its trip there (known to 0.375 or 0.75 mV; at 0.1 V it is
+        # known only to 2 mV, too coarse for a probe 2 mV below it)
+        P.level("swd", "s_sw")
+        P.delay("nor", "lt_swd + x_nor_sw - vt_nor_sw", over=3e-3)
     P.emit('echo "char done"')
     return P
 

@@ -33,7 +33,7 @@ def main():
     res, _, trim = char.measure(e, quiet=True)
     tdec = blocks.delays(res)
     r, nl, _ = blocks.dac_run(e, core=True)
-    noise = blocks.noise_run(e, res["level_sw"][1], tdec)
+    noise = blocks.noise_run(e, res["level_sw"][1])
     print(f"noise_nand_mv = {noise[0]:.4g}")
     print(f"noise_nor_mv = {noise[1]:.4g}")
     prm = blocks.params(e, r, nl, res, trim, tdec_ns=tdec, noise=noise, seed=blocks.seed(e))

@@ -11,10 +11,15 @@ SystemVerilog controller runs ten decisions a conversion, leaning the redundancy
 input's motion, and adds the decided weights into the code. A 24 MHz clock gives twelve
 cycles a conversion: a reset, ten decisions and an output.
 
-This is the second stage: shared-tail latches whose input pairs steer the decision, a
-back-gate offset trim ratiometric to VDDA, and the comparator core drawn (layout/cmp_core.py),
-extracted and simulated by every bench. The real-number model, the logic bench, the flow and
-the datasheet come next (signoff/pending lists what is not met or not built).
+This is the third stage. The second stage gave shared-tail latches whose input pairs steer the
+decision, a back-gate offset trim ratiometric to VDDA, and the comparator core drawn
+(layout/cmp_core.py), extracted and simulated by every bench. The third stage mends the
+review's findings F1 to F5 (doc/design_review.rst: the comparators held in reset through cycle
+0, a full-rail V_LO gate, the trim rounded by each sample's own step) and adds the real-number
+model (model/) with its parameters from block runs in the same bench, the controller's
+self-checking bench and reset test, its OpenROAD flow (flow/), the code-density and SNDR
+measurements (measure/) and the datasheet (doc/datasheet.md). signoff/pending lists what is
+not met or not built.
 
 ## Block diagram
 
@@ -28,13 +33,17 @@ the datasheet come next (signoff/pending lists what is not met or not built).
                     +->| cmp_nor3  |------+   | if sel)|    trim<4:0> passes through
                     |  +-trim<4:0>-+          +---^----+
           vdk ------+  (a port of cmp_core)       | sel
-           |           V_LO gate: NAND3 latch held in reset below ~0.4 V; fnand gated by it
+           |           V_LO gate (Schmitt trigger): NAND3 latch held in reset below V_LO
+           |           (0.31 / 0.38 / 0.25 V at tt / slow / fast); fnand gated by it
           XRk 5k (snorad_afe, matched to vin's source)
            |                                      |
    vdac ---+----------------> range_det ----------+ (falling-edge flop;
      ^                         fnand / fnor force sel (test pins))
      | top   cdac: 110 64 32 16 16 8 4 2 2 1 (+1 dummy) units of cap_cmim
      +-- rst_top to VSSA      bottoms <- dac_drv (non-inverting, on VDDA) <- bot<9:0>
+
+ the core's clock = clk OR hold (a kit OR2 in snorad_afe): hold, from the controller, keeps both
+ latches in reset through cycle 0 while the top plate is reset (review F2)
 ```
 
 Both latches are StrongARM-order latches: one clocked tail shared by the two input stacks,
@@ -45,14 +54,38 @@ resistor ladder on VDDA (offset binary, 16 = no correction).
 
 Files: ip/ (one block a file: cmp_nand3, cmp_nor3, range_det, mux_tg, cdac, dac_drv; the
 parents cmp_core and snorad_afe), layout/cmp_core.py (the drawn core, from the schematic
-netlists), rtl/snorad_ctrl.sv (the controller), sizing/size.py (input pairs, unit capacitor,
-drivers from the budgets and kit tables), benches/ (char, core_decision, kick, dc9, ramp,
-power, outrange, memory, contrib, usertrim, forced, step3, demo; the converter wiring in
-benches/common and the d_cosim Verilog in benches/cosim), crossings/ (`make crossings`),
-measure/fit.py, tests/ (the project's own tests; tests/faults/ the planted faults), signoff/
-(the two configurations, the locked limits and the pending list), doc/ (design_review.rst: the
-review findings, their tests and results; failures.md: design failures, cause and fix;
-offset_contributions.md and crossings.md: generated records; cmp_core_layout.png).
+netlists), rtl/snorad_ctrl.sv (the controller), model/ (the real-number model
+snorad_afe_model.sv, its bench top tb_model.sv and model.py that runs it; the controller's
+self-checking bench logic_tb.sv and reset test reset_tb.sv), flow/ (the controller through the
+kit's stock OpenROAD flow), sizing/size.py (input pairs, unit capacitor, drivers from the
+budgets and kit tables), benches/ (char, core_decision, kick, dc9, ramp, power, sndr, logic,
+outrange, memory, contrib, usertrim, forced, skew, vlo, ramp_phases, f1, step3, demo;
+blocks.py: the model's block runs and parameters; the converter wiring in benches/common and
+the d_cosim Verilog in benches/cosim), crossings/ (`make crossings`), measure/ (fit, density,
+sndr), tests/ (the project's own tests; tests/faults/ the planted faults, tests/cases/ the
+inputs the project writes), signoff/ (the two configurations, the locked limits and the pending
+list), doc/ (datasheet.md; design_review.rst: the review findings, their tests and results;
+failures.md: design failures, cause and fix; offset_contributions.md and crossings.md:
+generated records; plots.py and the curves it draws; cmp_core_layout.png).
+
+## The model and its parameters
+
+model/snorad_afe_model.sv stands in for snorad_afe and is driven by the same
+rtl/snorad_ctrl.sv; it reads its parameters from a file (model/model.py writes it) and reads
+like its equations: vdac from each capacitor's share of the top-plate load and a nonlinearity
+table, the range detector's V_SW with a one-cycle latency near it, each path's offset against
+common mode (linear between three points), the NOR3 trim, each path's decision time and a
+gaussian comparator noise a decision. Every parameter comes from block runs in the bench that
+uses the model, at its corner and mismatch sample, on the netlist signoff hands it (the core
+extracted, the DAC and its drivers as schematics; benches/blocks.py): char's sessions on the
+core give the offsets, V_SW, the trim searched at 1.2 V, 27 C and held, and the decision times;
+a run of the DAC through its drivers gives each capacitor's share with its mismatch (with the
+core's comparators on the top plate in dc9, sndr and ramp_phases, where the gain counts); a
+.noise run at the latches' balance point gives the noise, an estimate (ngspice's devices are
+silent in a transient). V_LO (used by the model only with fnand = 1) and the detector's late
+window are design figures named in benches/blocks.py. Nothing is carried from one bench to
+another. The model is built once by Verilator (`make model`, part of `make rtl`); the logic
+bench and the reset test run the same sources in Icarus.
 
 ## Results (second stage)
 
@@ -236,10 +269,15 @@ stand-in) from sg13g2_buf_1 buffers; plain-ngspice decks of the DAC part's run:
   fitted on the nine levels (as the DC bench fits it), and vin * 256 / VDD beside it. The codes
   run about 4.5 % above vin * 256 / VDD by design: the top plate's load p scales every trial
   (ip/cdac.spice); the fitted line takes it out.
-- `make test`: what CI runs: the project's own tests (pytest: the fit, the sizing check, the
-  controller in Icarus, the contribution and crossings arithmetic), the out-of-range bench at
-  tt, then `signoff run` whole on signoff/cmp_core.toml (DRC, LVS, extraction, the core's
-  decision time, its two faults) and signoff/snorad.toml.
+- `make test`: what CI runs: the project's own tests (pytest: the fit, the code-density and
+  SNDR measurements, the model against known answers in both simulators, the flow's report
+  parsing, the plots' parsing, the sizing check, the controller in Icarus, the contribution and
+  crossings arithmetic), the out-of-range bench at tt, then `signoff run` whole on
+  signoff/cmp_core.toml (DRC, LVS, extraction, the core's decision time, its two faults) and
+  signoff/snorad.toml (every row of the specification, the logic bench and the flow, two
+  faults).
+- `make model`: the real-number model's Verilator build (build/model/tb_model; `make rtl`
+  makes it).
 - `make layout`: the core's GDS (build/gds/cmp_core.gds, never committed); `make layout-png`
   redraws doc/cmp_core_layout.png from it (layout/png.py).
 - Outside CI: `make contrib` (each latch device's share of the offset variance, tt and slow,
@@ -251,10 +289,17 @@ stand-in) from sg13g2_buf_1 buffers; plain-ngspice decks of the DAC part's run:
   at slow and fast, review D2 and E3), `signoff sim signoff/snorad.toml memory --corner tt`
   (the latches' memory), `signoff sim signoff/cmp_core.toml kick --corner tt` (the evaluate
   edge's kick). These left CI to keep it within its CPU budget (doc/failures.md 42).
+- Outside CI, this stage: `make vlo` (the V_LO gate's threshold and free conversions next to
+  it, review F4), `make f1` (each path on the wrong side of V_SW and the detector's sel with
+  vdac stepped every cycle, review F1), `make ramp-phases` (the lean policy's worst case over
+  100 start phases on the model, review R5), `make sndr-full` (the model's SNDR on 12500
+  samples at every corner), `make mc200` (200 samples of char and the model at every corner),
+  `make plots` (the datasheet's curves from the run folders `make test` leaves).
 
 The project needs the tool `signoff` (on this machine's PATH) for its sign-off; it judges
 every row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off; this stage ends `SIGNOFF OPEN`, with what is open in signoff/pending.
-Also used: ngspice 45 with d_cosim (Icarus), Icarus Verilog, KLayout's Python module and gdstk
-(the layout), Magic and Netgen (through signoff), Python 3 with pytest and numpy, and the IHP
-SG13G2 kit under $PDK_ROOT.
+Also used: ngspice 45 with d_cosim (Icarus), Icarus Verilog, Verilator (the model's build),
+the kit's stock OpenROAD flow under $FLOW_HOME with Yosys and OpenROAD (flow/), KLayout's
+Python module and gdstk (the layout), Magic and Netgen (through signoff), Python 3 with pytest,
+numpy and matplotlib, and the IHP SG13G2 kit under $PDK_ROOT.

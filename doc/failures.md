@@ -479,3 +479,48 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
     reltol 1e-4 at 1.09 times. Fix: core_decision with rshunt 1 TOhm; the converter decks
     (benches/snorad_bench.py) at gear reltol 1e-4, the tolerance signoff/snorad.toml already
     names, where they ran at 1e-3. Every converter figure of this stage is at 1e-4.
+50. **The first comparator-noise estimate put the NOR3 at 17 mV rms at slow** (sndr at slow,
+    clean-clone run of commit 20f62d5: model SNDR 35.0 dB). The estimate took .noise at the
+    latches' balance point with clk low (the symmetric operating point of the nominal core, from
+    which a decision starts): there the input pairs sit in triode with their drains near the
+    tail, and at slow the NOR3 pair carries almost no current, so its input-referred density was
+    that of a device nearly off. Fix (benches/blocks.py, noise_run): .noise of each latch's own
+    input pair and tail (the schematic sizes of ip/cmp_nand3.spice and ip/cmp_nor3.spice) in
+    the evaluation's first instant, drains held at the rail they are reset to, over the noise
+    bandwidth 1 / (2 T) of the integration, T the time half the tail current takes to move the
+    path's MIM by 0.4 V. It gives 0.17 / 0.13 / 0.20 mV (NAND3) and 0.39 / 0.25 / 0.50 mV (NOR3)
+    at tt / slow / fast with the common mode at 0.52 VDD. Still an estimate: the cross
+    devices' noise after the hand-over is left out.
+51. **The range detector's sel is a cycle late far outside the plan's 10 mV at slow** (review
+    F1; `make f1`, benches f1_sel_step and f1_nand_low on the extracted core of commit
+    dc44c91). With vdac stepped every cycle, sel was a cycle late after falling steps that
+    end down to 113 mV below V_SW and rising steps that end up to 77 mV above it at slow (39.6
+    and 25.5 mV at tt); within those windows the wrong path decides: the NAND3 path forced at
+    V_SW - 113 mV takes about 13.1 ns at slow (14.05 ns at -130 mV; it meets 10 ns down to
+    about -40 mV), the NOR3 path at V_SW + 77 mV about 15.5 ns (it meets 10 ns up to about
+    +29 mV); at tt both paths stay under 7.4 ns in their windows. Both still decide within the
+    half period (20.8 ns), so the codes are right, but the decision row's 10 ns is not met
+    there. Cause (saved waveforms): on a large step the detector's first stage moves quickly,
+    then det falls through its 0.15 / 10 um starver at about 75 mV/ns, and the starved master
+    inverter of the flop flips only once its input is below about 0.45 V and needs about 4 ns
+    more, so the master settles back to the old value. Tried on the extracted netlist with
+    device lengths edited (plain ngspice, slow): a 2.5 um starver halves the falling window (55
+    mV), with the rising side's pull-up at 0.3 um both windows fall to 55 / 62 mV, but the
+    parked detector then draws 3.8 uW against its 3 uW budget, and the wrong path still takes
+    about 10.9 / 13.4 ns at the window's edge. Not mended in this stage: the proposal next is to
+    take sel from the controller's trial code (a fixed code near 0.51 x 256 (1 + p), registered
+    at the rising edge: no analog latency, and the detector's power saved), a change of the
+    plan, cmp_core's ports, the force pins and the RTL. The model carries the late windows
+    (benches/blocks.py, DET_LATE_MV: the falling windows, the larger; fast not run, tt's
+    stands in).
+52. **Forced conversions from V_LO + 20 mV: the NAND3 path does not decide there** (review D3 and
+    F4; `make forced` at commit 232c3a6, extracted core, 1.2 V and 27 C). At tt fnand at 0.332 V
+    (V_LO + 20 mV) gave code 49 against 72 free; from 0.418 V up every forced code was within
+    one code. Cause (traced): fnand forces the NAND3 path wherever vdac is above V_LO, and V_LO
+    (0.31 V at tt, 0.37 V on ss at 1.2 V, 27 C, the gate's first stage set by three 0.15 / 1
+    um NMOS against three series PMOS) lies below the level where the NAND3's NMOS inputs
+    decide: the old V_LO gate had the same threshold (0.311 V at tt on the schematic; the
+    plan's "about 0.4 V" was not what was drawn), so forced_slow's 81 against 91 at 0.42 V on
+    ss was the same mechanism. Not mended in this stage: the mend is a V_LO at the NAND3's
+    floor (the first stage's NMOS weakened) and still below V_SW less the detector's late
+    window (51), a new drawing of the core.
