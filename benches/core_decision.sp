@@ -47,20 +47,20 @@ Vfnor fnor 0 0
 XC vin vdk top clk t4 t3 t2 t1 t0 fnand fnor dout sel dnand dnor vdda 0 cmp_core
 XBd doutb dout vdda 0 sg13g2_buf_1
 
-* trapezoidal at reltol 1e-4: at 1e-3 and 3e-4 the rule rang point to point on clk and the
-* clock buffer's inner node while a latch regenerated and stopped with 'timestep too small'
-* (so too with xmu 0.45 or gmin 1e-15, and gear at 3e-4); gear at 1e-3, and trap with xmu
-* 0.3, damped the regeneration so that probes at slow and fast did not decide in the half
-* period; gear at 1e-4 ran through but cost a quarter more than trap at 1e-4. A stopped
-* transient ends the run (exit 3) rather than start it again from zero: the guard after each
-* resume (the stop is set from tk as printed to six digits, so the last step may lie up to
+* gear at reltol 1e-4, rshunt 1 TOhm (doc/failures.md 49). The trapezoidal rule at 1e-4 rang
+* point to point on clk and the clock buffer's inner node while a latch regenerated and
+* stopped with 'timestep too small' on the core redrawn with the V_LO gate's Schmitt trigger:
+* at tt at the first level about V_SW (node clk), and with rshunt in snorad's configuration at
+* 1.84 us (node xbclk.net1), where the same deck with cmp_core's netlist ran through: the rule's
+* stops follow the netlist's order, not the circuit. Gear damps that ringing; at 1e-4 it cost a
+* quarter more than trap. (At 1e-3 and 3e-4 trap stopped as well, so too with xmu 0.45 or gmin
+* 1e-15; gear at 1e-3, and trap with xmu 0.3, damped the regeneration so that probes at slow and
+* fast did not decide in the half period.) rshunt gives every node a path at DC (1 pA at 1 V;
+* it moves the floating top plate by under 0.1 uV over a level's probes), as char has it. A
+* stopped transient ends the run (exit 3) rather than start it again from zero: the guard after
+* each resume (the stop is set from tk as printed to six digits, so the last step may lie up to
 * 5 ps short of tk; 50 ps is the margin).
-* rshunt: 1 TOhm from every node to ground (1 pA at 1 V; it moves the floating top plate by
-* under 0.1 uV over a level's probes), as char has it (doc/failures.md 45): on the core redrawn
-* with the V_LO gate's Schmitt trigger the trapezoidal rule rang at clk and stopped at tt, at the
-* first level about V_SW; with rshunt the same deck ran through (6.64 ns; gear at 1e-4 also ran
-* through, at a quarter more CPU: doc/failures.md 49)
-.option reltol=1e-4 method=trap rshunt=1e12
+.option reltol=1e-4 method=gear rshunt=1e12
 * the program's length bounds the transient: 2 + 12 + 1 + 11 x (2 + 7 + 7 + 7 + 3) = 301 cycles at most
 .tran 0.5n 12600n uic
 

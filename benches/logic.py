@@ -13,6 +13,7 @@ when a source fails to compile, a run fails or stops, or a line is missing or ga
 """
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -83,6 +84,10 @@ def main():
     print(f"checks = {checks}")
     print(f"failures = {failures}")
     print(f"x_outputs = {x_outputs}")
+    # the simulators' CPU time (Icarus: compile and runs), summed a bench by .ci/run
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(os.path.join(workdir, "cpu_seconds.txt"), "a") as f:
+        f.write(f"logic {ru.ru_utime + ru.ru_stime:.2f}\n")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,8 @@ SNORAD review table
 Each finding of the plan's reviews, as the review cases named them: R1 to R13 (first review),
 C1 and C2 (second review's cases), D1 to D6 (revision 2), E1 to E5 (the stage-2 and stage-3
 work orders). For each: the failing case, its severity, the fix in the design or the reason for
-none, the test or run that covers it, and its result as issue 6 leaves it. Severity: critical
+none, the test or run that covers it, and its result as the third stage leaves it (F1 to F5:
+the review of the landed second stage). Severity: critical
 (the converter does not convert), major (a row of the specification fails), minor (a budget,
 a cost or a later part). Results name their run and whether they come from the schematic or
 the extracted core; "not yet run" names the part that runs it. The CI run meant is the run of
@@ -49,7 +50,7 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - major
      - valid low for two codes; each ramp its own run; the first ten valid codes
      - ramp bench; tests/test_ctrl.py; the 100-phase model sweep
-     - ramp 1.07 LSB (CI run, tt, extracted core); the 100-phase sweep needs the model (issue 7), not yet run
+     - ramp: see the README's results (CI run, tt, extracted core); the 100-phase sweep on the model (`make ramp-phases` at tt, commit 031f512, parameters from block runs on the extracted core, the detector's latency not yet in the model): worst 1.74 LSB (falling; rising 1.36 LSB) against the line of the model's own DC levels, 40 of 200 runs past the policy's 1.4 LSB (the model's offsets bow the transfer by about 1 LSB), none past the row's 2.5 LSB; logic bench (ramps at the peak slope, both leans, within 1.4 / 2.4 LSB plus the model's own 0.35 LSB)
    * - R6
      - the held trim drifts with V and T (width or current trim acts through ID/gm)
      - major
@@ -127,7 +128,7 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - major
      - fnand gated by the V_LO gate in cmp_core (doc/failures.md 28)
      - benches/forced.py (make forced)
-     - forced conversions (make forced, extracted core, commit ac88335, the same codes as at 9b1789b): tt within one code of the free codes; ss at 1.2 V, 27 C: fnand at V_LO + 20 mV gave 81 against 91, a listed miss, cause not traced (pending forced_slow)
+     - forced conversions from each process's own V_LO + 20 mV (make forced, commit 232c3a6, extracted core): tt fnand at 0.332 V gave 49 against 72, within one code from 0.418 V up; ss within one code from 0.385 V; a listed miss (pending forced_vlo), traced: V_LO lies below the NAND3's floor (doc/failures.md 52); before (commit ac88335, levels from 0.42 V): ss fnand at 0.42 V 81 against 91, the same mechanism
    * - D4
      - amux4's on-resistance breaks XRk's match
      - major
@@ -168,11 +169,42 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - stage-3 parts wait for the drawn core
      - minor
      - the model's fit reads whatever netlist signoff gives
-     - issue 7
-     - not yet run (issue 7)
+     - dc9 (model_agreement), char (model_dnl, model_missing_codes), sndr (model_sndr): block runs on the netlist signoff gives
+     - built: the model's parameters come from block runs in the same bench on the extracted core (benches/blocks.py); figures in the README's results (CI run)
    * - E5
      - amux4's replica would sit inside the drawn core
      - major
      - XRk in snorad_afe, vdk a port of cmp_core
      - LVS of cmp_core with the vdk port
      - LVS match (signoff/cmp_core.toml, CI run)
+   * - F1
+     - slow, a trial steps from above V_SW to a few mV below: the detector's sel is a cycle late, the NAND3 path decides below V_SW where no bench times it
+     - major
+     - not mended in this stage (doc/failures.md 51): the detector's mends tried (a shorter starver, a stronger pull-up) narrow the windows to 55 / 62 mV but cost 0.8 uW over the detector's budget and leave the wrong path at 10.9 / 13.4 ns; the proposal is sel from the controller's trial code. The model carries the late windows (benches/blocks.py)
+     - `make f1`: f1_nand_low (each path forced on the wrong side of V_SW) and f1_sel_step (vdac stepped every cycle, both directions) on the extracted core, slow and tt
+     - sel late after falling steps to V_SW - 113 mV and rising steps to V_SW + 77 mV at slow (39.6 / 25.5 mV at tt); in those windows the NAND3 path takes up to about 13.1 ns and the NOR3 path about 15.5 ns at slow against the row's 10 ns (tt: under 7.4 ns), both within the half period; listed (signoff/pending review_f1)
+   * - F2
+     - every conversion's cycle 0: the NOR3 evaluates and kicks the top plate while its reset switch opens
+     - major
+     - the controller's hold (high through cycle 0) ORed into the comparators' clock in snorad_afe (doc/failures.md 47)
+     - make skew (dc9's levels with the controller's clock at -2 and +2 ns, slow and fast)
+     - make skew after the fix (extracted core, commit 232c3a6, converter decks at gear 1e-3 for slow): no code moved at slow (0 of 18); fast: see the README's results (the converter decks at 1e-4, doc/failures.md 49); before the fix 8 of 18 at fast, each by one code (commit ac88335)
+   * - F3
+     - contrib and the latch benches run the schematics without the extracted wiring
+     - major
+     - the next issue's (the contribution table of the extracted core)
+     - make contrib on the extracted core
+     - not yet run
+   * - F4
+     - vin near V_LO: the SAR parks vdac at V_LO, where the starved V_LO gate sits mid-rail
+     - major
+     - a Schmitt trigger and two minimum inverters after the gate's first stage (doc/failures.md 48)
+     - make vlo (free conversions from V_LO - 3 to V_LO + 3 mV at tt, slow and fast, VDDA's current); make forced at each process's own V_LO + 20 mV
+     - make vlo (extracted core, commit dc44c91): monotonic codes within 0.44 / 0.56 / 0.40 LSB of their line at tt / slow / fast, hysteresis 7.5 / 3.7 / 17.0 mV, gate crowbar 3.5 / 16.4 uA at slow / fast; make forced (commit 232c3a6): at tt fnand at V_LO + 20 mV (0.332 V) gave 49 against 72 (the NAND3 does not decide that low: doc/failures.md 52, listed forced_vlo), within one code from 0.418 V up; ss at 1.2 V, 27 C within one code from V_LO + 20 mV (0.385 V)
+   * - F5
+     - every char sample: the trim rounds with a typed 0.55 mV step
+     - major
+     - after the SAR, the NOR3 trips of its code and of the neighbour across the NAND3 trip are bisected and the nearer kept (benches/char.py, sar_trim); char prints the residue and the sample's own step
+     - char at tt, 30 samples: residue at most half the sample's own step
+     - see the README's results (CI run): listed misses where the two trips' own step is read short by the trips' numerical noise (doc/failures.md 46)
+

@@ -16,6 +16,7 @@ missing or garbled; a figure it could not read is not printed.
 import json
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -184,6 +185,12 @@ def main():
     except ReportError as e:
         sys.stderr.write(f"flow: {e}\n")
         return 1
+    if base:
+        # the flow's CPU time (Yosys, OpenROAD and the rest of make's children), summed a
+        # bench by .ci/run
+        ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(os.path.join(base, "cpu_seconds.txt"), "a") as f:
+            f.write(f"flow {ru.ru_utime + ru.ru_stime:.2f}\n")
     return report(work)
 
 

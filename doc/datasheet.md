@@ -1,21 +1,19 @@
-# SNORAD datasheet (first draft)
+# SNORAD datasheet
 
 8-bit, 2 MS/s successive-approximation digitizer with rail-to-rail input and no
 sample-and-hold, for IHP SG13G2 sg13_lv devices at 1.2 V.
 
-Draft status: the figures below come from named runs only. `TBD (CI run)` marks a figure that
-the next clean-clone CI run gives; no value in this draft is estimated.
-Every figure says whether it comes from the model (the real-number model, model/), the
-schematic, or the extracted layout (the comparator core cmp_core, drawn by layout/cmp_core.py
-and extracted capacitance only; the DAC and its drivers stay schematics in every converter
-bench). Runs named here:
+Every figure names the run that made it and whether it comes from the model (the real-number
+model, model/), the schematic, or the extracted layout (the comparator core cmp_core, drawn by
+layout/cmp_core.py and extracted, capacitance only; the DAC and its drivers stay schematics in
+every converter bench). Runs named here:
 
 | run | what |
 |---|---|
-| CI 1f6794b | `.ci/run` on a clean clone at commit 1f6794b (second stage; the README's CI section). The core and snorad_afe have changed since: the controller's hold ORed into the comparators' clock (commit 2e11ef6) and the V_LO gate's Schmitt trigger (commit dc44c91) |
-| kick ac88335 | `signoff sim signoff/cmp_core.toml kick --corner tt` at commit ac88335 |
-| D1 | `signoff sim signoff/snorad.toml char --corner tt --samples 3` on the work tree at commit dc44c91 (this draft; 3 samples, not the rows' 30) |
-| D2 | `signoff sim signoff/cmp_core.toml core_decision --corner tt`, twice, on the work tree at commit dc44c91 (this draft): both stopped, see Known limits |
+| CI 20f62d5 | `.ci/run` on a clean clone with an empty HOME at commit 20f62d5 (third stage: the core redrawn with the V_LO gate's Schmitt trigger, the controller's hold). Its char runs printed every offset for all 90 samples; 16 samples then stopped at a delay probe of the model (fixed at commit 9875eb8, after the offsets in the same program, so the offsets of later runs repeat), and the decision deck stopped at tt in snorad's configuration (the deck runs under gear since: doc/failures.md 49) |
+| P 9875eb8 | `signoff sim signoff/snorad.toml dc9 sndr --corner tt,slow,fast` on the work tree at commit 9875eb8 |
+| CI final | the README's CI section: the clean-clone run of the commit that closes this stage |
+| kick ac88335 | `signoff sim signoff/cmp_core.toml kick --corner tt` at commit ac88335 (the core before F2 and F4) |
 
 ## What it is
 
@@ -111,47 +109,45 @@ above. Limits are the specification's.
 
 | row | figure | limit | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|---|
-| offset_sigma_nand_sw | NAND3 path offset sigma before trim, at V_SW | <= 3 mV | 1.08 mV | 1.30 mV | 1.33 mV | extracted layout | CI 1f6794b (30 samples a corner) |
-| offset_sigma_nand_mid | NAND3 path, midway up its range | <= 3 mV | 1.68 mV | 1.50 mV | 1.87 mV | extracted layout | CI 1f6794b |
-| offset_sigma_nand_top | NAND3 path, at VDD - 0.1 V | <= 3 mV | 2.44 mV | 2.48 mV | 2.56 mV | extracted layout | CI 1f6794b |
-| offset_sigma_nor_bot | NOR3 path, at 0.1 V | <= 3 mV | **5.89 mV** | **5.52 mV** | **7.69 mV** | extracted layout | CI 1f6794b: missed (Known limits) |
-| offset_sigma_nor_mid | NOR3 path, midway | <= 3 mV | 1.76 mV | 1.55 mV | 2.68 mV | extracted layout | CI 1f6794b |
-| offset_sigma_nor_sw | NOR3 path, at V_SW | <= 3 mV | 1.58 mV | 1.40 mV | 1.98 mV | extracted layout | CI 1f6794b |
-| offset_diff_trimmed | \|NAND3 - NOR3 offset\| at V_SW, trim searched at 1.2 V, 27 C and held, worst sample | <= 1.5 mV | 1.01 mV | **1.75 mV** (sample 16) | 1.25 mV | extracted layout | CI 1f6794b: missed at slow (Known limits) |
-| decision_time | clock edge to dout, 2 mV past the trip, mux included, worst over CM 0.1 V to VDD - 0.1 V | <= 10 ns | 6.79 ns | 9.58 ns | 5.79 ns | extracted layout | CI 1f6794b; on the core of dc44c91 the tt run stopped (D2, Known limits) |
-| ramp_tracking | ramps at the peak slope of 24.8 kHz at -2 dBFS, ten conversions each: worst \|code - input at the last decision\| after the DC fit | <= 2.5 LSB (tt) | 1.07 LSB | (tt only) | (tt only) | extracted layout | CI 1f6794b |
-| dc_function | nine DC levels: worst \|code - fitted line\| | <= 1.5 LSB | 0.62 LSB | 0.87 LSB | 0.43 LSB | extracted layout | CI 1f6794b (at trim 16, Known limits: dc9_trim) |
-| power | analog supply power converting at 2 MS/s, 1.2 V, 27 C | <= 80 uW (tt) | 46.2 uW | (tt only) | (tt only) | extracted layout | CI 1f6794b |
-| model_agreement | \|model code - transistor code\| on the nine DC levels | <= 1 LSB | TBD (CI run) | TBD (CI run) | TBD (CI run) | model against extracted layout | |
-| model_dnl | code-density DNL from a triangle, after trim, worst sample | <= 0.7 LSB | TBD (CI run); D1: 0.121 LSB worst of 3 samples | TBD (CI run) | TBD (CI run) | model | D1 (3 samples) |
-| model_missing_codes | codes of the range that never occur | 0 | TBD (CI run); D1: 0 in 3 samples | TBD (CI run) | TBD (CI run) | model | D1 (3 samples) |
-| model_sndr | SNDR in 250 kHz, 24.8 kHz at -2 dBFS, 2 MS/s | >= 46 dB | TBD (CI run) | TBD (CI run) | TBD (CI run) | model | |
-| logic_bench | failed checks of the controller's self-checking bench around the model | 0 | TBD (CI run) | | | RTL in Icarus (no corner) | |
-| logic_reset | controller output bits unknown after reset, Icarus | 0 | TBD (CI run) | | | RTL in Icarus (no corner) | |
-| flow_route | routing violations, the kit's stock OpenROAD flow | 0 | TBD (CI run) | | | routed controller | |
-| flow_setup_slow | worst setup slack, slow Liberty corner, 5 % derate, 24 MHz | >= 0 ns | TBD (CI run) | | | routed controller | |
-| flow_hold_slow | worst hold slack, slow, 5 % derate | >= 0 ns | TBD (CI run) | | | routed controller | |
-| flow_setup_fast | worst setup slack, fast, 5 % derate, 24 MHz | >= 0 ns | TBD (CI run) | | | routed controller | |
-| flow_hold_fast | worst hold slack, fast, 5 % derate | >= 0 ns | TBD (CI run) | | | routed controller | |
+| offset_sigma_nand_sw | NAND3 path offset sigma before trim, at V_SW | <= 3 mV | 1.10 mV | 1.33 mV | 1.59 mV | extracted layout | CI 20f62d5 (30 samples a corner) |
+| offset_sigma_nand_mid | NAND3 path, midway up its range | <= 3 mV | 1.44 mV | 1.55 mV | 1.75 mV | extracted layout | CI 20f62d5 |
+| offset_sigma_nand_top | NAND3 path, at VDD - 0.1 V | <= 3 mV | 2.16 mV | 2.20 mV | 2.45 mV | extracted layout | CI 20f62d5 |
+| offset_sigma_nor_bot | NOR3 path, at 0.1 V | <= 3 mV | **7.14 mV** | **7.06 mV** | **8.98 mV** | extracted layout | CI 20f62d5: missed (Known limits) |
+| offset_sigma_nor_mid | NOR3 path, midway | <= 3 mV | 2.05 mV | 1.59 mV | 2.75 mV | extracted layout | CI 20f62d5 |
+| offset_sigma_nor_sw | NOR3 path, at V_SW | <= 3 mV | 1.68 mV | 1.55 mV | 2.04 mV | extracted layout | CI 20f62d5 |
+| offset_diff_trimmed | \|NAND3 - NOR3 offset\| at V_SW, trim searched at 1.2 V, 27 C and held, worst sample | <= 1.5 mV | 0.48 mV | **1.75 mV** (sample 11) | 0.75 mV | extracted layout | CI 20f62d5: missed at slow (Known limits) |
+| decision_time | clock edge to dout, 2 mV past the trip, mux included, worst over CM 0.1 V to VDD - 0.1 V | <= 10 ns | see CI final | 9.16 ns | 5.68 ns | extracted layout | CI 20f62d5 (tt stopped there; CI final) |
+| ramp_tracking | ramps at the peak slope of 24.8 kHz at -2 dBFS, ten conversions each: worst \|code - input at the last decision\| after the DC fit | <= 2.5 LSB (tt) | 1.07 LSB | (tt only) | (tt only) | extracted layout | CI 20f62d5 |
+| dc_function | nine DC levels, trim searched at 1.2 V, 27 C: worst \|code - fitted line\| | <= 1.5 LSB | 0.64 LSB | 0.87 LSB | 0.62 LSB | extracted layout | CI 20f62d5 |
+| power | analog supply power converting at 2 MS/s, 1.2 V, 27 C | <= 80 uW (tt) | 48.0 uW | (tt only) | (tt only) | extracted layout | CI 20f62d5 (detector parked at V_SW 2.9 uW) |
+| model_agreement | \|model code - transistor code\| on the nine DC levels | <= 1 LSB | 1 LSB | 1 LSB | 1 LSB | model against extracted layout | CI 20f62d5; P 9875eb8 |
+| model_dnl | code-density DNL from a triangle, after trim, worst sample | <= 0.7 LSB | 0.18 LSB | 0.40 LSB | 0.13 LSB | model | CI 20f62d5 (19 / 30 / 25 samples; every sample in CI final) |
+| model_missing_codes | codes of the range that never occur | 0 | 0 | 0 | 0 | model | CI 20f62d5 (as above) |
+| model_sndr | SNDR in 250 kHz, 24.8 kHz at -2 dBFS, 2 MS/s | >= 46 dB | **45.86 dB** | **45.98 dB** | 48.75 dB | model | P 9875eb8: missed (Known limits) |
+| logic_bench | failed checks of the controller's self-checking bench around the model (33 checks) | 0 | 0 | | | RTL in Icarus (no corner) | CI 20f62d5 |
+| logic_reset | controller output bits unknown after reset, Icarus | 0 | 0 | | | RTL in Icarus (no corner) | CI 20f62d5 |
+| flow_route | routing violations, the kit's stock OpenROAD flow | 0 | 0 | | | routed controller | CI 20f62d5 |
+| flow_setup_slow | worst setup slack, slow Liberty corner, 5 % derate, 24 MHz | >= 0 ns | 3.96 ns | | | routed controller | CI 20f62d5 |
+| flow_hold_slow | worst hold slack, slow, 5 % derate | >= 0 ns | 0.43 ns | | | routed controller | CI 20f62d5 |
+| flow_setup_fast | worst setup slack, fast, 5 % derate, 24 MHz | >= 0 ns | 4.58 ns | | | routed controller | CI 20f62d5 |
+| flow_hold_fast | worst hold slack, fast, 5 % derate | >= 0 ns | 0.18 ns | | | routed controller | CI 20f62d5 |
 
-Stretch rows (printed, gate nothing), on the CI 1f6794b figures above: offset sigma <= 2 mV
-a point is met at every corner at NAND3 V_SW and midway and NOR3 V_SW, at tt and slow only at
-NOR3 midway (2.68 mV at fast), and at no corner at NAND3 VDD - 0.1 V and NOR3 0.1 V; model SNDR
->= 50 dB: TBD (CI run).
+Stretch rows (printed, gate nothing), on the figures above: offset sigma <= 2 mV a point is met
+at every corner at NAND3 V_SW and midway, at tt and slow at NOR3 V_SW (2.04 mV at fast), at
+slow only at NOR3 midway, and at no corner at NAND3 VDD - 0.1 V and NOR3 0.1 V; model SNDR >=
+50 dB at no corner.
 
-The comparator core alone (signoff/cmp_core.toml, extracted layout): core_decision_time 6.77 /
-9.58 / 5.78 ns at tt / slow / fast (<= 10 ns), DRC clean, LVS match, 212 devices, 91.5 x 256.5
-um, 1118 fF of extracted wiring (CI 1f6794b). The layout of commit dc44c91 has 218 devices
-(`python3 layout/cmp_core.py` on this draft's work tree prints it); its DRC, LVS and decision
-time: TBD (CI run).
+Other figures of the same runs: V_SW (mean of 30 samples) 627.7 / 534.9 / 732.0 mV at tt / slow
+/ fast; each path's decision time at V_SW in char (2 mV past the trip, the model's tdec) up to
+6.18 / 9.60 / 5.00 ns for the NAND3 path (CI 20f62d5); the model's comparator noise, an
+estimate from .noise of each input pair at the evaluation's first instant over its integration
+(doc/failures.md 50): 0.17 / 0.13 / 0.21 mV rms NAND3, 0.38 / 0.27 / 0.48 mV NOR3 (P 9875eb8);
+the code at VDD - 0.1 V 241 / 238 / 243 (R4: <= 250 at fast).
 
-D1's other figures at tt (3 samples; sigmas of 3 samples are no row's figure): trim codes 14 /
-17 / 10, trimmed path difference 0.323 / 0.040 / 0.476 mV, V_SW 634.1 / 628.4 / 628.3 mV
-(extracted layout); model DNL 0.063 / 0.053 / 0.121 LSB, no missing code (model). The model's
-sources have changed since D1 and are still changing in the work tree: re-run on D1's
-parameter files, one later state gave the same DNL for samples 1 and 2 and 0.112 LSB for sample
-3 (doc/model_density.png was drawn then, from sample 1); the state at the end of this draft no
-longer reads D1's parameter files (unknown name 'noise_mv').
+The comparator core alone (signoff/cmp_core.toml, extracted layout): core_decision_time 6.64 /
+9.17 / 5.69 ns at tt / slow / fast under the trapezoidal rule (`signoff sim
+signoff/cmp_core.toml core_decision`, commit 232c3a6); DRC clean, LVS match, 218 devices, 91.5
+x 256.5 um (CI 20f62d5); the gear deck's figures in CI final.
 
 ## Error budget (against model_sndr)
 
@@ -164,12 +160,16 @@ the signal is 88.5 / sqrt(2) = 62.6 LSB rms.
 
 | term | budget (LSB rms, in band) | where it comes from | SNDR with this term alone | share of the error power | measured |
 |---|---|---|---|---|---|
-| quantisation | 0.14 | 1 / sqrt(12) = 0.289 LSB rms over 0 to 1 MHz, white, of which sqrt(250 / 1000) falls in the band: 0.144 | 20 log10(62.6 / 0.14) = 53.0 dB | 28.6 % | TBD |
-| input motion | 0.10 | the input moving during the conversion (no sample-and-hold), left after the redundant steps | 55.9 dB | 14.6 % | TBD |
-| INL and DNL | 0.15 | the DAC's capacitor mismatch, its top-plate load's nonlinearity, the paths' offset against common mode | 52.4 dB | 32.8 % | TBD |
-| noise | 0.10 | comparator noise (an estimate from .noise; ngspice's devices are silent in a transient) | 55.9 dB | 14.6 % | TBD |
-| hand-over | 0.08 | the trimmed offset difference between the paths at V_SW, and a detector late near V_SW | 57.9 dB | 9.3 % | TBD |
-| total | sqrt(0.14^2 + 0.10^2 + 0.15^2 + 0.10^2 + 0.08^2) = 0.262 | | 20 log10(62.6 / 0.262) = 47.6 dB | 100 % | TBD (CI run: model_sndr) |
+| quantisation | 0.14 | 1 / sqrt(12) = 0.289 LSB rms over 0 to 1 MHz, white, of which sqrt(250 / 1000) falls in the band: 0.144 | 20 log10(62.6 / 0.14) = 53.0 dB | 28.6 % | 0.144 (arithmetic) |
+| input motion | 0.10 | the input moving during the conversion (no sample-and-hold), left after the redundant steps | 55.9 dB | 14.6 % | not run apart |
+| INL and DNL | 0.15 | the DAC's capacitor mismatch, its top-plate load's nonlinearity, the paths' offset against common mode | 52.4 dB | 32.8 % | 0.26 from the harmonics alone (thd -47.7 dB at tt, P 9875eb8, model): the NOR3 path's offset against common mode (doc/failures.md 54) |
+| noise | 0.10 | comparator noise (an estimate from .noise; ngspice's devices are silent in a transient) | 55.9 dB | 14.6 % | about 0.04 in band (0.17 / 0.38 mV rms a decision NAND3 / NOR3 at tt, P 9875eb8, white over 1 MHz) |
+| hand-over | 0.08 | the trimmed offset difference between the paths at V_SW, and a detector late near V_SW | 57.9 dB | 9.3 % | not run apart |
+| total | sqrt(0.14^2 + 0.10^2 + 0.15^2 + 0.10^2 + 0.08^2) = 0.262 | | 20 log10(62.6 / 0.262) = 47.6 dB | 100 % | 0.32 (model_sndr 45.86 dB at tt, P 9875eb8) |
+
+The measured column: the model's SNDR and THD of P 9875eb8; the terms that the model does not
+give apart (motion, hand-over) are not yet run one by one (signoff/pending, datasheet). The
+INL term alone is past its budget and sets the miss.
 
 Against the row's 46 dB the budget leaves 1.6 dB: the total may grow to 62.6 / 10^(46/20) =
 0.314 LSB rms. The stretch row's 50 dB would need 0.198 LSB rms, less than the budget's total.
@@ -235,60 +235,38 @@ the converter deck). These are listed misses (Known limits: usertrim_c1).
 
 ## Known limits
 
-From signoff/pending as it stands at commit 031f512, in words, each with its figure and run.
-Rows of the specification that are not met:
+From signoff/pending as this stage leaves it, in words, each with its figure and run (the
+pending list holds the full text). Rows of the specification that are not met:
 
-- NOR3 offset at 0.1 V (offset_sigma_nor_bot): sigma 5.89 / 5.52 / 7.69 mV at tt / slow / fast
-  against 3 mV (CI 1f6794b, extracted layout, 30 samples a corner). At 0.1 V the NOR3 input
-  pair is out of headroom and its cross-coupled devices decide. The latch alone predicts 3.04 /
-  2.39 / 4.31 mV (schematic, `make contrib`); the gap to the extracted core is not traced.
-  Three design attempts (doc/failures.md 32) did not meet it.
-- Trimmed path difference (offset_diff_trimmed): 1.75 mV at slow, sample 16, against 1.5 mV;
-  1.01 / 1.25 mV worst at tt / fast (CI 1f6794b, extracted layout). The sample sits on the
-  trim's rounding boundary at 1.2 V, 27 C (code 17 or 18 by the integration method alone; 18
-  would leave about 1.2 mV), and its difference drifts about 1.45 mV from 1.2 V, 27 C to 1.08
-  V, -40 C.
-- The model rows (model_agreement, model_dnl, model_missing_codes, model_sndr), the logic rows
-  (logic_bench, logic_reset) and the flow rows (flow_route, flow_setup_slow, flow_hold_slow,
-  flow_setup_fast, flow_hold_fast) stand in signoff/pending as not built. The model, the
-  controller's benches and the flow script have landed since (commits a334272, 031f512,
-  082d5b5); their figures: TBD (CI run).
+- NOR3 offset at 0.1 V (offset_sigma_nor_bot): sigma 7.14 / 7.06 / 8.98 mV at tt / slow / fast
+  against 3 mV (CI 20f62d5, extracted layout, 30 samples a corner). At 0.1 V the NOR3 input pair
+  is out of headroom and its cross-coupled devices decide. Three design attempts
+  (doc/failures.md 32) did not meet it.
+- Trimmed path difference (offset_diff_trimmed): 1.75 mV at slow, sample 11, against 1.5 mV;
+  0.48 / 0.75 mV worst at tt / fast (CI 20f62d5, extracted layout): the sample drifts from 1.2 V,
+  27 C to 1.08 V, -40 C.
+- Model SNDR (model_sndr): 45.86 / 45.98 / 48.75 dB at tt / slow / fast against 46 (P 9875eb8,
+  model): distortion from the NOR3 path's offset against common mode (doc/failures.md 54). The
+  planted fault on the DAC's fifth weight aims at this row and cannot be judged while it misses
+  (pending snorad:faults:dac_w5_8u); with it the model's SNDR fell to 34.7 dB at tt.
 
-Found while drafting, not yet in signoff/pending:
+Parts and plan budgets (printed, gate nothing):
 
-- The decision deck at tt on the core of commit dc44c91 (the V_LO gate's Schmitt trigger)
-  stopped twice at the same point, 'timestep too small' with trouble at node clk at 4.84 us,
-  during the first level about V_SW, after V_SW (616.8 mV) and the six fixed levels (D2,
-  extracted layout). The same deck ran through on the earlier core (6.77 ns,
-  doc/decision_time.png). decision_time in snorad's configuration runs the same deck.
-
-Plan budgets and parts (printed, gate nothing):
-
-- Trim step (trim_step): 0.73 mV a code on the extracted core at tt (char, commit 0f05ef9,
-  mean of 28 samples) against the plan's 0.5 to 0.6 mV; from 1.2 V, 27 C to 1.08 V, -40 C the
-  step moves -13.4 / -7.5 / -8.5 % on the ss process and +7.8 / -1.0 / -1.0 % to 1.32 V, 85 C
-  on ff (`make trim-detail`, three samples, extracted layout); +12.7 % at tt and -40 C (`make
-  crossings`, ac88335). Each step figure carries several per cent of noise from single
-  decisions.
-- Trim forward bias (trim_forward_bias): a NOR3 input source rises up to 139 mV above its well
-  at fast, code 0, V_SW (latch bench, schematic) against the plan's 0.1 V.
-- Latch budgets (latch_budgets): the design sigma of 1.8 mV a path is missed at NAND3 VDD -
-  0.1 V (2.10 / 1.91 / 2.47 mV at tt / slow / fast) and NOR3 0.1 V (3.04 / 2.39 / 4.31 mV)
-  (`make contrib`, schematic latches); the decision takes 9.58 ns at slow (extracted layout,
-  CI 1f6794b) against the plan's 8 ns (row 10 ns).
-- DC bench trim (dc9_trim): dc_function converts at trim code 16, not at a trim searched at
-  1.2 V, 27 C as its row states; the search by codes runs in `make usertrim`.
-- Forced conversions at slow (forced_slow): on the ss process at 1.2 V, 27 C, fnand at 0.420 V
-  (V_LO + 20 mV) gave code 81 against 91 free (`make forced`, ac88335); at tt and ff within one
-  code. Cause not traced; the V_LO gate has changed since (dc44c91).
-- User's trim by codes (usertrim_c1): codes 1 to 3 away from char's search (Trim above).
-- CI cost (ci_cpu): 176.4 CPU-minutes for the whole make test at 1f6794b, within the 200
-  ceiling, above the aim of 120.
-- Parts not yet built or run: the real-number model's own line (real_number_model), the logic
-  bench and flow (logic_bench_flow), the planted faults w5 drawn at 8 units (fault_dac_weight)
-  and w9 added as 1 (fault_w9_as_1), the long runs `make mc200` and `make sndr-full`
-  (mc200_sndr_full), the four-input analog mux (amux4; the controller already takes chan), and
-  this datasheet (datasheet).
+- Range detector latency (review_f1): sel a cycle late after falling steps to V_SW - 113 mV and
+  rising steps to V_SW + 77 mV at slow (39.6 / 25.5 mV at tt); the path that then decides takes
+  up to about 13.1 ns (NAND3) or 15.5 ns (NOR3) at slow, within the half period but past the
+  decision row's 10 ns (`make f1`, extracted layout). The model carries the windows.
+- Forced conversions (forced_vlo): fnand forces the NAND3 path above V_LO (0.31 V at tt), where
+  the NAND3 path does not decide: at tt a forced conversion at 0.332 V gave 49 against 72; from
+  0.418 V up within one code (`make forced`, extracted layout). A user's trim search through
+  fnand works near V_SW, where it is used.
+- Trim search residue (trim_residue_f5), trim step (trim_step), trim forward bias
+  (trim_forward_bias), latch budgets (latch_budgets), the user's trim by codes (usertrim_c1):
+  signoff/pending.
+- CI cost (ci_cpu): 206.4 CPU-minutes for the whole test on the README's CI machine, whose
+  ceiling is 68.6.
+- Not yet run or built: `make mc200`, the error budget's measured terms one by one, the
+  four-input analog mux (amux4; the controller already takes chan).
 
 ## Curves
 

@@ -524,3 +524,47 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
     ss was the same mechanism. Not mended in this stage: the mend is a V_LO at the NAND3's
     floor (the first stage's NMOS weakened) and still below V_SW less the detector's late
     window (51), a new drawing of the core.
+53. **char's own step, from two trips one code apart, is mostly numerical noise** (review F5;
+    clean-clone run of .ci/run at commit 20f62d5, char, 30 samples a corner). The search now
+    bisects the NOR3 trips of the SAR's code and of its neighbour across the NAND3 trip (5
+    probes over +-2.5 mV, 0.16 mV) and keeps the nearer: the trimmed difference's worst sample
+    fell to 0.48 / 0.75 mV at tt / fast (1.01 / 1.25 before), and 1.75 mV at slow (sample 11,
+    a drift from 1.2 V, 27 C, not the rounding: its residue at the search conditions is within
+    its half step). But the two trips' difference, the sample's own step, reads 0.31 to 1.41 mV
+    at tt (mean 0.90) and -0.47 to 1.72 mV at fast against about 0.73 mV: each trip carries the
+    0.3 mV of numerical noise of doc/failures.md 46, so the residue criterion "at most half the
+    sample's own step" misses on 4 of 30 tt samples where the step reads short (pending
+    trim_residue_f5). A vote of three decisions or gear for the search sessions are the next
+    things to cost.
+54. **The model's SNDR misses 46 dB at tt and slow, by distortion** (`signoff sim
+    signoff/snorad.toml dc9 sndr --corner tt,slow,fast` at commit 9875eb8, the model on block
+    runs of the extracted core): 45.86 / 45.98 / 48.75 dB; thd -47.7 / -47.8 / -52.7 dB, the
+    second harmonic 48 dB under the signal at tt, the noise estimate (50) under 0.5 mV. Cause:
+    the NOR3 path's offset rises from 0.9 mV at V_SW to 4.6 mV midway and 11.0 mV at 0.1 V
+    (nominal tt sample; 10.5 to 10.7 mV means over 30 samples at every corner) while the NAND3
+    path's stays within 1 mV over its range, so the transfer bends at V_SW by about 10 mV
+    (2.2 LSB) over the lower half: about 1 LSB of INL (char's model: inl_lsb 0.90 / 1.00 /
+    0.53). The model agrees with the transistors within one code on the nine DC levels at every
+    corner (model_diff_lsb 1 / 1 / 1), and the transistor DC bench's residue against its line
+    is 0.64 / 0.87 / 0.62 LSB, the same bow. No design attempt yet: it is the NOR3 path at the
+    bottom of its range, where its offset sigma misses too (the next issue's; its mechanism, the
+    cross devices deciding while the inputs are out of headroom, gives the systematic part as
+    well).
+55. **CI is three times over its CPU ceiling on this machine** (clean-clone run of .ci/run at
+    commit 20f62d5: 206.4 CPU-minutes for make test; this machine's calibration, `signoff sim
+    signoff/cmp_core.toml core_decision --corner tt` alone at commit 5088ffe, 133 CPU-s against
+    the slowest machine's 388, gives a ceiling of 68.6 CPU-minutes here). Where it goes: char
+    124.2 (90 samples, 0.3 to 0.4 CPU-s a probe cycle of the extracted core, about 100 cycles
+    a corner sample in two sessions, 145 at tt in one; the model's triangle 0.3 s in
+    Verilator, 15 s in Icarus), dc9 24.8 and ramp 21.2 (the converter decks at reltol 1e-4,
+    about twice their cost at 1e-3, doc/failures.md 49; dc9 also runs char's sessions for the
+    model), the decision deck 6.6 + 7.8 (twice on the same core), sndr 4.7, power 4.2, outrange
+    4.1. Measured on char's deck (tt, slow nominal sample): 75 % of the CPU is the devices'
+    evaluation (25.5 of 30 s), 3.8 Newton iterations a time point, about 160 points a cycle,
+    most at the two clock edges; KLU in place of Sparse 1.3 and a 2 or 4 ns time-step cap
+    saved nothing (27.7 / 27.3 against 28.3 s). So the cost is the count of clock edges times
+    the core's 218 devices, and the ceiling asks for about a third of today's edges: char's
+    probe counts cannot fall by that much without coarsening the offsets past their rows'
+    resolution. Not met in this stage (pending ci_cpu); the next things to weigh are the trim
+    search and the corner's measurement in one session (one V_SW search fewer), the decision
+    deck's levels, and ramp's DC fit run.
