@@ -1,7 +1,8 @@
 """char: each comparator path's offset before trim at three points of its own common-mode
 range, the switch-over V_SW, the NOR3 trim's step and its search at 1.2 V and 27 C, and the
 held trim's residue at the corner (transistors: the netlist signoff gives, schematic or
-extracted).
+extracted); then the real-number model on this sample's block runs (benches/blocks.py): its
+code density from a triangle (dnl_lsb, missing_codes, measure/density.py).
 
 The circuit is the core alone (issue D: the array and the controller cost three times the
 core a cycle): cmp_core with XRk; the array as the drivers drive it, one cap_cmim of its
@@ -28,8 +29,9 @@ The trim search runs at 1.2 V and 27 C on the corner's process and the same mism
 (the corner's header with its temperature and supply replaced; the seed and the netlist are
 the same, so the draws are), through the force pins and the core's decision (review E1): a
 bisection on vin for the NAND3 trip at V_SW, then one forced NOR3 decision a trim bit with
-vin half a nominal step above that trip, so the code left is the one whose trip lies within
-half a step of the NAND3 trip. At tt that is this run; at another corner it is a session of
+vin at that trip, and then the NOR3 trips of the code found and of its neighbour across the
+NAND3 trip by bisection, keeping the nearer (review F5: the sample's own step, not a typed
+one). At tt that is this run; at another corner it is a session of
 its own before the corner's, whose code is then held. With --trim-detail (the bench
 char_detail, `make trim-detail`; not in CI, for its CPU budget) the trim's step (mV a code)
 comes from the NOR3 trip at code 16 and at code 8 or 24, at 1.2 V and 27 C and at the
@@ -67,7 +69,8 @@ VSW_HALF_V = 0.048         # V_SW bisection: +-48 mV about the estimate, 4 probe
                            # that much common mode): the starved detector, stepped 24 mV past V_SW,
                            # missed the next falling edge at tt (a probe of one cycle found
                            # V_SW 24 mV high on some samples: doc/failures.md 42)
-STEP_NOM_V = 0.55e-3       # the trim's nominal step at 1.2 V (scales with VDD): SAR margin
+STEP_NOM_V = 0.55e-3       # the trim's nominal step at 1.2 V (scales with VDD): the estimate
+                           # of the untrimmed NOR3 trip from the held one, and --trim-detail
 STOP_NS = 1.0              # stops 1 ns after each rising edge of the bench clock
 TRIM_SETTLE_CYCLES = 1     # cycles after a trim change before its next probe: the probe's is
                            # then the second evaluating edge after the change (the well bias

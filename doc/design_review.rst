@@ -8,8 +8,10 @@ none, the test or run that covers it, and its result as the third stage leaves i
 the review of the landed second stage). Severity: critical
 (the converter does not convert), major (a row of the specification fails), minor (a budget,
 a cost or a later part). Results name their run and whether they come from the schematic or
-the extracted core; "not yet run" names the part that runs it. The CI run meant is the run of
-.ci/run on a clean clone at commit 1f6794b (the README's CI section).
+the extracted core; "not yet run" names the part that runs it. The CI run meant, where a
+result does not name another, is the run of .ci/run on a clean clone at commit 1f6794b (the
+README's second-stage results); the rows F1 to F5 and those that say so cite the run at commit
+4d733bd (the README's CI section).
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +28,7 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - critical
      - both latches evaluate while clk is low
      - decision row (core_decision deck, 13 levels, timed from the falling edge)
-     - met: 6.77 / 9.58 / 5.78 ns at tt / slow / fast on the extracted core (core_decision_time of signoff/cmp_core.toml, CI run); decision_time 6.79 / 9.58 / 5.79 ns (CI run; the run of 936bd5d read 20.83 ns at fast, a deck fault mended in doc/failures.md 44)
+     - met: 6.77 / 9.58 / 5.78 ns at tt / slow / fast on the extracted core (core_decision_time of signoff/cmp_core.toml, CI run); decision_time 6.79 / 9.58 / 5.79 ns (CI run; the run of 936bd5d read 20.83 ns at fast, a deck fault mended in doc/failures.md 44); on the core redrawn for F4, the deck under gear: 6.49 / 9.15 / 5.62 ns and decision_time 6.47 / 9.14 / 5.63 ns (CI run of 4d733bd)
    * - R2
      - vdac about -0.57 V at trial 1, every code 255
      - critical
@@ -62,7 +64,7 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - major
      - SR latches hold each path's decision; falling-edge sel flop
      - make skew: dc9 --skew, the controller clock at -2, 0, +2 ns, slow and fast
-     - codes that move with the controller clock at -2 / +2 ns: 6 / 1 / 8 of 18 at tt / slow / fast, each by one code, none stuck (CI run of 9b1789b, dc9); since doc/failures.md 42 the skewed runs are outside CI (make skew, dc9 --skew): make skew on the extracted core, the char and dc9 of doc/failures.md 42: 1 of 18 at slow, 8 of 18 at fast (skew_code_diffs); again at commit ac88335 (the NAND3 of doc/failures.md 43): 8 of 18 at fast, each by one code; slow's -2 ns run stopped with 'timestep too small' at the bench's vin node (no figure)
+     - codes that move with the controller clock at -2 / +2 ns: 6 / 1 / 8 of 18 at tt / slow / fast, each by one code, none stuck (CI run of 9b1789b, dc9); since doc/failures.md 42 the skewed runs are outside CI (make skew, dc9 --skew): make skew on the extracted core, the char and dc9 of doc/failures.md 42: 1 of 18 at slow, 8 of 18 at fast (skew_code_diffs); again at commit ac88335 (the NAND3 of doc/failures.md 43): 8 of 18 at fast, each by one code; slow's -2 ns run stopped with 'timestep too small' at the bench's vin node (no figure); after review F2's fix (the comparators held through cycle 0): 0 of 18 at slow and at fast (make skew, extracted core, commits 232c3a6 and 9875eb8)
    * - R8
      - kickback offsets with the real source and array
      - major
@@ -188,7 +190,7 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - major
      - the controller's hold (high through cycle 0) ORed into the comparators' clock in snorad_afe (doc/failures.md 47)
      - make skew (dc9's levels with the controller's clock at -2 and +2 ns, slow and fast)
-     - make skew after the fix (extracted core, commit 232c3a6, converter decks at gear 1e-3 for slow): no code moved at slow (0 of 18); fast: see the README's results (the converter decks at 1e-4, doc/failures.md 49); before the fix 8 of 18 at fast, each by one code (commit ac88335)
+     - make skew after the fix (extracted core): no code moved at slow (0 of 18; commit 232c3a6's core, converter decks at gear 1e-3) nor at fast (0 of 18; commit 9875eb8, gear 1e-4); before the fix 8 of 18 at fast, each by one code (commit ac88335)
    * - F3
      - contrib and the latch benches run the schematics without the extracted wiring
      - major
@@ -200,11 +202,11 @@ the extracted core; "not yet run" names the part that runs it. The CI run meant 
      - major
      - a Schmitt trigger and two minimum inverters after the gate's first stage (doc/failures.md 48)
      - make vlo (free conversions from V_LO - 3 to V_LO + 3 mV at tt, slow and fast, VDDA's current); make forced at each process's own V_LO + 20 mV
-     - make vlo (extracted core, commit dc44c91): monotonic codes within 0.44 / 0.56 / 0.40 LSB of their line at tt / slow / fast, hysteresis 7.5 / 3.7 / 17.0 mV, gate crowbar 3.5 / 16.4 uA at slow / fast; make forced (commit 232c3a6): at tt fnand at V_LO + 20 mV (0.332 V) gave 49 against 72 (the NAND3 does not decide that low: doc/failures.md 52, listed forced_vlo), within one code from 0.418 V up; ss at 1.2 V, 27 C within one code from V_LO + 20 mV (0.385 V)
+     - make vlo (extracted core, commit dc44c91): monotonic codes within 0.44 / 0.56 / 0.40 LSB of their line at tt / slow / fast, hysteresis 7.5 / 3.7 / 17.0 mV, gate crowbar 3.5 / 16.4 uA at slow / fast; make forced (commit 232c3a6): at tt fnand at V_LO + 20 mV (0.332 V) gave 49 against 72 (the NAND3 does not decide that low: doc/failures.md 52, listed forced_vlo), within one code from 0.418 V up; ss at 1.2 V, 27 C within one code from V_LO + 20 mV (0.385 V); ff at 1.2 V, 27 C fnand at V_LO + 20 mV (0.278 V) 49 against 60, within one code from 0.377 V up
    * - F5
      - every char sample: the trim rounds with a typed 0.55 mV step
      - major
      - after the SAR, the NOR3 trips of its code and of the neighbour across the NAND3 trip are bisected and the nearer kept (benches/char.py, sar_trim); char prints the residue and the sample's own step
      - char at tt, 30 samples: residue at most half the sample's own step
-     - see the README's results (CI run): listed misses where the two trips' own step is read short by the trips' numerical noise (doc/failures.md 46)
+     - char at tt, 30 samples (CI run of 4d733bd, extracted core): the residue within half the sample's own step on 26 of 30 samples; samples 3, 11, 15 and 25 miss (1.5, 1.0, 2.0, 2.0 half-steps), where the own step reads 0.31 to 0.63 mV against about 0.73: the trips' numerical noise (doc/failures.md 53; listed, pending trim_residue_f5); the trimmed difference's worst sample 0.48 / 1.75 / 0.75 mV at tt / slow / fast (1.01 / 1.75 / 1.25 before)
 

@@ -87,12 +87,47 @@ window are design figures named in benches/blocks.py. Nothing is carried from on
 another. The model is built once by Verilator (`make model`, part of `make rtl`); the logic
 bench and the reset test run the same sources in Icarus.
 
-## Results (second stage)
+## Results (third stage)
 
 Figures on the core extracted from its layout (capacitance only, through signoff) with the DAC
-and its drivers as schematics, nominal sample unless named. "CI run" is the clean-clone run of
-.ci/run at commit 1f6794b (the CI section below); the other runs name their command and
-commit. Commits eaad612 and 936bd5d changed char (doc/failures.md 42) and the NAND3 latch (43),
+and its drivers as schematics, nominal sample unless named; model figures from the model on
+block runs of the same netlist. "CI run" is the clean-clone run of .ci/run at commit 4d733bd in
+the CI section below; the probe run, the clean-clone run of commit 20f62d5, set this stage's
+pending list (its char offsets repeat in the CI run sample for sample: the later change to
+char's program sits after them). doc/datasheet.md has every row with its run.
+
+| figure | tt | slow | fast | run |
+|---|---|---|---|---|
+| offset sigma NAND3 V_SW / midway / VDD - 0.1 V (rows <= 3 mV) | 1.10 / 1.44 / 2.16 mV | 1.33 / 1.55 / 2.20 mV | 1.59 / 1.75 / 2.45 mV | CI run (char, 30 samples a corner) |
+| offset sigma NOR3 0.1 V / midway / V_SW (rows <= 3 mV) | **7.14** / 2.05 / 1.68 mV | **7.06** / 1.59 / 1.55 mV | **8.98** / 2.75 / 2.04 mV | CI run: 0.1 V missed (pending) |
+| trimmed path difference at V_SW, worst of 30 (row <= 1.5 mV) | 0.48 mV | **1.75 mV** (sample 11) | 0.75 mV | CI run: missed at slow (pending) |
+| decision time, worst over CM (row <= 10 ns) | 6.47 ns | 9.14 ns | 5.63 ns | CI run (decision; the deck under gear, doc/failures.md 49; core_decision_time 6.49 / 9.15 / 5.62 ns) |
+| DC error against the fitted line, nine levels, trim searched at 1.2 V, 27 C (row <= 1.5 LSB) | 0.64 LSB | 0.87 LSB | 0.62 LSB | CI run (dc9) |
+| ramp tracking (row <= 2.5 LSB, tt) | 1.07 LSB | | | CI run (ramp) |
+| analog power converting (row <= 80 uW) | 48.0 uW | | | CI run (power; detector parked at V_SW 2.9 uW) |
+| model against transistors, nine levels (row <= 1 LSB) | 1 | 1 | 1 | CI run (dc9: the model one code below the transistors at the three lowest levels at tt) |
+| model DNL / missing codes (rows <= 0.7 LSB / 0) | 0.14 LSB / 0 | 0.31 LSB / 0 | 0.11 LSB / 0 | CI run (char, worst of 30 samples a corner; INL up to 2.0 / 3.0 / 1.7 LSB on the worst sample, the NOR3 offset at 0.1 V) |
+| model SNDR, 24.8 kHz at -2 dBFS, 250 kHz (row >= 46 dB) | **45.86 dB** | **45.98 dB** | 48.75 dB | CI run (sndr): missed at tt and slow (pending; doc/failures.md 54) |
+| logic bench / reset test (rows 0 / 0) | 0 failures of 33 checks / 0 bits | | | CI run (logic, Icarus) |
+| flow: route violations, setup / hold slack slow, fast (rows 0, >= 0 ns) | 0; 3.96 / 0.43 ns; 4.58 / 0.18 ns | | | CI run (flow) |
+| V_LO up / down (review F4) | 315.9 / 308.4 mV | 381.6 / 377.9 mV | 250.6 / 233.6 mV | `make vlo`, commit dc44c91; free codes from V_LO - 3 to V_LO + 3 mV within 0.44 / 0.56 / 0.40 LSB of their line |
+| codes moved by the controller's clock at -2 / +2 ns (review F2, R7) | | 0 of 18 | 0 of 18 | `make skew` (before F2: 8 of 18 at fast) |
+| sel a cycle late after a step to V_SW -/+ (review F1) | 39.6 / 25.5 mV | 113.3 / 77.2 mV | not run | `make f1`, commit dc44c91's core: the wrong path then takes up to 13.1 ns (NAND3) / 15.5 ns (NOR3) at slow (pending review_f1) |
+
+The model's comparator noise, an estimate from .noise (doc/failures.md 50): 0.17 / 0.13 / 0.21
+mV rms NAND3 and 0.38 / 0.27 / 0.48 mV NOR3 at tt / slow / fast. The long runs (`make
+sndr-full`, `make ramp-phases`; `make mc200` not run) are in doc/long_runs.md. What is new in
+the design, each with its failure note: the comparators held in reset through cycle 0 (review
+F2, doc/failures.md 47), the V_LO gate's Schmitt trigger (F4, 48), char's trim kept by its own
+trips (F5, 53), the converter decks at gear reltol 1e-4 and the decision deck under gear (49).
+
+## Results of the second stage (commit 1f6794b)
+
+Figures on the core extracted from its layout (capacitance only, through signoff) with the DAC
+and its drivers as schematics, nominal sample unless named, on the core drawn before the V_LO
+gate's Schmitt trigger (212 devices). "CI run" in this section is the clean-clone run of
+.ci/run at commit 1f6794b (exit 0 in 36 minutes on 8 cores, 176.4 CPU-minutes, snorad SIGNOFF
+OPEN with 9 of 22 rows met); the other runs name their command and commit. Commits eaad612 and 936bd5d changed char (doc/failures.md 42) and the NAND3 latch (43),
 and 1f6794b char's probe counts and its integration option (45); figures from earlier commits
 say so.
 
@@ -159,29 +194,28 @@ the numerical noise of doc/failures.md 46.
 
 ## CI
 
-`.ci/run` on a clean clone with an empty HOME at commit 1f6794b (8 cores, nothing else
-running): exit 0 in 36 minutes; cmp_core SIGNOFF PASS (DRC, LVS, extraction,
-core_decision_time 6.77 / 9.58 / 5.78 ns at tt / slow / fast, both faults caught); snorad
-SIGNOFF OPEN: 9 of 22 rows met (the offset rows but NOR3 at 0.1 V, decision_time 9.58 ns at
-slow, ramp_tracking 1.07 LSB, dc_function 0.87 LSB at slow, power 46.2 uW), the rest pending
-(signoff/pending): offset_sigma_nor_bot (5.89 / 5.52 / 7.69 mV), offset_diff_trimmed (1.75 mV
-at slow sample 16, a sample on the trim's rounding boundary: doc/failures.md 45) and the
-model, logic and flow rows, whose parts are not built. Every one of the 90 char samples ran; 3
-of its 150 ngspice sessions (all at slow) stopped under the trapezoidal rule and ran again
-under gear. CPU: 176.4 CPU-minutes for the whole make test (char 124.1, core_decision 13.5,
-ramp 11.3, dc9 9.9, decision 9.2, outrange 2.9, power 1.9; 172.8 in the benches): within the
-200 CPU-minute ceiling, not at the aim of 120, and char over the issue's "about 100" before
-the model's block runs join it (pending ci_cpu). The run of 624c50c took 201.6 (char 152.1);
-char's cut is doc/failures.md 45. The count moves between runs of the same simulations: 194.8
-to 201.6 for three runs of the earlier char, and core_decision's 3 runs read 10.3 and 13.5
-CPU-minutes in the last two, the same deck on the same core. On a 2-core machine 176 CPU-minutes
-are about 88 minutes of simulation if both cores stay busy (an estimate; no 2-core run was
-made). A second clean-clone run at commit 91cc335 (docs, crossings/report.py and its test
-changed since 1f6794b) gave the same verdicts and figures, exit 0 in 36 minutes, 177.4
-CPU-minutes (char 126.2, ramp 12.4, dc9 10.9, core_decision 10.7, decision 9.6, power 2.0,
-outrange 2.6). A third run at commit a380ce7 (docs and comments since 91cc335): the same verdicts,
-exit 0 in 30 minutes, 144.8 CPU-minutes (char 101.0) for the same simulations, so the count
-moves by a fifth between runs on this machine.
+`.ci/run` on a clean clone with an empty HOME at commit 4d733bd (8 cores, nothing else
+simulating): exit 0 in 46 minutes. cmp_core SIGNOFF PASS (DRC, LVS, extraction,
+core_decision_time 6.49 / 9.15 / 5.62 ns at tt / slow / fast under gear, both faults caught).
+snorad SIGNOFF OPEN: 19 of 22 rows met (every offset row but NOR3 at 0.1 V, decision_time
+9.14 ns at slow, ramp 1.07 LSB, dc_function 0.87 LSB at slow, power 48.0 uW, model_agreement
+1 / 1 / 1, model DNL 0.14 / 0.31 / 0.11 LSB and no missing code on all 90 samples, the logic
+bench and reset test, the flow's route and four slacks); pending (signoff/pending):
+offset_sigma_nor_bot (7.14 / 7.06 / 8.98 mV), offset_diff_trimmed (1.75 mV at slow sample 11),
+model_sndr (45.86 / 45.98 / 48.75 dB), and the w5 fault, which aims at model_sndr and so
+cannot be judged while it misses; the w9 fault is caught. The char offsets repeat those of the
+probe run of commit 20f62d5 sample for sample (360 of 360 compared).
+
+CPU: 205.6 CPU-minutes for the whole make test (char 122.5, dc9 22.6, ramp 20.0, decision
+10.8, core_decision 8.9, sndr 4.1, outrange 4.0, power 3.8, flow 1.6; 198.2 in the benches),
+counted on this machine, whose calibration is 133 CPU-s (`signoff sim signoff/cmp_core.toml
+core_decision --corner tt` alone at commit 5088ffe) against 388 on the slowest machine
+measured: the ceiling on this machine is 200 x 133 / 388 = 68.6 CPU-minutes, so the run is
+three times over it (pending ci_cpu, doc/failures.md 55), about 600 CPU-minutes as the slowest
+machine counts them, 300 minutes on two of its cores against CI's 120. The probe run of
+20f62d5 took 206.4 CPU-minutes and 54 minutes.
+
+## First-cut block figures
 
 The first stage's results (first-cut latches, schematic) are in the history of this file; the
 first cut's block figures, still valid for the blocks that did not change:

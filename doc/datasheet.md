@@ -12,7 +12,7 @@ every converter bench). Runs named here:
 |---|---|
 | CI 20f62d5 | `.ci/run` on a clean clone with an empty HOME at commit 20f62d5 (third stage: the core redrawn with the V_LO gate's Schmitt trigger, the controller's hold). Its char runs printed every offset for all 90 samples; 16 samples then stopped at a delay probe of the model (fixed at commit 9875eb8, after the offsets in the same program, so the offsets of later runs repeat), and the decision deck stopped at tt in snorad's configuration (the deck runs under gear since: doc/failures.md 49) |
 | P 9875eb8 | `signoff sim signoff/snorad.toml dc9 sndr --corner tt,slow,fast` on the work tree at commit 9875eb8 |
-| CI final | the README's CI section: the clean-clone run of the commit that closes this stage |
+| CI 4d733bd | `.ci/run` on a clean clone with an empty HOME at commit 4d733bd (the README's CI section): exit 0; cmp_core SIGNOFF PASS, snorad SIGNOFF OPEN with 19 of 22 rows met; its char offsets repeat CI 20f62d5's sample for sample |
 | kick ac88335 | `signoff sim signoff/cmp_core.toml kick --corner tt` at commit ac88335 (the core before F2 and F4) |
 
 ## What it is
@@ -116,14 +116,14 @@ above. Limits are the specification's.
 | offset_sigma_nor_mid | NOR3 path, midway | <= 3 mV | 2.05 mV | 1.59 mV | 2.75 mV | extracted layout | CI 20f62d5 |
 | offset_sigma_nor_sw | NOR3 path, at V_SW | <= 3 mV | 1.68 mV | 1.55 mV | 2.04 mV | extracted layout | CI 20f62d5 |
 | offset_diff_trimmed | \|NAND3 - NOR3 offset\| at V_SW, trim searched at 1.2 V, 27 C and held, worst sample | <= 1.5 mV | 0.48 mV | **1.75 mV** (sample 11) | 0.75 mV | extracted layout | CI 20f62d5: missed at slow (Known limits) |
-| decision_time | clock edge to dout, 2 mV past the trip, mux included, worst over CM 0.1 V to VDD - 0.1 V | <= 10 ns | see CI final | 9.16 ns | 5.68 ns | extracted layout | CI 20f62d5 (tt stopped there; CI final) |
+| decision_time | clock edge to dout, 2 mV past the trip, mux included, worst over CM 0.1 V to VDD - 0.1 V | <= 10 ns | 6.47 ns | 9.14 ns | 5.63 ns | extracted layout | CI 4d733bd (the deck under gear) |
 | ramp_tracking | ramps at the peak slope of 24.8 kHz at -2 dBFS, ten conversions each: worst \|code - input at the last decision\| after the DC fit | <= 2.5 LSB (tt) | 1.07 LSB | (tt only) | (tt only) | extracted layout | CI 20f62d5 |
 | dc_function | nine DC levels, trim searched at 1.2 V, 27 C: worst \|code - fitted line\| | <= 1.5 LSB | 0.64 LSB | 0.87 LSB | 0.62 LSB | extracted layout | CI 20f62d5 |
 | power | analog supply power converting at 2 MS/s, 1.2 V, 27 C | <= 80 uW (tt) | 48.0 uW | (tt only) | (tt only) | extracted layout | CI 20f62d5 (detector parked at V_SW 2.9 uW) |
-| model_agreement | \|model code - transistor code\| on the nine DC levels | <= 1 LSB | 1 LSB | 1 LSB | 1 LSB | model against extracted layout | CI 20f62d5; P 9875eb8 |
-| model_dnl | code-density DNL from a triangle, after trim, worst sample | <= 0.7 LSB | 0.18 LSB | 0.40 LSB | 0.13 LSB | model | CI 20f62d5 (19 / 30 / 25 samples; every sample in CI final) |
-| model_missing_codes | codes of the range that never occur | 0 | 0 | 0 | 0 | model | CI 20f62d5 (as above) |
-| model_sndr | SNDR in 250 kHz, 24.8 kHz at -2 dBFS, 2 MS/s | >= 46 dB | **45.86 dB** | **45.98 dB** | 48.75 dB | model | P 9875eb8: missed (Known limits) |
+| model_agreement | \|model code - transistor code\| on the nine DC levels | <= 1 LSB | 1 LSB | 1 LSB | 1 LSB | model against extracted layout | CI 4d733bd |
+| model_dnl | code-density DNL from a triangle, after trim, worst sample | <= 0.7 LSB | 0.14 LSB | 0.31 LSB | 0.11 LSB | model | CI 4d733bd (30 samples a corner) |
+| model_missing_codes | codes of the range that never occur | 0 | 0 | 0 | 0 | model | CI 4d733bd (30 samples a corner) |
+| model_sndr | SNDR in 250 kHz, 24.8 kHz at -2 dBFS, 2 MS/s | >= 46 dB | **45.86 dB** | **45.98 dB** | 48.75 dB | model | CI 4d733bd (as P 9875eb8): missed (Known limits) |
 | logic_bench | failed checks of the controller's self-checking bench around the model (33 checks) | 0 | 0 | | | RTL in Icarus (no corner) | CI 20f62d5 |
 | logic_reset | controller output bits unknown after reset, Icarus | 0 | 0 | | | RTL in Icarus (no corner) | CI 20f62d5 |
 | flow_route | routing violations, the kit's stock OpenROAD flow | 0 | 0 | | | routed controller | CI 20f62d5 |
@@ -144,10 +144,9 @@ estimate from .noise of each input pair at the evaluation's first instant over i
 (doc/failures.md 50): 0.17 / 0.13 / 0.21 mV rms NAND3, 0.38 / 0.27 / 0.48 mV NOR3 (P 9875eb8);
 the code at VDD - 0.1 V 241 / 238 / 243 (R4: <= 250 at fast).
 
-The comparator core alone (signoff/cmp_core.toml, extracted layout): core_decision_time 6.64 /
-9.17 / 5.69 ns at tt / slow / fast under the trapezoidal rule (`signoff sim
-signoff/cmp_core.toml core_decision`, commit 232c3a6); DRC clean, LVS match, 218 devices, 91.5
-x 256.5 um (CI 20f62d5); the gear deck's figures in CI final.
+The comparator core alone (signoff/cmp_core.toml, extracted layout): core_decision_time 6.49 /
+9.15 / 5.62 ns at tt / slow / fast (<= 10 ns), DRC clean, LVS match, 218 devices, 91.5 x 256.5
+um, both planted faults caught (CI 4d733bd).
 
 ## Error budget (against model_sndr)
 
@@ -270,22 +269,18 @@ Parts and plan budgets (printed, gate nothing):
 
 ## Curves
 
-Drawn by `python3 doc/plots.py` (`make plots`) from run folders; each title names its run and
-what was simulated. The ones in this draft come from work-tree runs, not CI; `make plots`
-after a CI run redraws them from CI's folders.
+Drawn by `python3 doc/plots.py` (`make plots`) from the run folders of CI 4d733bd; each title
+names its run and what was simulated.
 
-- doc/model_density.png: the model's code density and DNL from a triangle over 0.1 V to VDDA
-  - 0.1 V (23998 valid conversions), model re-run on the parameters of D1's tt sample 1 (block
-  runs on the extracted core, the DAC schematic): max |DNL| 0.063 LSB, no missing code.
+- doc/model_density.png: the model's code density and DNL from a triangle over 0.1 V to VDDA -
+  0.1 V (23998 valid conversions), the model re-run on the parameters of tt sample 1 (block runs
+  on the extracted core, the DAC schematic): max |DNL| 0.027 LSB, no missing code.
 - doc/model_spectrum.png: the model's output spectrum, 24.8 kHz at -2 dBFS, 2500 samples (31
-  cycles), dBFS against the ideal code scale, the 250 kHz band edge marked; model re-run on the
-  parameters of a work-tree sndr run at tt before commit dc44c91 (block runs on the extracted
-  core, the DAC schematic). Its legend's 46.02 dB is that run's, not a row figure.
+  cycles), dBFS against the ideal code scale, the 250 kHz band edge marked; the model re-run on
+  the sndr bench's tt parameters: 45.86 dB, the second harmonic about 48 dB under the signal.
 - doc/offset_hist.png: each path's offset before trim at its three points, one value a sample,
-  with the sigma that signoff prints: D1, three samples at tt only (extracted layout; the DAC
-  schematic). A CI run gives 30 samples at each corner.
-- doc/decision_time.png: decision time at 2 mV past the trip against common mode, V_SW
-  marked: a work-tree run of `signoff sim signoff/cmp_core.toml core_decision --corner tt`
-  before commit dc44c91 (extracted layout): 6.77 ns worst, at VDD - 0.1 V.
-- doc/cmp_core_layout.png: the comparator core's layout (`make layout-png`, KLayout with the
-  kit's layer colours).
+  30 samples at each corner (extracted layout), with the sigma that signoff prints.
+- doc/decision_time.png: decision time at 2 mV past the trip against common mode, V_SW marked,
+  cmp_core's core_decision at tt, slow and fast (extracted layout).
+- doc/cmp_core_layout.png: the comparator core's layout, 218 devices, 91.5 x 256.5 um (`make
+  layout-png` at commit 4d733bd, KLayout with the kit's layer colours).

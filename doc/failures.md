@@ -476,9 +476,15 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
     it and Newton then failed. Tried on the stopped decks: core_decision with rshunt 1 TOhm
     (as char, 45) ran through, 6.64 ns at tt (gear at 1e-4 too, 6.46 ns, at a quarter more
     CPU); dc9's deck to 1 us with rshunt at 1e-3 ran through at 1.8 times the CPU, with gear at
-    reltol 1e-4 at 1.09 times. Fix: core_decision with rshunt 1 TOhm; the converter decks
-    (benches/snorad_bench.py) at gear reltol 1e-4, the tolerance signoff/snorad.toml already
-    names, where they ran at 1e-3. Every converter figure of this stage is at 1e-4.
+    reltol 1e-4 at 1.09 times. Fix: the converter decks (benches/snorad_bench.py) at gear
+    reltol 1e-4, the tolerance signoff/snorad.toml already names, where they ran at 1e-3 (every
+    converter figure of this stage is at 1e-4; ramp and dc9 cost about twice as much, 55); and
+    core_decision first with rshunt 1 TOhm under trap, which then stopped at tt in snorad's
+    configuration (1.84 us, node xbclk.net1: the same deck and core, only the netlist file's
+    other cells differ), so the trapezoidal rule's stops follow the netlist's order, not the
+    circuit; core_decision now runs under gear at reltol 1e-4 with rshunt: 6.49 / 9.15 / 5.62 ns
+    at tt / slow / fast (cmp_core's configuration) and 6.47 / 9.14 / 5.63 ns (snorad's), every
+    run through (`signoff sim`, commit 4d733bd's deck), about a quarter more CPU than trap.
 50. **The first comparator-noise estimate put the NOR3 at 17 mV rms at slow** (sndr at slow,
     clean-clone run of commit 20f62d5: model SNDR 35.0 dB). The estimate took .noise at the
     latches' balance point with clk low (the symmetric operating point of the nominal core, from
