@@ -22,7 +22,7 @@ def main():
     e = sb.env()
     if abs(e["vdd"] - 1.2) > 1e-9 or abs(e["temp"] - 27) > 1e-9:
         raise sb.BenchError(f"run at 1.2 V and 27 C (got {e['vdd']} V, {e['temp']} C)")
-    up, dn, _ = vlo.vlo_dc(e)
+    up, dn = vlo.vlo_dc(e)
     low = (up + dn) / 2 + 0.020
     levels = [low + k * (TOP_V - low) / 4 for k in range(5)]
     print(f"# V_LO {up * 1e3:.1f} mV up, {dn * 1e3:.1f} mV down; levels from {low:.4f} V")

@@ -205,14 +205,15 @@ def dc_pwl(levels_v, per_level=1, warmup=0):
 
 
 def dc_run(e, name, levels_v, trim=16, lean=1, per_level=1, warmup=2, skew_ns=0.0, fnand=0,
-           fnor=0):
+           fnor=0, meas=()):
     """Convert each DC level in one transient: `warmup` conversions at the first level after
     reset, then `per_level` conversions a level; the last conversion of each level is read
     (it must be valid). One conversion a level serves: the step lands 2 ns before cycle 0, and
-    the lean policy does not change a DC input's code. Returns [(vin_v, code)], the output."""
+    the lean policy does not change a DC input's code. meas: more meas lines for the run.
+    Returns [(vin_v, code)], the output."""
     n_conv = warmup + per_level * len(levels_v)
     pwl = dc_pwl(levels_v, per_level, warmup)
-    out = converter_run(e, name, pwl, t_start(n_conv) + 5.0, trim=trim, lean=lean,
+    out = converter_run(e, name, pwl, t_start(n_conv) + 5.0, meas=meas, trim=trim, lean=lean,
                         skew_ns=skew_ns, fnand=fnand, fnor=fnor)
     got = codes(out)
     res = []

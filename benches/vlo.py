@@ -3,15 +3,15 @@ outside CI).
 
 1. V_LO on the core alone (the netlist signoff gives: extracted unless --schematic): a DC
    sweep of vdac, up and then down, with clk high (the latches in reset; the V_LO gate is
-   static logic on vdac); V_LO up and down are where lob crosses VDD / 2, and the sweep's
-   largest VDDA current within 20 mV of them, less the sweep's least (the trim ladder and the
-   other static currents), is the gate's crowbar current there.
+   static logic on vdac); V_LO up and down are where lob crosses VDD / 2. (The sweep's supply
+   current is not read: at the Schmitt trigger's snap the DC solution lands on a point between
+   its two states, 64 uA at tt, which no transient holds.)
 2. Free conversions (the converter, controller in the loop, lean = 1, trim 16) at
    V_LO + (-3, -2, -1, 0, 1, 2, 3) mV (V_LO the mean of up and down), with a level 20 mV
    below and above as anchors: each code against the line fitted on these nine levels, and
    VDDA's mean current over each level's conversion. The SAR parks vdac next to vin, so
    these conversions hold vdac at V_LO for their last decisions.
-Prints vlo_up_mv, vlo_dn_mv, crowbar_ua, the codes and their residues (err_lsb is the worst),
+Prints vlo_up_mv, vlo_dn_mv, the codes and their residues (err_lsb is the worst),
 and idda_max_ua (the largest mean current of a conversion).
 `forced.py` imports vlo_dc() for its first level, V_LO + 20 mV.
 """
@@ -25,8 +25,7 @@ STEPS_MV = (-20, -3, -2, -1, 0, 1, 2, 3, 20)
 
 
 def vlo_dc(e, name="vlo_dc"):
-    """(V_LO up, V_LO down, largest VDDA current within 20 mV of them above the sweep's least
-    current: the gate's crowbar above the core's static current), in V and A."""
+    """(V_LO up, V_LO down) in V."""
     body = "\n".join([
         "Vdda vdda 0 {vdd}", "Vclk clk 0 {vdd}", "Vvin vin 0 0.6", "Vvdk vdk 0 0.6",
         "Vdac top 0 0.15", "Vfn fnand 0 0", "Vfr fnor 0 0", "Vt4 tr4 0 {vdd}",
@@ -34,28 +33,23 @@ def vlo_dc(e, name="vlo_dc"):
         "XC vin vdk top clk tr4 tr3 tr2 tr1 tr0 fnand fnor dout sel dnand dnor vdda 0 cmp_core",
         ".control", "set num_threads=1",
         "dc vdac 0.15 0.55 0.25m", f"let h = {e['vdd'] / 2:.6f}",
-        "meas dc vlo_up when v(xc.lob)=$&h rise=1", "let iu = -i(vdda)",
-        "let a = vlo_up - 0.02", "let b = vlo_up + 0.02",
-        "meas dc iu_max max iu from=$&a to=$&b", "meas dc iu_min min iu",
+        "meas dc vlo_up when v(xc.lob)=$&h rise=1",
         "dc vdac 0.55 0.15 -0.25m", f"let h = {e['vdd'] / 2:.6f}",
-        "meas dc vlo_dn when v(xc.lob)=$&h fall=1", "let idn = -i(vdda)",
-        "let a = vlo_dn - 0.02", "let b = vlo_dn + 0.02",
-        "meas dc id_max max idn from=$&a to=$&b",
+        "meas dc vlo_dn when v(xc.lob)=$&h fall=1",
         ".endc"])
     out = sb.run(e, name, sb.deck(e, name, body))
     m = sb.measures(out)
     try:
-        return m["vlo_up"], m["vlo_dn"], max(m["iu_max"], m["id_max"]) - m["iu_min"]
+        return m["vlo_up"], m["vlo_dn"]
     except KeyError as err:
         raise sb.BenchError(f"{name}: {err} not measured (lob never crossed VDD / 2?)")
 
 
 def main():
     e = sb.env()
-    up, dn, crow = vlo_dc(e)
+    up, dn = vlo_dc(e)
     print(f"vlo_up_mv = {up * 1e3:.4g}")
     print(f"vlo_dn_mv = {dn * 1e3:.4g}")
-    print(f"crowbar_ua = {crow * 1e6:.4g}")
     mid = (up + dn) / 2
     lv = [mid + s * 1e-3 for s in STEPS_MV]
     warm = 2
@@ -64,18 +58,9 @@ def main():
         t0 = sb.t_start(warm + i)
         meas.append(f"meas tran idda{i} avg i(vdda) from={t0:.3f}n "
                     f"to={t0 + sb.CYCLES * sb.PERIOD_NS:.3f}n")
-    n_conv = warm + len(lv)
-    pwl = sb.dc_pwl(lv, 1, warm)
-    out = sb.converter_run(e, "vlo_conv", pwl, sb.t_start(n_conv) + 5.0, meas=meas)
-    got = sb.codes(out)
+    res, out = sb.dc_run(e, "vlo_conv", lv, warmup=warm, meas=meas)
+    codes = [c for _, c in res]
     m = sb.measures(out)
-    codes = []
-    for i, v in enumerate(lv):
-        tc = sb.t_start(warm + i) + 11 * sb.PERIOD_NS
-        hit = [c for c in got if abs(c[0] - tc) < sb.PERIOD_NS / 2]
-        if len(hit) != 1 or not hit[0][2]:
-            raise sb.BenchError(f"no valid code for the level {v:.4f} V")
-        codes.append(hit[0][1])
     gain, offset = fit.fit_line(lv, codes)
     errs = fit.errors_lsb(lv, codes, gain, offset)
     cur = []

@@ -202,7 +202,7 @@ README's second-stage results); the rows F1 to F5 and those that say so cite the
      - major
      - a Schmitt trigger and two minimum inverters after the gate's first stage (doc/failures.md 48)
      - make vlo (free conversions from V_LO - 3 to V_LO + 3 mV at tt, slow and fast, VDDA's current); make forced at each process's own V_LO + 20 mV
-     - make vlo (extracted core, commit dc44c91): monotonic codes within 0.44 / 0.56 / 0.40 LSB of their line at tt / slow / fast, hysteresis 7.5 / 3.7 / 17.0 mV, gate crowbar 3.5 / 16.4 uA at slow / fast; make forced (commit 232c3a6): at tt fnand at V_LO + 20 mV (0.332 V) gave 49 against 72 (the NAND3 does not decide that low: doc/failures.md 52, listed forced_vlo), within one code from 0.418 V up; ss at 1.2 V, 27 C within one code from V_LO + 20 mV (0.385 V); ff at 1.2 V, 27 C fnand at V_LO + 20 mV (0.278 V) 49 against 60, within one code from 0.377 V up
+     - make vlo (extracted core, commit dc44c91): monotonic codes within 0.44 / 0.56 / 0.40 LSB of their line at tt / slow / fast, hysteresis 7.5 / 3.7 / 17.0 mV, VDDA's mean current a conversion up to 40 / 38 / 47 uA there (34 / 33 / 43 uA at V_LO - 20 mV); make forced (commit 232c3a6): at tt fnand at V_LO + 20 mV (0.332 V) gave 49 against 72 (the NAND3 does not decide that low: doc/failures.md 52, listed forced_vlo), within one code from 0.418 V up; ss at 1.2 V, 27 C within one code from V_LO + 20 mV (0.385 V); ff at 1.2 V, 27 C fnand at V_LO + 20 mV (0.278 V) 49 against 60, within one code from 0.377 V up
    * - F5
      - every char sample: the trim rounds with a typed 0.55 mV step
      - major

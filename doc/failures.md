@@ -464,10 +464,12 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
     the gate alone: 7 / 4 / 17 mV of hysteresis on vdac at tt / slow / fast, about 5 uA
     through the gate at its threshold at tt. Outcome (`signoff sim signoff/snorad.toml vlo
     --corner C`, extracted core, commit dc44c91): V_LO up / down 315.9 / 308.4 mV at tt, 381.6
-    / 377.9 mV at slow, 250.6 / 233.6 mV at fast; the gate's crowbar above the core's static
-    current 3.5 / 16.4 uA at slow / fast; free conversions from V_LO - 3 to V_LO + 3 mV in 1 mV
+    / 377.9 mV at slow, 250.6 / 233.6 mV at fast; free conversions from V_LO - 3 to V_LO + 3 mV in 1 mV
     steps rise monotonically and lie within 0.44 / 0.56 / 0.40 LSB of the line fitted on them
-    and V_LO -+ 20 mV; VDDA's mean current a conversion 40 / 38 / 47 uA at most there.
+    and V_LO -+ 20 mV; VDDA's mean current a conversion at most 40 / 38 / 47 uA there, against
+    34 / 33 / 43 uA at V_LO - 20 mV. (A first figure of the gate's crowbar, read from the DC
+    sweep's supply current, was dropped: at the Schmitt trigger's snap the DC solution lands on
+    a point between its two states, 64 uA at tt, which no transient holds.)
 49. **The redrawn core stopped two benches with 'timestep too small'** (core_decision at tt,
     first level about V_SW, node clk, trapezoidal at reltol 1e-4; dc9 at fast, 0.92 us into the
     run, node vin, gear at reltol 1e-3), after the V_LO gate's redraw (48) moved the extracted
