@@ -204,7 +204,10 @@ bench and reset test, the flow's route and four slacks); pending (signoff/pendin
 offset_sigma_nor_bot (7.14 / 7.06 / 8.98 mV), offset_diff_trimmed (1.75 mV at slow sample 11),
 model_sndr (45.86 / 45.98 / 48.75 dB), and the w5 fault, which aims at model_sndr and so
 cannot be judged while it misses; the w9 fault is caught. The char offsets repeat those of the
-probe run of commit 20f62d5 sample for sample (360 of 360 compared).
+probe run of commit 20f62d5 sample for sample (360 of 360 compared). A second clean-clone run
+at commit 1c2ebb7 (since 4d733bd: docs, char's docstring, .ci/run's CPU line, vlo through
+dc_run) gave every row's figure the same (spec/values.csv identical), exit 0 in 47 minutes,
+207.7 CPU-minutes (char 121.9, dc9 23.6, ramp 21.3, decision 10.4, core_decision 9.0).
 
 CPU: 205.6 CPU-minutes for the whole make test (char 122.5, dc9 22.6, ramp 20.0, decision
 10.8, core_decision 8.9, sndr 4.1, outrange 4.0, power 3.8, flow 1.6; 198.2 in the benches),
