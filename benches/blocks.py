@@ -271,6 +271,30 @@ def delays(res):
     return tuple(out)
 
 
+def converter_params(e, noise=False):
+    """The model's parameters for the whole converter at this corner and sample: char's
+    sessions on the core (benches/char.py), the DAC's run with the core (its load sets the
+    gain), and with noise each path's noise estimate (else none). Returns (char's results,
+    the trim code, the parameters, the noise pair)."""
+    import char
+    res, _, trim = char.measure(e, quiet=True)
+    r, nl, _ = dac_run(e, core=True)
+    nz = noise_run(e, res["level_sw"][1]) if noise else (0.0, 0.0)
+    prm = params(e, r, nl, res, trim, tdec_ns=delays(res), noise=nz, seed=seed(e))
+    return res, trim, prm, nz
+
+
+def model_dc_codes(e, prm, levels, name, per_level=3):
+    """The model's code for each DC level: per_level conversions a level, the last one read
+    (the first two of a run have no history and are not valid); a read code that is not valid
+    is an error."""
+    got = run_model(e, prm, {"kind": "dc", "levels": levels, "n": per_level}, name)
+    last = [got[per_level * (i + 1) - 1] for i in range(len(levels))]
+    if not all(v for _, _, v, _ in last):
+        raise sb.BenchError(f"{name}: a model conversion read for a level is not valid")
+    return [c for _, c, _, _ in last]
+
+
 def triangle(e, n=TRI_CONVERSIONS):
     """One period of a triangle over the input range, 0.1 V to VDD - 0.1 V, in n conversions
     (about n / 230 hits a code: each code is crossed twice)."""
@@ -301,8 +325,8 @@ def model_density(e, prm, name="model_tri"):
 
 
 def main():
-    """The DAC block run alone (the bench 'dacblk', no row): each capacitor's share, the
-    top-plate load p and the nonlinearity table."""
+    """The DAC block run alone (the bench 'dac', no row; --array: without the core): each
+    capacitor's share, the top-plate load p and the nonlinearity table."""
     e = sb.env()
     r, nl, v0 = dac_run(e, core="--array" not in sys.argv)
     units = [x * 256 for x in r]

@@ -17,14 +17,9 @@ import argparse
 import sys
 
 import blocks
-import char
 import snorad_bench as sb
 sys.path.insert(0, sb.ROOT)
 from measure import fit  # noqa: E402
-
-
-MODEL_PER_LEVEL = 3     # the model's conversions a level; the last one is read (valid after
-                        # the first two of the run)
 
 
 def main():
@@ -33,7 +28,7 @@ def main():
                     help="also convert with the controller's clock shifted by -2 and +2 ns")
     skews = (-2.0, 2.0) if ap.parse_args().skew else ()
     e = sb.env()
-    res, _, trim = char.measure(e, quiet=True)
+    _, trim, prm, _ = blocks.converter_params(e)
     print(f"# trim searched at 1.2 V, 27 C: code {trim}")
     lv = sb.nine_levels(e["vdd"])
     base, out = sb.dc_run(e, "dc9", lv, trim=trim)
@@ -50,16 +45,10 @@ def main():
         d = sum(1 for (_, a), (_, b) in zip(base, other) if a != b)
         print(f"# controller clock {skew:+.0f} ns: codes " + " ".join(str(c) for _, c in other))
         differ += d
-    # the model on the same levels: the DAC's block run with the core (its load sets the gain)
-    r, nl, _ = blocks.dac_run(e, core=True)
-    prm = blocks.params(e, r, nl, res, trim, tdec_ns=blocks.delays(res), seed=blocks.seed(e))
-    got = blocks.run_model(e, prm, {"kind": "dc", "levels": lv, "n": MODEL_PER_LEVEL},
-                           "model_dc9")
-    mcode = [got[MODEL_PER_LEVEL * (i + 1) - 1] for i in range(len(lv))]
-    if not all(v for _, _, v, _ in mcode):
-        raise sb.BenchError("a model conversion read for a level is not valid")
-    diff = [mc - c for (_, mc, _, _), c in zip(mcode, code)]
-    print("# model codes " + " ".join(str(mc) for _, mc, _, _ in mcode))
+    # the model on the same levels
+    mcode = blocks.model_dc_codes(e, prm, lv, "model_dc9")
+    diff = [mc - c for mc, c in zip(mcode, code)]
+    print("# model codes " + " ".join(str(mc) for mc in mcode))
     print("# model - transistor " + " ".join(f"{d:+d}" for d in diff))
     # a code is the converter's LSB, so the code difference is the difference in LSB
     print(f"model_diff_lsb = {max(abs(d) for d in diff)}")

@@ -15,7 +15,6 @@ import math
 import sys
 
 import blocks
-import char
 import snorad_bench as sb
 sys.path.insert(0, sb.ROOT)
 from measure import fit  # noqa: E402
@@ -29,12 +28,9 @@ T_CONV_S = sb.CYCLES * sb.PERIOD_NS * 1e-9
 def main():
     e = sb.env()
     vdd = e["vdd"]
-    res, _, trim = char.measure(e, quiet=True)
-    r, nl, _ = blocks.dac_run(e, core=True)
-    prm = blocks.params(e, r, nl, res, trim, tdec_ns=blocks.delays(res), seed=blocks.seed(e))
+    _, trim, prm, _ = blocks.converter_params(e)
     lv = sb.nine_levels(vdd)
-    got = blocks.run_model(e, prm, {"kind": "dc", "levels": lv, "n": 3}, "model_dc")
-    codes = [got[3 * (i + 1) - 1][1] for i in range(len(lv))]
+    codes = blocks.model_dc_codes(e, prm, lv, "model_dc")
     gain, offset = fit.fit_line(lv, codes)
     amp = 0.5 * (vdd - 0.2) * 10 ** (DBFS / 20)
     slope = 2 * math.pi * FREQ_HZ * amp                     # V/s

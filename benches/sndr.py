@@ -14,7 +14,6 @@ import argparse
 import sys
 
 import blocks
-import char
 import snorad_bench as sb
 sys.path.insert(0, sb.ROOT)
 from measure import sndr  # noqa: E402
@@ -30,13 +29,9 @@ def main():
     ap.add_argument("--full", action="store_true", help="a 12500-sample record (make sndr-full)")
     args = ap.parse_args()
     e = sb.env()
-    res, _, trim = char.measure(e, quiet=True)
-    tdec = blocks.delays(res)
-    r, nl, _ = blocks.dac_run(e, core=True)
-    noise = blocks.noise_run(e, res["level_sw"][1])
+    _, trim, prm, noise = blocks.converter_params(e, noise=True)
     print(f"noise_nand_mv = {noise[0]:.4g}")
     print(f"noise_nor_mv = {noise[1]:.4g}")
-    prm = blocks.params(e, r, nl, res, trim, tdec_ns=tdec, noise=noise, seed=blocks.seed(e))
     n, cycles = RECORD[args.full]
     if abs(cycles * FS / n - FIN) > 1e-6:
         raise sb.BenchError(f"{n} samples do not hold {cycles} cycles of {FIN} Hz")
