@@ -207,7 +207,10 @@ cannot be judged while it misses; the w9 fault is caught. The char offsets repea
 probe run of commit 20f62d5 sample for sample (360 of 360 compared). A second clean-clone run
 at commit 1c2ebb7 (since 4d733bd: docs, char's docstring, .ci/run's CPU line, vlo through
 dc_run) gave every row's figure the same (spec/values.csv identical), exit 0 in 47 minutes,
-207.7 CPU-minutes (char 121.9, dc9 23.6, ramp 21.3, decision 10.4, core_decision 9.0).
+207.7 CPU-minutes (char 121.9, dc9 23.6, ramp 21.3, decision 10.4, core_decision 9.0). A third
+at commit a4e20a0 (the model's parameters from one function in dc9, sndr and ramp_phases):
+the same figures again, exit 0 in 44 minutes, 197.2 CPU-minutes (char 116.0, dc9 22.5, ramp
+19.8).
 
 CPU: 205.6 CPU-minutes for the whole make test (char 122.5, dc9 22.6, ramp 20.0, decision
 10.8, core_decision 8.9, sndr 4.1, outrange 4.0, power 3.8, flow 1.6; 198.2 in the benches),
