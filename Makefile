@@ -4,7 +4,7 @@ PYTHON  ?= python3
 RTL     := rtl/snorad_ctrl.sv
 BUILD   := build
 
-.PHONY: all rtl demo test unit own signoff pending clean
+.PHONY: all rtl demo test unit own signoff signoff-cmp_core signoff-snorad pending clean
 
 all: rtl
 
@@ -36,8 +36,11 @@ demo: rtl layout
 	signoff sim signoff/snorad.toml demo --corner tt
 	@grep -h '^#' $(BUILD)/signoff/snorad.sim.demo/spec/demo/tt/command.log
 
-# the project's own tests, then the whole sign-off of both configurations
-test: unit own signoff
+# the project's own tests, then the out-of-range bench and the whole sign-off of both
+# configurations side by side (each in its own run folder; their outputs are printed whole, one
+# after the other, as each finishes): CI's wall time is that of the longest of the three
+test: unit
+	$(MAKE) --no-print-directory -j 3 -O own signoff-cmp_core signoff-snorad
 
 unit: rtl
 	$(PYTHON) -m pytest -q tests
@@ -47,8 +50,10 @@ own: rtl layout
 	signoff sim signoff/snorad.toml outrange --corner tt
 
 signoff: rtl layout
-	signoff run signoff/cmp_core.toml
-	signoff run signoff/snorad.toml
+	$(MAKE) --no-print-directory -j 2 -O signoff-cmp_core signoff-snorad
+
+signoff-cmp_core signoff-snorad: signoff-%: rtl layout
+	signoff run signoff/$*.toml
 
 pending:
 	@cat signoff/pending

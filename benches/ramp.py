@@ -2,8 +2,9 @@
 
 Transistors (the schematic), controller in the loop, lean = 1, trim at its zero code 16.
 1. The nine-level DC bench (its own run) gives the gain and offset line (measure/fit.py).
-2. A rising and a falling ramp, each its own run from reset; the first ten valid codes of
-   each are judged against the line at the input of their last decision (finding R5).
+2. A rising and a falling ramp, each its own run from reset, the two side by side; the first
+   ten valid codes of each are judged against the line at the input of their last decision
+   (finding R5).
    The ramp's start is placed with the ideal controller so that one judged conversion (the
    fifth) meets the worst case by construction of the lean policy (step 5).
 Prints err_lsb (worst |code - line(vin at the last decision)| over both ramps, LSB), each
@@ -37,6 +38,7 @@ def main():
     print(f"dc_fit_err_lsb = {abs(dc_err):.4g}")
     worst_all, vmin, vmax = 0.0, dcm["vdac_min_v"], dcm["vdac_max_v"]
     judged, n_conv, pick = 10, 12, 6      # conversions 0, 1 invalid; 2..11 judged; 6 = fifth
+    ramps = []
     for name, sign, mid in (("rise", +1, 0.45 * vdd), ("fall", -1, 0.60 * vdd)):
         # the worst start level, in codes, near `mid`, for conversion `pick`
         lean_dir = sign
@@ -51,11 +53,17 @@ def main():
         v_pick = (v0 - 0.5 - offset) / gain
         t_pick = sb.t_start(pick)
         tstop = sb.t_start(n_conv) + 5.0
-        v_at = lambda t: v_pick + sign * slope * (t - t_pick)
+        # the ramp of this pass (bound now: the two ramps are read after the loop)
+        v_at = (lambda t, v_pick=v_pick, sign=sign, t_pick=t_pick:
+                v_pick + sign * slope * (t - t_pick))
         pwl = [(0.0, v_at(0.0)), (tstop, v_at(tstop))]
         if min(v_at(0.0), v_at(tstop)) < 0.1 or max(v_at(0.0), v_at(tstop)) > vdd - 0.1:
             raise sb.BenchError(f"{name}: the ramp leaves 0.1 V .. VDD-0.1 V")
-        out = sb.converter_run(e, "ramp_" + name, pwl, tstop)
+        ramps.append((name, v_at, abs(err_ideal(v0)), pwl, tstop))
+    # the two ramps' transistor runs side by side
+    outs = sb.parallel(*[(lambda r=r: sb.converter_run(e, "ramp_" + r[0], r[3], r[4]))
+                         for r in ramps])
+    for (name, v_at, ideal_worst, _, _), out in zip(ramps, outs):
         m = sb.measures(out)
         vmin, vmax = min(vmin, m["vdac_min_v"]), max(vmax, m["vdac_max_v"])
         got = [c for c in sb.codes(out) if c[2] == 1]
@@ -70,7 +78,7 @@ def main():
                   f"error {errs[-1]:+.3f} LSB")
         w = abs(fit.worst(errs))
         print(f"err_{name}_lsb = {w:.4g}")
-        print(f"ideal_{name}_worst_lsb = {abs(err_ideal(v0)):.4g}")
+        print(f"ideal_{name}_worst_lsb = {ideal_worst:.4g}")
         worst_all = max(worst_all, w)
     print(f"vdac_min_mv = {vmin * 1e3:.4g}")
     print(f"vdac_max_mv = {vmax * 1e3:.4g}")

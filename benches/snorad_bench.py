@@ -7,8 +7,8 @@ SIGNOFF_TEMP and SIGNOFF_CORNER. Any failure raises BenchError; the bench exits 
 """
 import os
 import re
-import resource
 import subprocess
+import threading
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PERIOD_NS = 1e3 / 24.0          # 24 MHz
@@ -78,29 +78,62 @@ def deck(e, title, body, options=CONVERTER_OPTIONS):
     return "\n".join(parts) + "\n"
 
 
+_CPU_LOCK = threading.Lock()
+
+
 def run(e, name, text):
     """Write the deck into the run folder and run ngspice on it; return its output. The
-    deck's own length (its cycle count) bounds the run; signoff bounds the bench."""
+    deck's own length (its cycle count) bounds the run; signoff bounds the bench. Runs of one
+    bench may go side by side (parallel()): each run's CPU time is its own process's, from
+    wait4, and its output goes to its own log."""
     path = os.path.join(e["SIGNOFF_DIR"], name + ".sp")
+    log = os.path.join(e["SIGNOFF_DIR"], name + ".log")
     with open(path, "w") as f:
         f.write(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    p = subprocess.run(["ngspice", "-b", path], cwd=e["SIGNOFF_DIR"], capture_output=True,
-                       text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    err_log = log + ".stderr"
+    with open(log, "w") as fo, open(err_log, "w") as fe:
+        p = subprocess.Popen(["ngspice", "-b", path], cwd=e["SIGNOFF_DIR"], stdout=fo,
+                             stderr=fe, stdin=subprocess.DEVNULL)
+        _, status, ru = os.wait4(p.pid, 0)
+        p.returncode = os.waitstatus_to_exitcode(status)
+    cpu = ru.ru_utime + ru.ru_stime
     # the simulator's own CPU time, summed a bench by .ci/run
-    with open(os.path.join(e["SIGNOFF_DIR"], "cpu_seconds.txt"), "a") as f:
+    with _CPU_LOCK, open(os.path.join(e["SIGNOFF_DIR"], "cpu_seconds.txt"), "a") as f:
         f.write(f"{name} {cpu:.2f}\n")
-    out = p.stdout + p.stderr
-    with open(os.path.join(e["SIGNOFF_DIR"], name + ".log"), "w") as f:
+    # the log as before: the output, then the error stream
+    with open(log) as fo, open(err_log) as fe:
+        out = fo.read() + fe.read()
+    with open(log, "w") as f:
         f.write(out)
+    os.remove(err_log)
     bad = [l for l in out.splitlines()
            if re.search(r"\berror\b|timestep too small|singular matrix|aborted", l, re.I)
            and "no error" not in l.lower()]
     if p.returncode != 0 or bad:
         raise BenchError(f"{name}: ngspice failed (exit {p.returncode}): " + "; ".join(bad[:3]))
     return out
+
+
+def parallel(*calls):
+    """Run independent calls (each a function of no argument, each its own ngspice run or runs)
+    side by side, one thread each; return their results in order. The first error is raised
+    once all have ended."""
+    res, errs = [None] * len(calls), [None] * len(calls)
+
+    def one(i):
+        try:
+            res[i] = calls[i]()
+        except BaseException as err:  # handed to the caller below
+            errs[i] = err
+    threads = [threading.Thread(target=one, args=(i,)) for i in range(len(calls))]
+    for t in threads:
+        t.start()
+    for t in threads:
+        t.join()
+    for err in errs:
+        if err is not None:
+            raise err
+    return res
 
 
 def codes(out):

@@ -58,10 +58,11 @@ PLACE = {
     ],
     "XN": [  # cmp_nand3: its input pair at the bottom, next to cmp_nor3's; its NMOS stack
         ["dummy", "XM1a", "~XM2a", "~XM2b", "XM1b", "dummy"],  # input ABBA, the tail, the cross NMOS
-        ["XM0/1", "XM0/2"],  # the tail on the axis, in a row of its own
+        # the tail on the axis, the regeneration tail's halves beside it, its trigger's NMOS at the ends
+        ["XBSn2", "XBT2/1", "XBT1/1", "XM0/1", "XM0/2", "XBT1/2", "XBT2/2", "XBSn1"],
         ["dummy", "XM4/1", "XM3/1", "XM3/2", "XM4/2", "dummy"],  # outn, mn outer (outp, mp in the rows next to it)
         ["XCx1", "XCx2"],  # integration capacitors, mirrored
-        ["XM5", "XM7", "dummy", "XM9/1", "XM10/1", "XM10/2", "XM9/2", "dummy", "XM8", "XM6"],
+        ["XBSp1", "XM5", "XM7", "dummy", "XM9/1", "XM10/1", "XM10/2", "XM9/2", "dummy", "XM8", "XM6", "XBSp2"],  # the trigger's PMOS beside the mp / mn resets
         ["XB2", "XB2b", "XB2c", "XS4", "XS3", "XMi2", "XS7", "XS8", "XB4c", "XB4b", "XB4"],
         ["XB1", "XB1b", "XB1c", "XS1", "XS2", "XMi1", "XS6", "XS5", "XB3c", "XB3b", "XB3"],
     ],

@@ -1,0 +1,68 @@
+"""decision: cmp_core's decision time, mux included, with the DAC held at each level and after
+the DAC steps across V_SW (transistors: the core extracted from its layout).
+
+Two plain decks on the same netlist and corner, one ngspice session each, one after the other:
+- benches/core_decision.sp, the DAC held at each level (also signoff/cmp_core.toml's bench):
+  tdec_ns, vsw_mv, sel_at_bottom, sel_at_top;
+- benches/decision_step.sp, the decision after falling and rising DAC steps across V_SW, where
+  the range detector's sel can be a cycle late (review F1): tdec_step_ns, tstep_fall_ns,
+  tstep_rise_ns, late_fall_mv, late_rise_mv.
+Each deck's own comment says what it does. This script only runs them with the corner's header
+and the netlist, and passes their figures and '#' lines on; a deck that fails, stops or leaves
+a figure unprinted fails the bench.
+"""
+import re
+import sys
+
+import snorad_bench as sb
+
+# each deck's judged figure, then the figures it prints when its program runs to the end (a
+# level with no trip ends a deck early with the judged figure at the half period alone)
+DECKS = [("core_decision", "tdec_ns", ("vsw_mv", "sel_at_bottom", "sel_at_top")),
+         ("decision_step", "tdec_step_ns", ("vsw_mv", "tstep_fall_ns", "tstep_rise_ns",
+                                            "late_fall_mv", "late_rise_mv"))]
+
+
+def deck(e, name):
+    """The bench deck with the corner's header, the blocks and the kit's cells after its title."""
+    text = sb._inline(f"benches/{name}.sp")
+    title, rest = text.split("\n", 1)
+    return "\n".join([title,
+                      f".include {e['SIGNOFF_HEADER']}",
+                      f".include {e['SIGNOFF_NETLIST']}",
+                      f".include {sb.stdcell()}",
+                      rest])
+
+
+def figures(out, judged, others, deck_name):
+    """The deck's printed 'name = value' lines: the judged figure (missing: an error), and the
+    others where printed (all of them unless the judged figure is the half period)."""
+    got = {}
+    for k, v in re.findall(r"^(\w+)\s*=\s*([-+\d.eE]+)\s*$", out, re.M):
+        got[k.lower()] = float(v)
+    if judged not in got:
+        raise sb.BenchError(f"{deck_name}: printed no {judged}")
+    missing = [n for n in others if n not in got]
+    if missing and got[judged] < sb.PERIOD_NS / 2 - 0.01:
+        raise sb.BenchError(f"{deck_name}: printed no " + ", ".join(missing))
+    return {n: got[n] for n in (judged,) + others if n in got}
+
+
+def main():
+    e = sb.env()
+    for name, judged, others in DECKS:
+        out = sb.run(e, name, deck(e, name))
+        for line in out.splitlines():
+            if line.startswith("# "):
+                print(line)
+        for k, v in figures(out, judged, others, name).items():
+            # the step deck's own V_SW search under a name of its own
+            print(f"{'step_' + k if name == 'decision_step' and k == 'vsw_mv' else k} = {v:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except sb.BenchError as err:
+        print(f"decision: {err}", file=sys.stderr)
+        sys.exit(1)
