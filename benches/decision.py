@@ -1,7 +1,7 @@
 """decision: cmp_core's decision time, mux included, with the DAC held at each level and after
 the DAC steps across V_SW (transistors: the core extracted from its layout).
 
-Two plain decks on the same netlist and corner, one ngspice session each, one after the other:
+Two plain decks on the same netlist and corner, one ngspice session each, side by side:
 - benches/core_decision.sp, the DAC held at each level (also signoff/cmp_core.toml's bench):
   tdec_ns, vsw_mv, sel_at_bottom, sel_at_top;
 - benches/decision_step.sp, the decision after falling and rising DAC steps across V_SW, where
@@ -50,8 +50,9 @@ def figures(out, judged, others, deck_name):
 
 def main():
     e = sb.env()
-    for name, judged, others in DECKS:
-        out = sb.run(e, name, deck(e, name))
+    # the two decks side by side (each its own ngspice run and log), their lines printed in order
+    outs = sb.parallel(*[(lambda n=name: sb.run(e, n, deck(e, n))) for name, _, _ in DECKS])
+    for (name, judged, others), out in zip(DECKS, outs):
         for line in out.splitlines():
             if line.startswith("# "):
                 print(line)

@@ -49,7 +49,9 @@ not met or not built.
 Both latches are StrongARM-order latches: one clocked tail shared by the two input stacks,
 the input drains reset to the far rail, an integration MIM capacitor on each input drain for
 pre-gain, then the cross pairs; three inverters a side and an SR latch hold the decision. The
-NOR3 input pairs sit in NWells of their own; the trim sets the two well voltages from a
+NAND3 latch has a second tail for the regeneration, which a NAND2 on its input drains turns on
+once the integration is over, so that its weak integration tail sets the pre-gain and not the
+decision time (doc/failures.md 57). The NOR3 input pairs sit in NWells of their own; the trim sets the two well voltages from a
 resistor ladder on VDDA (offset binary, 16 = no correction).
 
 Files: ip/ (one block a file: cmp_nand3, cmp_nor3, range_det, mux_tg, cdac, dac_drv; the
@@ -58,7 +60,8 @@ netlists), rtl/snorad_ctrl.sv (the controller), model/ (the real-number model
 snorad_afe_model.sv, its bench top tb_model.sv and model.py that runs it; the controller's
 self-checking bench logic_tb.sv and reset test reset_tb.sv), flow/ (the controller through the
 kit's stock OpenROAD flow), sizing/size.py (input pairs, unit capacitor, drivers from the
-budgets and kit tables), benches/ (char, core_decision, kick, dc9, ramp, power, sndr, logic,
+budgets and kit tables), benches/ (char, decision: core_decision with the DAC held and
+decision_step after a DAC step across V_SW, kick, dc9, ramp, power, sndr, logic,
 outrange, memory, contrib, usertrim, forced, skew, vlo, ramp_phases, f1, step3, demo;
 blocks.py: the model's block runs and parameters; the converter wiring in benches/common and
 the d_cosim Verilog in benches/cosim), crossings/ (`make crossings`), measure/ (fit, density,
