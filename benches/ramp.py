@@ -1,7 +1,9 @@
 """ramp: the converter tracking a ramp at the peak slope of a 24.8 kHz sine at -2 dBFS.
 
 Transistors (the schematic), controller in the loop, lean = 1, trim at its zero code 16.
-1. The nine-level DC bench (its own run) gives the gain and offset line (measure/fit.py).
+1. The nine levels of the DC bench give the gain and offset line (measure/fit.py): three runs
+   side by side, three levels each, each from reset with its two warm-up conversions (a DC
+   level's code does not depend on the conversions before it).
 2. A rising and a falling ramp, each its own run from reset, the two side by side; the first
    ten valid codes of each are judged against the line at the input of their last decision
    (finding R5).
@@ -23,11 +25,14 @@ FREQ_HZ, DBFS = 24.8e3, -2.0
 def main():
     e = sb.env()
     vdd = e["vdd"]
-    levels, out_dc = sb.dc_run(e, "ramp_dc", sb.nine_levels(vdd))
+    nine = sb.nine_levels(vdd)
+    parts = sb.parallel(*[(lambda k=k: sb.dc_run(e, f"ramp_dc{k}", nine[3 * k:3 * k + 3]))
+                          for k in range(3)])
+    levels = [lv for got, _ in parts for lv in got]
     gain, offset = fit.fit_line([v for v, _ in levels], [c for _, c in levels])
     dc_err = fit.worst(fit.errors_lsb([v for v, _ in levels], [c for _, c in levels],
                                       gain, offset))
-    dcm = sb.measures(out_dc)
+    dcm = [sb.measures(out) for _, out in parts]
     amp = 0.5 * (vdd - 0.2) * 10 ** (DBFS / 20)          # V
     slope = 2 * math.pi * FREQ_HZ * amp * 1e-9           # V/ns
     su = slope * sb.PERIOD_NS * gain                     # codes a cycle
@@ -36,7 +41,8 @@ def main():
     print(f"dc_gain_codes_per_v = {gain:.6g}")
     print(f"dc_offset_codes = {offset:.6g}")
     print(f"dc_fit_err_lsb = {abs(dc_err):.4g}")
-    worst_all, vmin, vmax = 0.0, dcm["vdac_min_v"], dcm["vdac_max_v"]
+    worst_all = 0.0
+    vmin, vmax = min(m["vdac_min_v"] for m in dcm), max(m["vdac_max_v"] for m in dcm)
     judged, n_conv, pick = 10, 12, 6      # conversions 0, 1 invalid; 2..11 judged; 6 = fifth
     ramps = []
     for name, sign, mid in (("rise", +1, 0.45 * vdd), ("fall", -1, 0.60 * vdd)):
