@@ -34,6 +34,38 @@ def deck(e, name):
                       rest])
 
 
+# Where ngspice stops a deck with 'timestep too small' (the redrawn core's core_decision at ss,
+# 1.08 V, 85 C stopped at 1.754 us on the clock buffer's inner node, doc/failures.md 59), the
+# deck runs once more from the start with its largest step 0.4 ns in place of 0.5 ns, and then
+# with rshunt 100 GOhm in place of 1 TOhm; the stop is printed, the figures are the run's that
+# finished. (Both passed that stop; the figures of the three levels before it agreed to
+# 0.03 ns.)
+RETRIES = [("retry_tstep", ".tran 0.5n ", ".tran 0.4n "),
+           ("retry_rshunt", "rshunt=1e12", "rshunt=1e11")]
+
+
+def run_deck(e, name):
+    """One deck's run, and its retries where ngspice stopped it with 'timestep too small'."""
+    text = deck(e, name)
+    try:
+        return sb.run(e, name, text)
+    except sb.BenchError as err:
+        if "timestep too small" not in str(err).lower():
+            raise
+        last = err
+    for tag, old, new in RETRIES:
+        if old not in text:
+            raise sb.BenchError(f"{name}: the retry {tag} finds no '{old.strip()}' in the deck")
+        print(f"# {name}: {last}; run again with '{new.strip()}'")
+        try:
+            return sb.run(e, f"{name}_{tag}", text.replace(old, new))
+        except sb.BenchError as err:
+            if "timestep too small" not in str(err).lower():
+                raise
+            last = err
+    raise last
+
+
 def figures(out, judged, others, deck_name):
     """The deck's printed 'name = value' lines: the judged figure (missing: an error), and the
     others where printed (all of them unless the judged figure is the half period)."""
@@ -51,7 +83,7 @@ def figures(out, judged, others, deck_name):
 def main():
     e = sb.env()
     # the two decks side by side (each its own ngspice run and log), their lines printed in order
-    outs = sb.parallel(*[(lambda n=name: sb.run(e, n, deck(e, n))) for name, _, _ in DECKS])
+    outs = sb.parallel(*[(lambda n=name: run_deck(e, n)) for name, _, _ in DECKS])
     for (name, judged, others), out in zip(DECKS, outs):
         for line in out.splitlines():
             if line.startswith("# "):

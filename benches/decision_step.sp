@@ -172,9 +172,9 @@ repeat 9
       * the level as read on the top plate after the first probe; the source corrected once, and
       * then the bisection starts again
       let set = 1
-      let lt = v(top)[length(time)-1]
-      if abs(lt - l) > 0.003
-        let sl = sl + l - lt
+      let ltop = v(top)[length(time)-1]
+      if abs(ltop - l) > 0.003
+        let sl = sl + l - ltop
         let set = 2
       end
     end
