@@ -46,14 +46,23 @@ unit: rtl
 	$(PYTHON) -m pytest -q tests
 
 # the project's own benches that no row judges but CI runs: out-of-range inputs at tt
+# (the recipes that start signoff clear make's job-server flags: a make that signoff starts, the
+# controller's OpenROAD flow or a fault's `make layout`, runs on its own, as it does outside
+# make -j; the flow's make failed with the -j 3 job server inherited)
+NOJOBS := MAKEFLAGS= MFLAGS= MAKELEVEL=
+# snorad's run is the longest (char's 90 runs first, then its long benches); the other two run
+# at a lower priority, so that they take the cores snorad leaves idle
+LATER := nice -n 10
+NICE_cmp_core := $(LATER)
+
 own: rtl layout
-	signoff sim signoff/snorad.toml outrange --corner tt
+	$(NOJOBS) $(LATER) signoff sim signoff/snorad.toml outrange --corner tt
 
 signoff: rtl layout
 	$(MAKE) --no-print-directory -j 2 -O signoff-cmp_core signoff-snorad
 
 signoff-cmp_core signoff-snorad: signoff-%: rtl layout
-	signoff run signoff/$*.toml
+	$(NOJOBS) $(NICE_$*) signoff run signoff/$*.toml
 
 pending:
 	@cat signoff/pending

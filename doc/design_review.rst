@@ -5,7 +5,7 @@ Each finding of the plan's reviews, as the review cases named them: R1 to R13 (f
 C1 and C2 (second review's cases), D1 to D6 (revision 2), E1 to E5 (the stage-2 and stage-3
 work orders). For each: the failing case, its severity, the fix in the design or the reason for
 none, the test or run that covers it, and its result as the third stage leaves it (F1 to F5:
-the review of the landed second stage). Severity: critical
+the review of the landed second stage; G1 to G3: the issues filed against the third stage). Severity: critical
 (the converter does not convert), major (a row of the specification fails), minor (a budget,
 a cost or a later part). Results name their run and whether they come from the schematic or
 the extracted core; "not yet run" names the part that runs it. The CI run meant, where a
@@ -184,7 +184,7 @@ README's second-stage results); the rows F1 to F5 and those that say so cite the
      - major
      - not mended in this stage (doc/failures.md 51): the detector's mends tried (a shorter starver, a stronger pull-up) narrow the windows to 55 / 62 mV but cost 0.8 uW over the detector's budget and leave the wrong path at 10.9 / 13.4 ns; the proposal is sel from the controller's trial code. The model carries the late windows (benches/blocks.py)
      - `make f1`: f1_nand_low (each path forced on the wrong side of V_SW) and f1_sel_step (vdac stepped every cycle, both directions) on the extracted core, slow and tt
-     - sel late after falling steps to V_SW - 113 mV and rising steps to V_SW + 77 mV at slow (39.6 / 25.5 mV at tt); in those windows the NAND3 path takes up to about 13.1 ns and the NOR3 path about 15.5 ns at slow against the row's 10 ns (tt: under 7.4 ns), both within the half period; listed (signoff/pending review_f1)
+     - sel late after falling steps to V_SW - 113 mV and rising steps to V_SW + 77 mV at slow (39.6 / 25.5 mV at tt); in those windows the NAND3 path takes up to about 13.1 ns and the NOR3 path about 15.5 ns at slow against the row's 10 ns (tt: under 7.4 ns), both within the half period; now judged by the decision rows after a DAC step (G2)
    * - F2
      - every conversion's cycle 0: the NOR3 evaluates and kicks the top plate while its reset switch opens
      - major
@@ -209,4 +209,21 @@ README's second-stage results); the rows F1 to F5 and those that say so cite the
      - after the SAR, the NOR3 trips of its code and of the neighbour across the NAND3 trip are bisected and the nearer kept (benches/char.py, sar_trim); char prints the residue and the sample's own step
      - char at tt, 30 samples: residue at most half the sample's own step
      - char at tt, 30 samples (CI run of 4d733bd, extracted core): the residue within half the sample's own step on 26 of 30 samples; samples 3, 11, 15 and 25 miss (1.5, 1.0, 2.0, 2.0 half-steps), where the own step reads 0.31 to 0.63 mV against about 0.73: the trips' numerical noise (doc/failures.md 53; listed, pending trim_residue_f5); the trimmed difference's worst sample 0.48 / 1.75 / 0.75 mV at tt / slow / fast (1.01 / 1.75 / 1.25 before)
-
+   * - G1
+     - ss, 1.08 V, 85 C: NAND3 decision 10.2 to 11.5 ns
+     - major
+     - self-timed regeneration tail (doc/failures.md 57)
+     - decision_time_slow_hot
+     - met: 9.31 ns (signoff sim decision at 83333c1, extracted)
+   * - G2
+     - DAC step across V_SW: sel late, the other path decides past 10 ns; the bench held vdac
+     - major
+     - none yet: benched (doc/failures.md 56)
+     - decision_time_step, decision_time_step_slow_hot
+     - missed: 11.38 ns at slow, 12.38 ns at 85 C (CI run of e18c549; pending)
+   * - G3
+     - datasheet: dout valid within 10 ns; ramp 1.07 LSB as the bound
+     - minor
+     - the step case and the 100-phase figure stated
+     - reading
+     - done

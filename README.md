@@ -94,35 +94,44 @@ bench and the reset test run the same sources in Icarus.
 
 Figures on the core extracted from its layout (capacitance only, through signoff) with the DAC
 and its drivers as schematics, nominal sample unless named; model figures from the model on
-block runs of the same netlist. "CI run" is the clean-clone run of .ci/run at commit 4d733bd in
-the CI section below; the probe run, the clean-clone run of commit 20f62d5, set this stage's
-pending list (its char offsets repeat in the CI run sample for sample: the later change to
-char's program sits after them). doc/datasheet.md has every row with its run.
+block runs of the same netlist. "CI run" is the clean-clone run of .ci/run at commit e18c549
+in the CI section below, on the core with the NAND3's self-timed regeneration tail (224
+devices). doc/datasheet.md has every row with its run.
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| offset sigma NAND3 V_SW / midway / VDD - 0.1 V (rows <= 3 mV) | 1.10 / 1.44 / 2.16 mV | 1.33 / 1.55 / 2.20 mV | 1.59 / 1.75 / 2.45 mV | CI run (char, 30 samples a corner) |
-| offset sigma NOR3 0.1 V / midway / V_SW (rows <= 3 mV) | **7.14** / 2.05 / 1.68 mV | **7.06** / 1.59 / 1.55 mV | **8.98** / 2.75 / 2.04 mV | CI run: 0.1 V missed (pending) |
-| trimmed path difference at V_SW, worst of 30 (row <= 1.5 mV) | 0.48 mV | **1.75 mV** (sample 11) | 0.75 mV | CI run: missed at slow (pending) |
-| decision time, worst over CM (row <= 10 ns) | 6.47 ns | 9.14 ns | 5.63 ns | CI run (decision; the deck under gear, doc/failures.md 49; core_decision_time 6.49 / 9.15 / 5.62 ns) |
-| DC error against the fitted line, nine levels, trim searched at 1.2 V, 27 C (row <= 1.5 LSB) | 0.64 LSB | 0.87 LSB | 0.62 LSB | CI run (dc9) |
-| ramp tracking (row <= 2.5 LSB, tt) | 1.07 LSB | | | CI run (ramp) |
-| analog power converting (row <= 80 uW) | 48.0 uW | | | CI run (power; detector parked at V_SW 2.9 uW) |
-| model against transistors, nine levels (row <= 1 LSB) | 1 | 1 | 1 | CI run (dc9: the model one code below the transistors at the three lowest levels at tt) |
-| model DNL / missing codes (rows <= 0.7 LSB / 0) | 0.14 LSB / 0 | 0.31 LSB / 0 | 0.11 LSB / 0 | CI run (char, worst of 30 samples a corner; INL up to 2.0 / 3.0 / 1.7 LSB on the worst sample, the NOR3 offset at 0.1 V) |
-| model SNDR, 24.8 kHz at -2 dBFS, 250 kHz (row >= 46 dB) | **45.86 dB** | **45.98 dB** | 48.75 dB | CI run (sndr): missed at tt and slow (pending; doc/failures.md 54) |
+| offset sigma NAND3 V_SW / midway / VDD - 0.1 V (rows <= 3 mV) | 1.10 / 1.62 / 2.00 mV | 1.58 / 1.65 / 2.07 mV | 1.10 / 1.67 / 2.11 mV | CI run (char, 30 samples a corner) |
+| offset sigma NOR3 0.1 V / midway / V_SW (rows <= 3 mV) | **6.72** / 2.06 / 2.07 mV | **7.19** / 1.93 / 1.91 mV | **7.38** / 2.73 / 2.35 mV | CI run: 0.1 V missed (pending) |
+| trimmed path difference at V_SW, worst of 30 (row <= 1.5 mV) | 0.50 mV | 1.50 mV | 1.00 mV | CI run (char; the trips are bisected to 0.25 mV, so the slow corner's worst sample sits on the limit) |
+| decision time with the DAC held, worst over CM (row decision_time <= 10 ns) | 5.31 ns | 8.23 ns | 4.13 ns | `signoff sim signoff/snorad.toml decision` at commit 83333c1 (core_decision_time 5.31 / 8.26 / 4.14 ns, CI run) |
+| the same at ss, 1.08 V, 85 C (row decision_time_slow_hot) | | 9.31 ns | | `signoff sim signoff/snorad.toml decision` at commit 83333c1 (its held deck stopped once and ran again with the 0.4 ns step, doc/failures.md 59) |
+| decision time after a DAC step across V_SW (rows decision_time_step and _slow_hot <= 10 ns) | 5.46 ns | **11.38 ns**; ss, 1.08 V, 85 C: **12.38 ns** | 4.12 ns | CI run (benches/decision_step.sp; repeated level for level at 83333c1): missed at slow (pending) |
+| sel a cycle late after falling / rising steps, up to (0: at no level of the grid) | 30 / 0 mV | 90 / 60 mV; 85 C: 150 / 90 mV | 30 / 0 mV | CI run (decision_step's grid of 30 mV, to V_SW - 150 / + 120 mV) |
+| DC error against the fitted line, nine levels, trim searched at 1.2 V, 27 C (row <= 1.5 LSB) | 0.47 LSB | 0.87 LSB | 0.62 LSB | CI run (dc9) |
+| ramp tracking (row <= 2.5 LSB, tt) | 1.19 LSB on the bench's two ramps; up to 1.74 LSB over 100 start phases on the model | | | `signoff sim signoff/snorad.toml ramp --corner tt` on the work tree after e18c549 (its DC fit in three runs); `make ramp-phases` at commit 031f512 (doc/long_runs.md) |
+| analog power converting (row <= 80 uW) | 51.4 uW | | | CI run (power; detector parked at V_SW 2.92 uW) |
+| model against transistors, nine levels (row <= 1 LSB) | 1 | 1 | 1 | CI run (dc9) |
+| model DNL / missing codes (rows <= 0.7 LSB / 0) | 0.11 LSB / 0 | 0.31 LSB / 0 | 0.17 LSB / 0 | CI run (char, worst of 30 samples a corner) |
+| model SNDR, 24.8 kHz at -2 dBFS, 250 kHz (row >= 46 dB) | 48.83 dB | **45.87** dB | 49.88 dB | CI run (sndr): missed at slow (pending; doc/failures.md 54) |
 | logic bench / reset test (rows 0 / 0) | 0 failures of 33 checks / 0 bits | | | CI run (logic, Icarus) |
-| flow: route violations, setup / hold slack slow, fast (rows 0, >= 0 ns) | 0; 3.96 / 0.43 ns; 4.58 / 0.18 ns | | | CI run (flow) |
-| V_LO up / down (review F4) | 315.9 / 308.4 mV | 381.6 / 377.9 mV | 250.6 / 233.6 mV | `make vlo`, commit dc44c91; free codes from V_LO - 3 to V_LO + 3 mV within 0.44 / 0.56 / 0.40 LSB of their line |
-| codes moved by the controller's clock at -2 / +2 ns (review F2, R7) | | 0 of 18 | 0 of 18 | `make skew` (before F2: 8 of 18 at fast) |
-| sel a cycle late after a step to V_SW -/+ (review F1) | 39.6 / 25.5 mV | 113.3 / 77.2 mV | not run | `make f1`, commit dc44c91's core: the wrong path then takes up to 13.1 ns (NAND3) / 15.5 ns (NOR3) at slow (pending review_f1) |
+| flow: route violations, setup / hold slack slow, fast (rows 0, >= 0 ns) | 0; 3.96 / 0.43 ns; 4.58 / 0.18 ns | | | S flow: `signoff sim signoff/snorad.toml flow` after e18c549 (the flow failed in the CI run, see the CI section) |
+| V_LO up / down (review F4) | 315.9 / 308.4 mV | 381.6 / 377.9 mV | 250.6 / 233.6 mV | `make vlo`, commit dc44c91's core (the V_LO gate has not changed since); free codes from V_LO - 3 to V_LO + 3 mV within 0.44 / 0.56 / 0.40 LSB of their line |
+| codes moved by the controller's clock at -2 / +2 ns (review F2, R7) | | 0 of 18 | 0 of 18 | `make skew`, commit 9875eb8's core (before F2: 8 of 18 at fast) |
 
-The model's comparator noise, an estimate from .noise (doc/failures.md 50): 0.17 / 0.13 / 0.21
-mV rms NAND3 and 0.38 / 0.27 / 0.48 mV NOR3 at tt / slow / fast. The long runs (`make
-sndr-full`, `make ramp-phases`; `make mc200` not run) are in doc/long_runs.md. What is new in
-the design, each with its failure note: the comparators held in reset through cycle 0 (review
-F2, doc/failures.md 47), the V_LO gate's Schmitt trigger (F4, 48), char's trim kept by its own
-trips (F5, 53), the converter decks at gear reltol 1e-4 and the decision deck under gear (49).
+The NAND3 path's decision time in char (2 mV past the trip at V_SW, the model's tdec), mean and
+spread over 30 samples: 5.36 / 8.41 / 4.11 ns at tt / slow / fast, so mismatch moves it by about 1 %; the
+held decision at ss, 1.08 V, 85 C is 9.31 ns against the row's 10 ns. After a DAC step the
+far side's path decides where sel is late: the NAND3 path below V_SW after falling steps, up to
+10.58 ns at slow and 12.38 ns at ss, 1.08 V, 85 C, where sel was late at every level of the
+grid down to V_SW - 150 mV (the window's edge lies further down); the NOR3 path above V_SW after
+rising steps, up to 11.38 / 9.16 ns. Every decision landed within the half period, so the
+codes stay right. The model's comparator noise, an estimate from .noise (doc/failures.md 50):
+0.17 / 0.12 / 0.21 mV rms NAND3 and 0.38 / 0.27 / 0.48 mV NOR3 at tt / slow / fast. The long runs (`make sndr-full`, `make ramp-phases`; `make mc200`
+not run) are in doc/long_runs.md, on earlier cores. What is new in the design, each with its
+failure note: the NAND3's self-timed regeneration tail (57), the decision bench after a DAC step
+(56), the comparators held in reset through cycle 0 (review F2, 47), the V_LO gate's Schmitt
+trigger (F4, 48), char's trim kept by its own trips (F5, 53), the converter decks at gear
+reltol 1e-4 and the decision deck under gear (49).
 
 ## Results of the second stage (commit 1f6794b)
 
@@ -197,32 +206,27 @@ the numerical noise of doc/failures.md 46.
 
 ## CI
 
-`.ci/run` on a clean clone with an empty HOME at commit 4d733bd (8 cores, nothing else
-simulating): exit 0 in 46 minutes. cmp_core SIGNOFF PASS (DRC, LVS, extraction,
-core_decision_time 6.49 / 9.15 / 5.62 ns at tt / slow / fast under gear, both faults caught).
-snorad SIGNOFF OPEN: 19 of 22 rows met (every offset row but NOR3 at 0.1 V, decision_time
-9.14 ns at slow, ramp 1.07 LSB, dc_function 0.87 LSB at slow, power 48.0 uW, model_agreement
-1 / 1 / 1, model DNL 0.14 / 0.31 / 0.11 LSB and no missing code on all 90 samples, the logic
-bench and reset test, the flow's route and four slacks); pending (signoff/pending):
-offset_sigma_nor_bot (7.14 / 7.06 / 8.98 mV), offset_diff_trimmed (1.75 mV at slow sample 11),
-model_sndr (45.86 / 45.98 / 48.75 dB), and the w5 fault, which aims at model_sndr and so
-cannot be judged while it misses; the w9 fault is caught. The char offsets repeat those of the
-probe run of commit 20f62d5 sample for sample (360 of 360 compared). A second clean-clone run
-at commit 1c2ebb7 (since 4d733bd: docs, char's docstring, .ci/run's CPU line, vlo through
-dc_run) gave every row's figure the same (spec/values.csv identical), exit 0 in 47 minutes,
-207.7 CPU-minutes (char 121.9, dc9 23.6, ramp 21.3, decision 10.4, core_decision 9.0). A third
-at commit a4e20a0 (the model's parameters from one function in dc9, sndr and ramp_phases):
-the same figures again, exit 0 in 44 minutes, 197.2 CPU-minutes (char 116.0, dc9 22.5, ramp
-19.8).
+`.ci/run` on a clean clone with an empty HOME at commit e18c549 (8 cores, with other runs of
+this session beside it for part of the time) ended SIGNOFF FAIL for snorad after more than 130 (it had not finished at 03:32 after starting at 01:22, with this session's other runs beside it for most of the time: the decision, ramp and flow reruns) minutes: the decision
+bench failed at every corner (doc/failures.md 59: a deck's syntax fault, and a numerical stop
+at ss, 1.08 V, 85 C), so decision_time and decision_time_slow_hot were not measured; every
+other row ran. cmp_core SIGNOFF PASS (DRC, LVS, extraction, core_decision_time 5.31 /
+8.26 / 4.14 ns at tt / slow / fast, both faults caught). snorad: its verdict line was not yet printed when this was written; the decision bench and the flow failed (doc/failures.md 59; the flow's make inherited make's -j 3 job server, so the recipes that start signoff now clear it), and of the other rows all were met but offset_sigma_nor_bot and model_sndr at slow (pending); offset_diff_trimmed was met on this draw (0.50 / 1.50 / 1.00 mV). After the
+fix (commit 83333c1), `signoff sim signoff/snorad.toml decision` on the work tree at its four
+corners: decision_time 5.31 / 8.23 / 4.13 ns, decision_time_slow_hot 9.31 ns (its
+held deck stopped and ran again with the 0.4 ns step), decision_time_step 5.46 / 11.38 /
+4.12 ns and 12.38 ns at ss, 1.08 V, 85 C. Also after e18c549: ramp's DC fit in three runs
+side by side (`signoff sim signoff/snorad.toml ramp --corner tt` on the work tree: 1.19 LSB).
+No whole run was made after these; the next CI run is the first.
 
-CPU: 205.6 CPU-minutes for the whole make test (char 122.5, dc9 22.6, ramp 20.0, decision
-10.8, core_decision 8.9, sndr 4.1, outrange 4.0, power 3.8, flow 1.6; 198.2 in the benches),
-counted on this machine, whose calibration is 133 CPU-s (`signoff sim signoff/cmp_core.toml
-core_decision --corner tt` alone at commit 5088ffe) against 388 on the slowest machine
-measured: the ceiling on this machine is 200 x 133 / 388 = 68.6 CPU-minutes, so the run is
-three times over it (pending ci_cpu, doc/failures.md 55), about 600 CPU-minutes as the slowest
-machine counts them, 300 minutes on two of its cores against CI's 120. The probe run of
-20f62d5 took 206.4 CPU-minutes and 54 minutes.
+CPU: the run's CPU lines were not yet printed when this was written. By the samples' own counts
+char's 90 runs took about 4 CPU-minutes each, about 360 CPU-minutes. This machine's calibration
+(`signoff sim signoff/cmp_core.toml core_decision --corner tt` alone, on the core of 86dab9a) is
+413 CPU-s against 388 on the ceiling's reference machine: the ceiling here is 200 x 413 / 388 =
+212.9 CPU-minutes, which char alone passes (pending ci_cpu). Wall time: char's
+90 runs come first (signoff starts runs in the order of the rows in the locked limits file),
+so the run is char's phase (about 70 minutes here, with cmp_core and outrange beside it) and
+then the longest of ramp, dc9 and the decision bench (doc/failures.md 58).
 
 ## First-cut block figures
 

@@ -576,3 +576,71 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
     resolution. Not met in this stage (pending ci_cpu); the next things to weigh are the trim
     search and the corner's measurement in one session (one V_SW search fewer), the decision
     deck's levels, and ramp's DC fit run.
+
+## Third stage, the issues after it: the decision at ss hot and after a DAC step
+
+56. **The decision row was judged with the DAC held, so a conversion's steps across V_SW missed
+    it unseen** (the issue on the decision after a DAC step; `make f1` of 51 and a measurement of
+    the converter's own case at ss, 1.08 V, -40 C: the NAND3 path 13.2 ns at V_SW - 113 mV, the
+    NOR3 path 11.1 ns at V_SW + 40 mV). Cause: core_decision sets each level and lets sel settle
+    there, so the late sel of 51 never entered decision_time, and review_f1 stood among the plan
+    items that gate nothing. Fix (bench, no design change): the decision bench runs
+    benches/decision_step.sp after the held deck: a probe is two cycles at V_SW + 100 mV (or -
+    100 mV) and one at the level, the trip is bisected in that same pattern and the decision
+    timed 2 mV past it, at V_SW - 30 to - 150 mV and + 30 to + 120 mV; decision_time_step and
+    decision_time_step_slow_hot judge it. Result (CI run of e18c549, extracted; repeated level for level at
+    commit 83333c1): after falling steps sel was late down to V_SW - 30 / - 90 / - 30 mV at tt /
+    slow / fast and at every level down to - 150 mV at ss, 1.08 V, 85 C; after rising steps up to
+    + 60 mV at slow and + 90 mV at 85 C, at no level at tt and fast; the worst decision 5.46 /
+    11.38 / 4.12 ns at tt / slow / fast and 12.38 ns at 85 C, all within the half period:
+    decision_time_step is missed at slow and decision_time_step_slow_hot is missed. Not mended
+    in the design (pending); the proposal stays sel from the controller's trial code (51).
+57. **The NAND3 path took 10.2 to 11.5 ns at ss, 1.08 V, 85 C** (the issue on decision_time at
+    that crossing; the decision bench at slow with temp 85 on the extracted core of 86dab9a:
+    11.10 ns at VDD - 0.1 V, 10.36 ns at V_SW + 18 mV, against 9.14 ns at slow, -40 C). Cause:
+    the one clocked tail XM0 (W/L 0.5, sized at the cold slow corner for the pre-gain at the top
+    of the range) also carried the regeneration current; hot at 1.08 V its current falls, and the
+    split of outp and outn from 10 mV to 0.5 V took 4.8 ns (saved waveforms). Attempts (the
+    extracted netlist with devices edited or added, slow hot; make contrib's NAND3 sigma at fast,
+    VDD - 0.1 V, 2.47 mV before): XM0 1.5x and 2x wider: 8.96 / 7.81 ns at the top, but 2.93 /
+    2.99 mV; the cross PMOS 2x wider: 10.88 ns. Fix: a second, self-timed tail for the
+    regeneration: a NAND2 on mp and mn turns on XBT1 (in series with XBT2 on clkb) once the
+    integration has pulled mp or mn below about half VDDA, so the pre-gain stays the weak
+    tail's (2.48 mV). Drawn with minimum NAND2 devices, bst's 8 to 22 fF of wire made the boost
+    a ns late (10.22 ns at the top); NAND2 PMOS 2u with 0.3u NMOS: 8.38 / 9.11 ns at the top / V_SW
+    + 18 mV, but it trips as soon as a PMOS conducts, within the pre-gain at fast (2.69 mV);
+    2u with 1u NMOS: 2.45 mV at fast, 1.88 / 2.04 mV at slow / tt. The NAND3 SR latch's pull-up
+    pair from 3u to 6u took sp to dout from 1.08 to 0.88 ns. Result (extracted, `signoff sim signoff/snorad.toml decision` at commit 83333c1): decision_time 5.31 / 8.23 /
+    4.13 ns at tt / slow / fast and 9.31 ns at ss, 1.08 V, 85 C; core_decision_time 5.31 / 8.26
+    / 4.14 ns (CI run of e18c549); char's NAND3 sigma at V_SW / midway / VDD - 0.1 V 1.10 / 1.62 /
+    2.00 mV at tt, 1.58 / 1.65 / 2.07 at slow, 1.10 / 1.67 / 2.11 at fast (30 samples, CI run);
+    its decision time in char 5.36 / 8.41 / 4.11 ns, spread 0.04 to 0.08 ns over the samples;
+    power 51.4 uW (48.0 before). A change of the plan's block table (cmp_nand3: one clocked tail shared
+    by both stacks, now with a self-timed second tail).
+58. **ramp would have run past signoff's 30-minute limit for one run** (this session's machine:
+    `signoff sim signoff/cmp_core.toml core_decision --corner tt` alone 413 CPU-s, three times
+    the last session's 133). ramp's DC fit alone took 18 CPU-minutes, and the bench ran its
+    DC fit and both ramps one after another (about an hour); dc9 took about 22 minutes a
+    corner, and the decision bench now runs two decks. Fix: time-outs on the decision (90),
+    ramp (120) and dc9 (90 minutes); ramp's two ramps run side by side after its DC fit (each
+    run's CPU time from its own process); make test runs outrange and both sign-off
+    configurations side by side; listing the long benches first in snorad.toml changed nothing
+    (signoff started char's 90 runs first, the order of the rows in the locked limits file).
+    ramp's DC fit then runs as three runs side by side, three levels each. Result: the
+    clean-clone run of e18c549 (without the DC split) ran more than 130 minutes with this
+    session's other runs beside it, char's phase about 73 of them; its flow failed because the
+    flow's make inherited make's -j 3 job server, so the recipes that start signoff now clear
+    make's job-server flags and run cmp_core and outrange at a lower priority. No whole run was
+    made after that: whether the next one ends within CI's 120 minutes is not known.
+59. **The decision bench failed at every corner in the first clean-clone run** (CI run of
+    e18c549). Two faults: decision_step's level correction `if abs(lt - l) > 0.003` did not
+    parse (PPerror: lt is ngspice's less-than operator), so every level stayed at the source's
+    first estimate and the error line failed the run; and at ss, 1.08 V, 85 C core_decision
+    stopped at 1.754 us ('timestep too small' at the clock buffer's inner node xbclk.net1), a
+    stop of the numerics (49), not of the circuit: with the largest step 0.4 ns, or with rshunt
+    100 GOhm, the same deck ran through, both at 9.31 ns. Fix: the vector is named ltop, and the
+    decision bench runs a stopped deck again from the start with those two variants in turn,
+    printing the stop. Result: `signoff sim signoff/snorad.toml decision` at its four corners
+    on the work tree at commit 83333c1: decision_time 5.31 / 8.23 / 4.13 ns and 9.31 ns at ss,
+    1.08 V, 85 C (its held deck stopped once and ran again with the 0.4 ns step); the step deck
+    gave CI e18c549's figures level for level.
