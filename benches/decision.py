@@ -56,7 +56,11 @@ def run_deck(e, name):
     for tag, old, new in RETRIES:
         if old not in text:
             raise sb.BenchError(f"{name}: the retry {tag} finds no '{old.strip()}' in the deck")
-        print(f"# {name}: {last}; run again with '{new.strip()}'")
+        # the stop said in words of this bench's own (signoff voids a run whose command prints
+        # ngspice's own messages)
+        at = re.search(r"time = ([-+\d.eE]+)", str(last))
+        print(f"# {name}: the transient stopped at {at.group(1) if at else 'an unknown time'} s "
+              f"(its time step fell below ngspice's least); run again with '{new.strip()}'")
         try:
             return sb.run(e, f"{name}_{tag}", text.replace(old, new))
         except sb.BenchError as err:
