@@ -214,7 +214,7 @@ README's second-stage results); the rows F1 to F5 and those that say so cite the
      - major
      - self-timed regeneration tail (doc/failures.md 57)
      - decision_time_slow_hot
-     - met: 9.31 ns (signoff sim decision at 83333c1, extracted)
+     - met: 9.31 ns (signoff sim decision at b3018b1, extracted)
    * - G2
      - DAC step across V_SW: sel late, the other path decides past 10 ns; the bench held vdac
      - major

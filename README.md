@@ -206,18 +206,22 @@ the numerical noise of doc/failures.md 46.
 
 ## CI
 
-`.ci/run` on a clean clone with an empty HOME at commit e18c549 (8 cores, with other runs of
-this session beside it for part of the time) ended SIGNOFF FAIL for snorad after more than 130 (it had not finished at 03:32 after starting at 01:22, with this session's other runs beside it for most of the time: the decision, ramp and flow reruns) minutes: the decision
-bench failed at every corner (doc/failures.md 59: a deck's syntax fault, and a numerical stop
-at ss, 1.08 V, 85 C), so decision_time and decision_time_slow_hot were not measured; every
-other row ran. cmp_core SIGNOFF PASS (DRC, LVS, extraction, core_decision_time 5.31 /
-8.26 / 4.14 ns at tt / slow / fast, both faults caught). snorad: its verdict line was not yet printed when this was written; the decision bench and the flow failed (doc/failures.md 59; the flow's make inherited make's -j 3 job server, so the recipes that start signoff now clear it), and of the other rows all were met but offset_sigma_nor_bot and model_sndr at slow (pending); offset_diff_trimmed was met on this draw (0.50 / 1.50 / 1.00 mV). After the
-fix (commit 83333c1), `signoff sim signoff/snorad.toml decision` on the work tree at its four
-corners: decision_time 5.31 / 8.23 / 4.13 ns, decision_time_slow_hot 9.31 ns (its
-held deck stopped and ran again with the 0.4 ns step), decision_time_step 5.46 / 11.38 /
-4.12 ns and 12.38 ns at ss, 1.08 V, 85 C. Also after e18c549: ramp's DC fit in three runs
-side by side (`signoff sim signoff/snorad.toml ramp --corner tt` on the work tree: 1.19 LSB).
-No whole run was made after these; the next CI run is the first.
+`.ci/run` on a clean clone with an empty HOME at commit e18c549 (8 cores, with this session's
+other runs beside it for most of the time) was stopped after 133 minutes, in snorad's last
+runs, without a verdict; it could not have passed: the decision bench failed at every corner
+(doc/failures.md 59) and the flow failed (its make inherited make's -j 3 job server; the
+recipes that start signoff now clear those flags). cmp_core: SIGNOFF PASS (DRC, LVS,
+extraction, core_decision_time 5.31 / 8.26 / 4.14 ns at tt / slow / fast, both faults caught).
+Of snorad's other rows, every one that ran was met but offset_sigma_nor_bot and model_sndr at
+slow (pending); offset_diff_trimmed was met on this draw (0.50 / 1.50 / 1.00 mV); ramp had not
+finished. After the fixes, `signoff sim signoff/snorad.toml decision` at its four corners
+(commit 83333c1; at ss, 1.08 V, 85 C commit b3018b1, doc/failures.md 59): decision_time 5.31 /
+8.23 / 4.13 ns, decision_time_slow_hot 9.31 ns (its held deck stopped and ran again with the 0.4
+ns step), decision_time_step 5.46 / 11.38 / 4.12 ns and 12.38 ns at ss, 1.08 V, 85 C. Also
+after e18c549: ramp's DC fit in three runs side by side (`signoff sim signoff/snorad.toml ramp
+--corner tt` on the work tree: 1.19 LSB) and the flow from a make -j 3 recipe with the flags
+cleared (`signoff sim signoff/snorad.toml flow`: 0 violations, slacks 3.96 / 0.43 / 4.58 / 0.18
+ns). No whole run was made after these; the next CI run is the first.
 
 CPU: the run's CPU lines were not yet printed when this was written. By the samples' own counts
 char's 90 runs took about 4 CPU-minutes each, about 360 CPU-minutes. This machine's calibration

@@ -13,8 +13,8 @@ every converter bench). Runs named here:
 | CI 20f62d5 | `.ci/run` on a clean clone with an empty HOME at commit 20f62d5 (third stage: the core redrawn with the V_LO gate's Schmitt trigger, the controller's hold). Its char runs printed every offset for all 90 samples; 16 samples then stopped at a delay probe of the model (fixed at commit 9875eb8, after the offsets in the same program, so the offsets of later runs repeat), and the decision deck stopped at tt in snorad's configuration (the deck runs under gear since: doc/failures.md 49) |
 | P 9875eb8 | `signoff sim signoff/snorad.toml dc9 sndr --corner tt,slow,fast` on the work tree at commit 9875eb8 |
 | CI 4d733bd | `.ci/run` on a clean clone with an empty HOME at commit 4d733bd (the core before the NAND3's regeneration tail): exit 0; cmp_core SIGNOFF PASS, snorad SIGNOFF OPEN with 19 of 22 rows met; its char offsets repeat CI 20f62d5's sample for sample |
-| CI e18c549 | `.ci/run` on a clean clone with an empty HOME at commit e18c549 (the NAND3 with its self-timed regeneration tail, 224 devices; the decision bench with the DAC stepped across V_SW): SIGNOFF FAIL for snorad; cmp_core SIGNOFF PASS, snorad a FAIL (the decision bench and the flow; its verdict line was not yet printed when this was written) |
-| S dec | `signoff sim signoff/snorad.toml decision` (tt, slow, fast and ss at 1.08 V, 85 C) at commit 83333c1, after the decision bench's faults of CI e18c549 were mended (doc/failures.md 59) |
+| CI e18c549 | `.ci/run` on a clean clone with an empty HOME at commit e18c549 (the NAND3 with its self-timed regeneration tail, 224 devices; the decision bench with the DAC stepped across V_SW): stopped after 133 minutes without a verdict, the decision bench and the flow having failed (doc/failures.md 59); cmp_core SIGNOFF PASS; snorad's other rows as the table gives them |
+| S dec | `signoff sim signoff/snorad.toml decision` (tt, slow, fast and ss at 1.08 V, 85 C) at commit 83333c1, after the decision bench's faults of CI e18c549 were mended; at ss, 1.08 V, 85 C again at commit b3018b1 (doc/failures.md 59) |
 | S ramp | `signoff sim signoff/snorad.toml ramp --corner tt` on the work tree after e18c549, with ramp's DC fit in three runs |
 | S flow | `signoff sim signoff/snorad.toml flow` on the work tree after e18c549, started from a make -j 3 recipe with make's job-server flags cleared (the flow failed in CI e18c549 with them inherited) |
 | kick ac88335 | `signoff sim signoff/cmp_core.toml kick --corner tt` at commit ac88335 (the core before F2 and F4) |
