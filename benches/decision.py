@@ -38,8 +38,8 @@ def deck(e, name):
 # 1.08 V, 85 C stopped at 1.754 us on the clock buffer's inner node, doc/failures.md 59), the
 # deck runs once more from the start with its largest step 0.4 ns in place of 0.5 ns, and then
 # with rshunt 100 GOhm in place of 1 TOhm; the stop is printed, the figures are the run's that
-# finished. (Both passed that stop; the figures of the three levels before it agreed to
-# 0.03 ns.)
+# finished. (Both passed that stop; at the two levels before it they read within 0.02 ns of
+# the stopped run.)
 RETRIES = [("retry_tstep", ".tran 0.5n ", ".tran 0.4n "),
            ("retry_rshunt", "rshunt=1e12", "rshunt=1e11")]
 
