@@ -50,19 +50,17 @@ unit: rtl
 # controller's OpenROAD flow or a fault's `make layout`, runs on its own, as it does outside
 # make -j; the flow's make failed with the -j 3 job server inherited)
 NOJOBS := MAKEFLAGS= MFLAGS= MAKELEVEL=
-# snorad's run is the longest (char's 90 runs first, then its long benches); the other two run
-# at a lower priority, so that they take the cores snorad leaves idle
-LATER := nice -n 10
-NICE_cmp_core := $(LATER)
-
+# the three run at the same priority: at nice 10 beside snorad's runs (every core busy with
+# char's samples), cmp_core's core_decision and outrange had a tenth of a core each and passed
+# signoff's time-out (the clean-clone CI run of commit 6e56f9e; doc/failures.md 60)
 own: rtl layout
-	$(NOJOBS) $(LATER) signoff sim signoff/snorad.toml outrange --corner tt
+	$(NOJOBS) signoff sim signoff/snorad.toml outrange --corner tt
 
 signoff: rtl layout
 	$(MAKE) --no-print-directory -j 2 -O signoff-cmp_core signoff-snorad
 
 signoff-cmp_core signoff-snorad: signoff-%: rtl layout
-	$(NOJOBS) $(NICE_$*) signoff run signoff/$*.toml
+	$(NOJOBS) signoff run signoff/$*.toml
 
 pending:
 	@cat signoff/pending

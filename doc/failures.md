@@ -647,3 +647,19 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
     where the transient stopped in the bench's own words (commit b3018b1). Result at b3018b1,
     ss, 1.08 V, 85 C: signoff took the run; decision_time_slow_hot 9.31 ns, met;
     decision_time_step_slow_hot 12.38 ns, missed (pending).
+60. **CI's clean-clone run of commit 6e56f9e failed on two time-outs** (exit 2 after 5472 s).
+    make test ran outrange and cmp_core's sign-off at nice 10 beside snorad's sign-off (58).
+    With every core busy with snorad's char samples at nice 0, a nice-10 process got about a
+    tenth of a core: outrange (13.6 CPU-minutes alone at tt on this machine) and cmp_core's
+    core_decision at tt (413 CPU-s alone) had not finished after signoff's 30 minutes, and the
+    sel_selb_swap fault could then catch nothing. The same run counted 631.8 CPU-minutes for the
+    whole make test, 338.9 of them char's (ci_cpu in signoff/pending). Cause: the lower
+    priority, a fix of 58 made without a whole run. Fix: all three at the same priority, and
+    60-minute time-outs on outrange and core_decision (twelve simulations on eight logical cores
+    in CI). Attempts to cut the CPU a cycle, on a 12-cycle deck of char's circuit (tt, extracted
+    core): the KLU solver took as long (the devices' evaluation is four fifths of the time);
+    trtol 20 took a quarter fewer iterations but moved char's trips (sample 1 and 2 at tt: the
+    sample's own trim step from 0.47 / 0.78 to 1.09 / 1.56 mV, os_nor_bot by up to 3.6 mV), so
+    it was not taken; the whole converter's deck takes about 640 time points a cycle against the
+    core alone's 177, most within a nanosecond of each clock edge, where the drivers switch the
+    array (an ideal capacitor in place of the kit's cap_cmim changed nothing).
