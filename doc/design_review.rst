@@ -220,7 +220,7 @@ README's second-stage results); the rows F1 to F5 and those that say so cite the
      - major
      - none yet: benched (doc/failures.md 56)
      - decision_time_step, decision_time_step_slow_hot
-     - missed: 11.38 ns at slow, 12.38 ns at 85 C (CI run of e18c549; pending)
+     - missed: 11.38 ns at slow, 12.38 ns at 85 C (CI runs of e18c549 and 70c217e; pending)
    * - G3
      - datasheet: dout valid within 10 ns; ramp 1.07 LSB as the bound
      - minor

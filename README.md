@@ -94,7 +94,7 @@ bench and the reset test run the same sources in Icarus.
 
 Figures on the core extracted from its layout (capacitance only, through signoff) with the DAC
 and its drivers as schematics, nominal sample unless named; model figures from the model on
-block runs of the same netlist. "CI run" is the clean-clone run of .ci/run at commit e18c549
+block runs of the same netlist. "CI run" is the clean-clone run of .ci/run at commit 70c217e
 in the CI section below, on the core with the NAND3's self-timed regeneration tail (224
 devices). doc/datasheet.md has every row with its run.
 
@@ -103,18 +103,18 @@ devices). doc/datasheet.md has every row with its run.
 | offset sigma NAND3 V_SW / midway / VDD - 0.1 V (rows <= 3 mV) | 1.10 / 1.62 / 2.00 mV | 1.58 / 1.65 / 2.07 mV | 1.10 / 1.67 / 2.11 mV | CI run (char, 30 samples a corner) |
 | offset sigma NOR3 0.1 V / midway / V_SW (rows <= 3 mV) | **6.72** / 2.06 / 2.07 mV | **7.19** / 1.93 / 1.91 mV | **7.38** / 2.73 / 2.35 mV | CI run: 0.1 V missed (pending) |
 | trimmed path difference at V_SW, worst of 30 (row <= 1.5 mV) | 0.50 mV | 1.50 mV | 1.00 mV | CI run (char; the trips are bisected to 0.25 mV, so the slow corner's worst sample sits on the limit) |
-| decision time with the DAC held, worst over CM (row decision_time <= 10 ns) | 5.31 ns | 8.23 ns | 4.13 ns | `signoff sim signoff/snorad.toml decision` at commit 83333c1 (core_decision_time 5.31 / 8.26 / 4.14 ns, CI run) |
-| the same at ss, 1.08 V, 85 C (row decision_time_slow_hot) | | 9.31 ns | | `signoff sim signoff/snorad.toml decision` at commit 83333c1 (its held deck stopped once and ran again with the 0.4 ns step, doc/failures.md 59) |
-| decision time after a DAC step across V_SW (rows decision_time_step and _slow_hot <= 10 ns) | 5.46 ns | **11.38 ns**; ss, 1.08 V, 85 C: **12.38 ns** | 4.12 ns | CI run (benches/decision_step.sp; repeated level for level at 83333c1): missed at slow (pending) |
+| decision time with the DAC held, worst over CM (row decision_time <= 10 ns) | 5.31 ns | 8.23 ns | 4.13 ns | CI run (core_decision_time 5.31 / 8.26 / 4.14 ns) |
+| the same at ss, 1.08 V, 85 C (row decision_time_slow_hot) | | 9.31 ns | | CI run (its held deck stops once at this corner and runs again with the 0.4 ns step, doc/failures.md 59) |
+| decision time after a DAC step across V_SW (rows decision_time_step and _slow_hot <= 10 ns) | 5.46 ns | **11.38 ns**; ss, 1.08 V, 85 C: **12.38 ns** | 4.12 ns | CI run (benches/decision_step.sp): missed at slow (pending) |
 | sel a cycle late after falling / rising steps, up to (0: at no level of the grid) | 30 / 0 mV | 90 / 60 mV; 85 C: 150 / 90 mV | 30 / 0 mV | CI run (decision_step's grid of 30 mV, to V_SW - 150 / + 120 mV) |
 | DC error against the fitted line, nine levels, trim searched at 1.2 V, 27 C (row <= 1.5 LSB) | 0.47 LSB | 0.87 LSB | 0.62 LSB | CI run (dc9) |
-| ramp tracking (row <= 2.5 LSB, tt) | 1.19 LSB on the bench's two ramps; up to 1.74 LSB over 100 start phases on the model | | | `signoff sim signoff/snorad.toml ramp --corner tt` on the work tree after e18c549 (its DC fit in three runs); `make ramp-phases` at commit 031f512 (doc/long_runs.md) |
+| ramp tracking (row <= 2.5 LSB, tt) | 1.19 LSB on the bench's two ramps; up to 1.74 LSB over 100 start phases on the model | | | CI run (ramp); `make ramp-phases` at commit 031f512 (doc/long_runs.md) |
 | analog power converting (row <= 80 uW) | 51.4 uW | | | CI run (power; detector parked at V_SW 2.92 uW) |
 | model against transistors, nine levels (row <= 1 LSB) | 1 | 1 | 1 | CI run (dc9) |
 | model DNL / missing codes (rows <= 0.7 LSB / 0) | 0.11 LSB / 0 | 0.31 LSB / 0 | 0.17 LSB / 0 | CI run (char, worst of 30 samples a corner) |
 | model SNDR, 24.8 kHz at -2 dBFS, 250 kHz (row >= 46 dB) | 48.83 dB | **45.87** dB | 49.88 dB | CI run (sndr): missed at slow (pending; doc/failures.md 54) |
 | logic bench / reset test (rows 0 / 0) | 0 failures of 33 checks / 0 bits | | | CI run (logic, Icarus) |
-| flow: route violations, setup / hold slack slow, fast (rows 0, >= 0 ns) | 0; 3.96 / 0.43 ns; 4.58 / 0.18 ns | | | S flow: `signoff sim signoff/snorad.toml flow` after e18c549 (the flow failed in the CI run, see the CI section) |
+| flow: route violations, setup / hold slack slow, fast (rows 0, >= 0 ns) | 0; 3.96 / 0.43 ns; 4.58 / 0.18 ns | | | CI run (flow) |
 | V_LO up / down (review F4) | 315.9 / 308.4 mV | 381.6 / 377.9 mV | 250.6 / 233.6 mV | `make vlo`, commit dc44c91's core (the V_LO gate has not changed since); free codes from V_LO - 3 to V_LO + 3 mV within 0.44 / 0.56 / 0.40 LSB of their line |
 | codes moved by the controller's clock at -2 / +2 ns (review F2, R7) | | 0 of 18 | 0 of 18 | `make skew`, commit 9875eb8's core (before F2: 8 of 18 at fast) |
 
@@ -206,31 +206,32 @@ the numerical noise of doc/failures.md 46.
 
 ## CI
 
-`.ci/run` on a clean clone with an empty HOME at commit e18c549 (8 cores, with this session's
-other runs beside it for most of the time) was stopped after 133 minutes, in snorad's last
-runs, without a verdict; it could not have passed: the decision bench failed at every corner
-(doc/failures.md 59) and the flow failed (its make inherited make's -j 3 job server; the
-recipes that start signoff now clear those flags). cmp_core: SIGNOFF PASS (DRC, LVS,
-extraction, core_decision_time 5.31 / 8.26 / 4.14 ns at tt / slow / fast, both faults caught).
-Of snorad's other rows, every one that ran was met but offset_sigma_nor_bot and model_sndr at
-slow (pending); offset_diff_trimmed was met on this draw (0.50 / 1.50 / 1.00 mV); ramp had not
-finished. After the fixes, `signoff sim signoff/snorad.toml decision` at its four corners
-(commit 83333c1; at ss, 1.08 V, 85 C commit b3018b1, doc/failures.md 59): decision_time 5.31 /
-8.23 / 4.13 ns, decision_time_slow_hot 9.31 ns (its held deck stopped and ran again with the 0.4
-ns step), decision_time_step 5.46 / 11.38 / 4.12 ns and 12.38 ns at ss, 1.08 V, 85 C. Also
-after e18c549: ramp's DC fit in three runs side by side (`signoff sim signoff/snorad.toml ramp
---corner tt` on the work tree: 1.19 LSB) and the flow from a make -j 3 recipe with the flags
-cleared (`signoff sim signoff/snorad.toml flow`: 0 violations, slacks 3.96 / 0.43 / 4.58 / 0.18
-ns). No whole run was made after these; the next CI run is the first.
+`.ci/run` on a clean clone with an empty HOME at commit 70c217e, on a machine with 8 logical
+cores and nothing else running: exit 0 after 6120 s (102 minutes). cmp_core: SIGNOFF PASS
+(DRC, LVS, extraction, core_decision_time 5.31 / 8.26 / 4.14 ns at tt / slow / fast, both
+planted faults caught). snorad: SIGNOFF OPEN, not signed off: 21 of 25 spec items passed, and
+the four rows missed (offset_sigma_nor_bot, decision_time_step, decision_time_step_slow_hot,
+model_sndr) and the fault dac_w5_8u stand in signoff/pending; every figure as the run of
+e18c549 gave it where both ran. Only SIGNOFF PASS is signed off.
 
-CPU: the run's CPU lines were not yet printed when this was written. By the samples' own counts
-char's 90 runs took about 4 CPU-minutes each, about 360 CPU-minutes. This machine's calibration
-(`signoff sim signoff/cmp_core.toml core_decision --corner tt` alone, on the core of 86dab9a) is
-413 CPU-s against 388 on the ceiling's reference machine: the ceiling here is 200 x 413 / 388 =
-212.9 CPU-minutes, which char alone passes (pending ci_cpu). Wall time: char's
-90 runs come first (signoff starts runs in the order of the rows in the locked limits file),
-so the run is char's phase (about 70 minutes here, with cmp_core and outrange beside it) and
-then the longest of ramp, dc9 and the decision bench (doc/failures.md 58).
+The run's course, from its run folders' times (minutes from the first run's start, a minute or
+two after CI's): outrange and cmp_core's sign-off ended within 19 minutes; char's 90 samples
+ran from minute 0 to 56 (signoff starts runs in the order of the locked limits file's rows,
+eight at a time: tt, slow, fast); the decision bench ended at minute 76, dc9 at 89 and ramp at
+96 (its DC fit, then its two ramps of twelve conversions each: the longest chain); power,
+sndr, logic and flow ran in the workers these left, and the faults' runs came last (96 to
+101). CI's record of the run before it (commit 6e56f9e) failed
+after 5472 s: outrange and cmp_core's core_decision, started at nice 10 beside snorad's runs,
+had not finished within signoff's 30 minutes (doc/failures.md 60).
+
+CPU: 712.8 CPU-minutes for the whole make test as this machine counts them; by the simulators'
+own counts char 353.4, decision 115.1, ramp 79.8, dc9 72.6, core_decision 41.3 (cmp_core's run
+and its fault), sndr 12.9, outrange 11.9, power 11.1 and flow 4.9. This machine's calibration
+(`signoff sim signoff/cmp_core.toml core_decision --corner tt` alone, on the core of 86dab9a)
+is 413 CPU-s against 388 on the ceiling's reference machine: the ceiling here is 200 x 413 /
+388 = 212.9 CPU-minutes, and the run takes 3.3 times that (pending ci_cpu: char alone, 90
+samples of 68 to about 100 clock cycles of the extracted core at about 2.3 CPU-s a cycle,
+passes it; doc/failures.md 60 has the attempts to cut the CPU a cycle).
 
 ## First-cut block figures
 

@@ -14,6 +14,7 @@ every converter bench). Runs named here:
 | P 9875eb8 | `signoff sim signoff/snorad.toml dc9 sndr --corner tt,slow,fast` on the work tree at commit 9875eb8 |
 | CI 4d733bd | `.ci/run` on a clean clone with an empty HOME at commit 4d733bd (the core before the NAND3's regeneration tail): exit 0; cmp_core SIGNOFF PASS, snorad SIGNOFF OPEN with 19 of 22 rows met; its char offsets repeat CI 20f62d5's sample for sample |
 | CI e18c549 | `.ci/run` on a clean clone with an empty HOME at commit e18c549 (the NAND3 with its self-timed regeneration tail, 224 devices; the decision bench with the DAC stepped across V_SW): stopped after 133 minutes without a verdict, the decision bench and the flow having failed (doc/failures.md 59); cmp_core SIGNOFF PASS; snorad's other rows as the table gives them |
+| CI 70c217e | `.ci/run` on a clean clone with an empty HOME at commit 70c217e (the core and benches of CI e18c549 with the decision bench's and the flow's faults mended, outrange and cmp_core's sign-off at the same priority as snorad's): exit 0 after 102 minutes on 8 logical cores, 712.8 CPU-minutes; cmp_core SIGNOFF PASS; snorad SIGNOFF OPEN, every failed item on the pending list; every row's figure as CI e18c549 gave it where both ran |
 | S dec | `signoff sim signoff/snorad.toml decision` (tt, slow, fast and ss at 1.08 V, 85 C) at commit 83333c1, after the decision bench's faults of CI e18c549 were mended; at ss, 1.08 V, 85 C again at commit b3018b1 (doc/failures.md 59) |
 | S ramp | `signoff sim signoff/snorad.toml ramp --corner tt` on the work tree after e18c549, with ramp's DC fit in three runs |
 | S flow | `signoff sim signoff/snorad.toml flow` on the work tree after e18c549, started from a make -j 3 recipe with make's job-server flags cleared (the flow failed in CI e18c549 with them inherited) |
@@ -113,44 +114,44 @@ above. Limits are the specification's.
 
 | row | figure | limit | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|---|
-| offset_sigma_nand_sw | NAND3 path offset sigma before trim, at V_SW | <= 3 mV | 1.10 mV | 1.58 mV | 1.10 mV | extracted layout | CI e18c549 (30 samples a corner) |
-| offset_sigma_nand_mid | NAND3 path, midway up its range | <= 3 mV | 1.62 mV | 1.65 mV | 1.67 mV | extracted layout | CI e18c549 |
-| offset_sigma_nand_top | NAND3 path, at VDD - 0.1 V | <= 3 mV | 2.00 mV | 2.07 mV | 2.11 mV | extracted layout | CI e18c549 |
-| offset_sigma_nor_bot | NOR3 path, at 0.1 V | <= 3 mV | **6.72 mV** | **7.19 mV** | **7.38 mV** | extracted layout | CI e18c549: missed (Known limits) |
-| offset_sigma_nor_mid | NOR3 path, midway | <= 3 mV | 2.06 mV | 1.93 mV | 2.73 mV | extracted layout | CI e18c549 |
-| offset_sigma_nor_sw | NOR3 path, at V_SW | <= 3 mV | 2.07 mV | 1.91 mV | 2.35 mV | extracted layout | CI e18c549 |
-| offset_diff_trimmed | \|NAND3 - NOR3 offset\| at V_SW, trim searched at 1.2 V, 27 C and held, worst sample | <= 1.5 mV | 0.50 mV | 1.50 mV (sample 5) | 1.00 mV | extracted layout | CI e18c549 (char bisects the trips to 0.25 mV) |
-| decision_time | clock edge to dout, 2 mV past the trip, mux included, worst over CM 0.1 V to VDD - 0.1 V, the DAC held at each level | <= 10 ns | 5.31 ns | 8.23 ns | 4.13 ns | extracted layout | S dec |
-| decision_time_slow_hot | as decision_time, at ss, 1.08 V, 85 C | <= 10 ns | | 9.31 ns | | extracted layout | S dec (its held deck stopped once and ran again with the 0.4 ns step) |
-| decision_time_step | as decision_time, after a DAC step across V_SW: falling steps from V_SW + 100 mV to V_SW - 30 .. - 150 mV, rising from V_SW - 100 mV to V_SW + 30 .. + 120 mV, 30 mV a step | <= 10 ns | 5.46 ns | **11.38 ns** | 4.12 ns | extracted layout | CI e18c549: missed at slow (Known limits) |
-| decision_time_step_slow_hot | as decision_time_step, at ss, 1.08 V, 85 C | <= 10 ns | | **12.38 ns** | | extracted layout | CI e18c549: missed (Known limits) |
-| ramp_tracking | ramps at the peak slope of 24.8 kHz at -2 dBFS, ten conversions each: worst \|code - input at the last decision\| after the DC fit | <= 2.5 LSB (tt) | 1.19 LSB on the bench's two ramps; up to 1.74 LSB over 100 start phases on the model (`make ramp-phases`) | (tt only) | (tt only) | extracted layout; model | S ramp; ramp-phases: commit 031f512 (doc/long_runs.md) |
-| dc_function | nine DC levels, trim searched at 1.2 V, 27 C: worst \|code - fitted line\| | <= 1.5 LSB | 0.47 LSB | 0.87 LSB | 0.62 LSB | extracted layout | CI e18c549 |
-| power | analog supply power converting at 2 MS/s, 1.2 V, 27 C | <= 80 uW (tt) | 51.4 uW | (tt only) | (tt only) | extracted layout | CI e18c549 (detector parked at V_SW 2.92 uW) |
-| model_agreement | \|model code - transistor code\| on the nine DC levels | <= 1 LSB | 1 LSB | 1 LSB | 1 LSB | model against extracted layout | CI e18c549 |
-| model_dnl | code-density DNL from a triangle, after trim, worst sample | <= 0.7 LSB | 0.11 LSB | 0.31 LSB | 0.17 LSB | model | CI e18c549 (30 samples a corner) |
-| model_missing_codes | codes of the range that never occur | 0 | 0 | 0 | 0 | model | CI e18c549 (30 samples a corner) |
-| model_sndr | SNDR in 250 kHz, 24.8 kHz at -2 dBFS, 2 MS/s | >= 46 dB | 48.83 dB | **45.87** dB | 49.88 dB | model | CI e18c549: missed at slow (pending; doc/failures.md 54) |
-| logic_bench | failed checks of the controller's self-checking bench around the model (33 checks) | 0 | 0 | | | RTL in Icarus (no corner) | CI e18c549 |
-| logic_reset | controller output bits unknown after reset, Icarus | 0 | 0 | | | RTL in Icarus (no corner) | CI e18c549 |
-| flow_route | routing violations, the kit's stock OpenROAD flow | 0 | 0 | | | routed controller | S flow (failed in CI e18c549) |
-| flow_setup_slow | worst setup slack, slow Liberty corner, 5 % derate, 24 MHz | >= 0 ns | 3.96 ns | | | routed controller | S flow (failed in CI e18c549) |
-| flow_hold_slow | worst hold slack, slow, 5 % derate | >= 0 ns | 0.43 ns | | | routed controller | S flow (failed in CI e18c549) |
-| flow_setup_fast | worst setup slack, fast, 5 % derate, 24 MHz | >= 0 ns | 4.58 ns | | | routed controller | S flow (failed in CI e18c549) |
-| flow_hold_fast | worst hold slack, fast, 5 % derate | >= 0 ns | 0.18 ns | | | routed controller | S flow (failed in CI e18c549) |
+| offset_sigma_nand_sw | NAND3 path offset sigma before trim, at V_SW | <= 3 mV | 1.10 mV | 1.58 mV | 1.10 mV | extracted layout | CI 70c217e (30 samples a corner) |
+| offset_sigma_nand_mid | NAND3 path, midway up its range | <= 3 mV | 1.62 mV | 1.65 mV | 1.67 mV | extracted layout | CI 70c217e |
+| offset_sigma_nand_top | NAND3 path, at VDD - 0.1 V | <= 3 mV | 2.00 mV | 2.07 mV | 2.11 mV | extracted layout | CI 70c217e |
+| offset_sigma_nor_bot | NOR3 path, at 0.1 V | <= 3 mV | **6.72 mV** | **7.19 mV** | **7.38 mV** | extracted layout | CI 70c217e: missed (Known limits) |
+| offset_sigma_nor_mid | NOR3 path, midway | <= 3 mV | 2.06 mV | 1.93 mV | 2.73 mV | extracted layout | CI 70c217e |
+| offset_sigma_nor_sw | NOR3 path, at V_SW | <= 3 mV | 2.07 mV | 1.91 mV | 2.35 mV | extracted layout | CI 70c217e |
+| offset_diff_trimmed | \|NAND3 - NOR3 offset\| at V_SW, trim searched at 1.2 V, 27 C and held, worst sample | <= 1.5 mV | 0.50 mV | 1.50 mV (sample 5) | 1.00 mV | extracted layout | CI 70c217e (char bisects the trips to 0.25 mV) |
+| decision_time | clock edge to dout, 2 mV past the trip, mux included, worst over CM 0.1 V to VDD - 0.1 V, the DAC held at each level | <= 10 ns | 5.31 ns | 8.23 ns | 4.13 ns | extracted layout | CI 70c217e (S dec gave the same) |
+| decision_time_slow_hot | as decision_time, at ss, 1.08 V, 85 C | <= 10 ns | | 9.31 ns | | extracted layout | CI 70c217e (S dec gave the same; its held deck stops once at this corner and runs again with the 0.4 ns step) |
+| decision_time_step | as decision_time, after a DAC step across V_SW: falling steps from V_SW + 100 mV to V_SW - 30 .. - 150 mV, rising from V_SW - 100 mV to V_SW + 30 .. + 120 mV, 30 mV a step | <= 10 ns | 5.46 ns | **11.38 ns** | 4.12 ns | extracted layout | CI 70c217e: missed at slow (Known limits) |
+| decision_time_step_slow_hot | as decision_time_step, at ss, 1.08 V, 85 C | <= 10 ns | | **12.38 ns** | | extracted layout | CI 70c217e: missed (Known limits) |
+| ramp_tracking | ramps at the peak slope of 24.8 kHz at -2 dBFS, ten conversions each: worst \|code - input at the last decision\| after the DC fit | <= 2.5 LSB (tt) | 1.19 LSB on the bench's two ramps; up to 1.74 LSB over 100 start phases on the model (`make ramp-phases`) | (tt only) | (tt only) | extracted layout; model | CI 70c217e (S ramp gave the same); ramp-phases: commit 031f512 (doc/long_runs.md) |
+| dc_function | nine DC levels, trim searched at 1.2 V, 27 C: worst \|code - fitted line\| | <= 1.5 LSB | 0.47 LSB | 0.87 LSB | 0.62 LSB | extracted layout | CI 70c217e |
+| power | analog supply power converting at 2 MS/s, 1.2 V, 27 C | <= 80 uW (tt) | 51.4 uW | (tt only) | (tt only) | extracted layout | CI 70c217e (detector parked at V_SW 2.92 uW) |
+| model_agreement | \|model code - transistor code\| on the nine DC levels | <= 1 LSB | 1 LSB | 1 LSB | 1 LSB | model against extracted layout | CI 70c217e |
+| model_dnl | code-density DNL from a triangle, after trim, worst sample | <= 0.7 LSB | 0.11 LSB | 0.31 LSB | 0.17 LSB | model | CI 70c217e (30 samples a corner) |
+| model_missing_codes | codes of the range that never occur | 0 | 0 | 0 | 0 | model | CI 70c217e (30 samples a corner) |
+| model_sndr | SNDR in 250 kHz, 24.8 kHz at -2 dBFS, 2 MS/s | >= 46 dB | 48.83 dB | **45.87** dB | 49.88 dB | model | CI 70c217e: missed at slow (pending; doc/failures.md 54) |
+| logic_bench | failed checks of the controller's self-checking bench around the model (33 checks) | 0 | 0 | | | RTL in Icarus (no corner) | CI 70c217e |
+| logic_reset | controller output bits unknown after reset, Icarus | 0 | 0 | | | RTL in Icarus (no corner) | CI 70c217e |
+| flow_route | routing violations, the kit's stock OpenROAD flow | 0 | 0 | | | routed controller | CI 70c217e |
+| flow_setup_slow | worst setup slack, slow Liberty corner, 5 % derate, 24 MHz | >= 0 ns | 3.96 ns | | | routed controller | CI 70c217e |
+| flow_hold_slow | worst hold slack, slow, 5 % derate | >= 0 ns | 0.43 ns | | | routed controller | CI 70c217e |
+| flow_setup_fast | worst setup slack, fast, 5 % derate, 24 MHz | >= 0 ns | 4.58 ns | | | routed controller | CI 70c217e |
+| flow_hold_fast | worst hold slack, fast, 5 % derate | >= 0 ns | 0.18 ns | | | routed controller | CI 70c217e |
 
 Stretch rows (printed, gate nothing), on the figures above: offset sigma <= 2 mV a point is met at every corner at NAND3 V_SW and midway, at tt only at NAND3 VDD - 0.1 V (1.999 mV), at slow only at NOR3 midway and V_SW, and at no corner at NOR3 0.1 V; model SNDR >= 50 dB at
 no corner.
 
 Other figures of the same runs: V_SW (mean of 30 samples) 627.5 / 533.6 / 731.4 mV at tt / slow / fast; each
 path's decision time at V_SW in char (2 mV past the trip, the model's tdec), mean of 30
-samples: NAND3 5.36 / 8.41 / 4.11 ns, NOR3 4.22 / 8.05 / 2.83 ns; the model's comparator noise, an estimate from .noise
+samples: NAND3 5.36 / 8.41 / 4.11 ns, NOR3 4.22 / 8.04 / 2.82 ns; the model's comparator noise, an estimate from .noise
 of each input pair at the evaluation's first instant over its integration (doc/failures.md
-50): 0.17 / 0.12 / 0.21 mV rms NAND3 and 0.38 / 0.27 / 0.48 mV NOR3; the code at VDD - 0.1 V 241 / 238 / 243 (R4: <= 250 at fast) (CI e18c549).
+50): 0.17 / 0.12 / 0.21 mV rms NAND3 and 0.38 / 0.27 / 0.48 mV NOR3; the code at VDD - 0.1 V 241 / 238 / 243 (R4: <= 250 at fast) (CI 70c217e).
 
 The comparator core alone (signoff/cmp_core.toml, extracted layout): core_decision_time 5.31
 / 8.26 / 4.14 ns at tt / slow / fast (<= 10 ns), DRC clean, LVS match, 224 devices, 91.5
-x 265.6 um, both planted faults caught (CI e18c549).
+x 265.6 um, both planted faults caught (CI 70c217e).
 
 ## Error budget (against model_sndr)
 
@@ -242,18 +243,18 @@ From signoff/pending as this stage leaves it, in words, each with its figure and
 pending list holds the full text). Rows of the specification that are not met:
 
 - NOR3 offset at 0.1 V (offset_sigma_nor_bot): sigma 6.72 / 7.19 / 7.38 mV at tt
-  / slow / fast against 3 mV (CI e18c549, extracted layout, 30 samples a corner). At 0.1 V the
+  / slow / fast against 3 mV (CI 70c217e, extracted layout, 30 samples a corner). At 0.1 V the
   NOR3 input pair is out of headroom and its cross-coupled devices decide. Three design
   attempts (doc/failures.md 32) did not meet it.
 - Decision after a DAC step across V_SW (decision_time_step, decision_time_step_slow_hot): the
   range detector's sel is a cycle late after a step across V_SW, and the path on the far side
   decides: up to 10.58 ns (NAND3, after falling steps) and 11.38 ns (NOR3, after rising
   steps) at slow, 12.38 ns at ss, 1.08 V, 85 C, against 10 ns; 5.46 / 4.12 ns at tt / fast
-  (CI e18c549, extracted layout, benches/decision_step.sp). Every decision lands within the half
+  (CI 70c217e, extracted layout, benches/decision_step.sp). Every decision lands within the half
   period, so the codes stay right; the model carries the detector's late windows. Not mended:
   the next proposal is sel from the controller's trial code (doc/failures.md 51, 56).
 - Model SNDR (model_sndr): 48.83 / 45.87 / 49.88 dB at tt / slow / fast against 46 (CI
-  e18c549, model): distortion from the NOR3 path's offset against common mode (thd -47.55 dB
+  70c217e, model): distortion from the NOR3 path's offset against common mode (thd -47.55 dB
   at slow; doc/failures.md 54). The planted fault on the DAC's fifth weight aims at this row
   and cannot be judged while it misses (pending snorad:faults:dac_w5_8u); with it the model's
   SNDR fell to 34.7 dB at tt (commit 031f512).

@@ -662,4 +662,8 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
     sample's own trim step from 0.47 / 0.78 to 1.09 / 1.56 mV, os_nor_bot by up to 3.6 mV), so
     it was not taken; the whole converter's deck takes about 640 time points a cycle against the
     core alone's 177, most within a nanosecond of each clock edge, where the drivers switch the
-    array (an ideal capacitor in place of the kit's cap_cmim changed nothing).
+    array (an ideal capacitor in place of the kit's cap_cmim changed nothing). Result: the
+    clean-clone run of 70c217e exited 0 after 102 minutes on 8 logical cores (cmp_core SIGNOFF
+    PASS, its sign-off and outrange done within 19 minutes; snorad SIGNOFF OPEN, every failed
+    item pending), 712.8 CPU-minutes; ramp's two ramps of twelve conversions ended last, at
+    minute 96 of the runs, then the faults' runs.
