@@ -4,9 +4,11 @@ Transistors (the schematic), controller in the loop, lean = 1, trim at its zero 
 1. The nine levels of the DC bench give the gain and offset line (measure/fit.py): three runs
    side by side, three levels each, each from reset with its two warm-up conversions (a DC
    level's code does not depend on the conversions before it).
-2. A rising and a falling ramp, each its own run from reset, the two side by side; the first
-   ten valid codes of each are judged against the line at the input of their last decision
-   (finding R5).
+2. A rising and a falling ramp, twelve conversions each from reset, the first two invalid;
+   the ten valid codes of each are judged against the line at the input of their last
+   decision (finding R5). Each ramp runs as two runs of seven conversions, the second
+   advanced by five conversions, whose first two give the controller the history of one long
+   run: the four runs side by side.
    The ramp's start is placed with the ideal controller so that one judged conversion (the
    fifth) meets the worst case by construction of the lean policy (step 5).
 Prints err_lsb (worst |code - line(vin at the last decision)| over both ramps, LSB), each
@@ -62,26 +64,42 @@ def main():
         # the ramp of this pass (bound now: the two ramps are read after the loop)
         v_at = (lambda t, v_pick=v_pick, sign=sign, t_pick=t_pick:
                 v_pick + sign * slope * (t - t_pick))
-        pwl = [(0.0, v_at(0.0)), (tstop, v_at(tstop))]
         if min(v_at(0.0), v_at(tstop)) < 0.1 or max(v_at(0.0), v_at(tstop)) > vdd - 0.1:
             raise sb.BenchError(f"{name}: the ramp leaves 0.1 V .. VDD-0.1 V")
-        ramps.append((name, v_at, abs(err_ideal(v0)), pwl, tstop))
-    # the two ramps' transistor runs side by side
-    outs = sb.parallel(*[(lambda r=r: sb.converter_run(e, "ramp_" + r[0], r[3], r[4]))
-                         for r in ramps])
-    for (name, v_at, ideal_worst, _, _), out in zip(ramps, outs):
-        m = sb.measures(out)
-        vmin, vmax = min(vmin, m["vdac_min_v"]), max(vmax, m["vdac_max_v"])
-        got = [c for c in sb.codes(out) if c[2] == 1]
-        if len(got) < judged:
-            raise sb.BenchError(f"{name}: {len(got)} valid codes, {judged} needed")
+        ramps.append((name, v_at, abs(err_ideal(v0))))
+    # each ramp's twelve conversions as two runs from reset, all four side by side (CI's wall
+    # time): 'a' converts the ramp's conversions 0..6 (0, 1 invalid; 2..6 judged, the fifth
+    # judged among them); 'b' the same ramp advanced by SHIFT conversions, whose conversions 0
+    # and 1 (invalid, at the ramp's 5 and 6) give the controller its two codes of history, so
+    # that its 2..6 are the ramp's 7..11 with the trials of one long run (the lean direction
+    # comes from the sign of the last two codes' difference, and the ramp moves about
+    # 12 x slope_lsb_per_cycle codes a conversion)
+    shift, n_part = 5, 7
+    t_conv = sb.CYCLES * sb.PERIOD_NS
+    t_part = sb.t_start(n_part) + 5.0
+    runs = []
+    for name, v_at, _ in ramps:
+        for part, k0 in (("a", 0), ("b", shift)):
+            dt = k0 * t_conv
+            runs.append((f"ramp_{name}_{part}", [(0.0, v_at(dt)), (t_part, v_at(t_part + dt))],
+                         k0))
+    outs = sb.parallel(*[(lambda r=r: sb.converter_run(e, r[0], r[1], t_part)) for r in runs])
+    for i, (name, v_at, ideal_worst) in enumerate(ramps):
         errs = []
-        for tc, code, _ in got[:judged]:
-            n = round((tc - sb.t_start(0) - 11 * sb.PERIOD_NS) / (sb.CYCLES * sb.PERIOD_NS))
-            vin = v_at(sb.t_last_decision(n))
-            errs.append(code - (gain * vin + offset))
-            print(f"# {name} conversion {n}: code {code}, vin {vin:.5f} V, "
-                  f"error {errs[-1]:+.3f} LSB")
+        for (rname, _, k0), out in zip(runs[2 * i:2 * i + 2], outs[2 * i:2 * i + 2]):
+            m = sb.measures(out)
+            vmin, vmax = min(vmin, m["vdac_min_v"]), max(vmax, m["vdac_max_v"])
+            got = [c for c in sb.codes(out) if c[2] == 1]
+            if len(got) < n_part - 2:
+                raise sb.BenchError(f"{rname}: {len(got)} valid codes, {n_part - 2} needed")
+            for tc, code, _ in got[:n_part - 2]:
+                n = k0 + round((tc - sb.t_start(0) - 11 * sb.PERIOD_NS) / t_conv)
+                vin = v_at(sb.t_last_decision(n))
+                errs.append(code - (gain * vin + offset))
+                print(f"# {name} conversion {n} ({rname}): code {code}, vin {vin:.5f} V, "
+                      f"error {errs[-1]:+.3f} LSB")
+        if len(errs) != judged:
+            raise sb.BenchError(f"{name}: {len(errs)} judged conversions, {judged} needed")
         w = abs(fit.worst(errs))
         print(f"err_{name}_lsb = {w:.4g}")
         print(f"ideal_{name}_worst_lsb = {ideal_worst:.4g}")

@@ -238,20 +238,24 @@ def dc_pwl(levels_v, per_level=1, warmup=0):
 
 
 def dc_run(e, name, levels_v, trim=16, lean=1, per_level=1, warmup=2, skew_ns=0.0, fnand=0,
-           fnor=0, meas=()):
+           fnor=0, meas=(), lead=()):
     """Convert each DC level in one transient: `warmup` conversions at the first level after
     reset, then `per_level` conversions a level; the last conversion of each level is read
     (it must be valid). One conversion a level serves: the step lands 2 ns before cycle 0, and
-    the lean policy does not change a DC input's code. meas: more meas lines for the run.
-    Returns [(vin_v, code)], the output."""
-    n_conv = warmup + per_level * len(levels_v)
-    pwl = dc_pwl(levels_v, per_level, warmup)
+    the lean policy does not change a DC input's code. lead: levels converted before
+    levels_v and not read (a part of a longer sequence run on its own: with warmup=0 and the
+    two levels that come before it in the whole sequence, its first read conversion has the
+    history that it has there, so the controller makes the same trials). meas: more meas lines
+    for the run. Returns [(vin_v, code)], the output."""
+    seq = list(lead) + list(levels_v)
+    n_conv = warmup + per_level * len(seq)
+    pwl = dc_pwl(seq, per_level, warmup)
     out = converter_run(e, name, pwl, t_start(n_conv) + 5.0, meas=meas, trim=trim, lean=lean,
                         skew_ns=skew_ns, fnand=fnand, fnor=fnor)
     got = codes(out)
     res = []
     for i, v in enumerate(levels_v):
-        n = warmup + per_level * (i + 1) - 1
+        n = warmup + per_level * (len(lead) + i + 1) - 1
         tc = t_start(n) + 11 * PERIOD_NS + skew_ns
         hit = [c for c in got if abs(c[0] - tc) < PERIOD_NS / 2]
         if len(hit) != 1:

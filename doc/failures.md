@@ -667,3 +667,16 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
     PASS, its sign-off and outrange done within 19 minutes; snorad SIGNOFF OPEN, every failed
     item pending), 712.8 CPU-minutes; ramp's two ramps of twelve conversions ended last, at
     minute 96 of the runs, then the faults' runs.
+61. **CI's wall time stood at 102 of its 120 minutes** (clean-clone run of 70c217e, 8 logical
+    cores). Cause: after char's 90 samples (minute 56), the longest serial chains set the end:
+    ramp's two ramps of twelve conversions each in one run apiece (they ended at minute 96)
+    and dc9's nine levels in one run (minute 89); the faults' runs start only after them.
+    Fix: each ramp runs as two runs of seven conversions side by side, the second advanced by
+    five conversions, whose first two (invalid) give the controller the two codes of history
+    that the long run had; dc9's nine levels run as five, and four after the two levels that
+    come before them in the sequence, converted and not read (snorad_bench.dc_run, lead).
+    `signoff sim signoff/snorad.toml ramp --corner tt` and `... dc9 --corner tt,slow,fast` on
+    the work tree after aea8482 gave every judged code and every error of that CI run, level
+    for level and conversion for conversion (vdac's least value moved by up to 3 uV, read
+    over other spans); ramp's runs took 3112 CPU-s against 3013, dc9's 1406 to 1522 CPU-s
+    against 1086 to 1208.
