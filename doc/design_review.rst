@@ -28,7 +28,7 @@ README's second-stage results); the rows F1 to F5 and those that say so cite the
      - critical
      - both latches evaluate while clk is low
      - decision row (core_decision deck, 13 levels, timed from the falling edge)
-     - met: 6.77 / 9.58 / 5.78 ns at tt / slow / fast on the extracted core (core_decision_time of signoff/cmp_core.toml, CI run); decision_time 6.79 / 9.58 / 5.79 ns (CI run; the run of 936bd5d read 20.83 ns at fast, a deck fault mended in doc/failures.md 44); on the core redrawn for F4, the deck under gear: 6.49 / 9.15 / 5.62 ns and decision_time 6.47 / 9.14 / 5.63 ns (CI run of 4d733bd)
+     - met: 5.31 / 8.26 / 4.14 ns at tt / slow / fast on the extracted core (core_decision_time of signoff/cmp_core.toml); decision_time 5.31 / 8.23 / 4.13 ns with the DAC held (both in the CI run of 70c217e)
    * - R2
      - vdac about -0.57 V at trial 1, every code 255
      - critical
@@ -82,13 +82,13 @@ README's second-stage results); the rows F1 to F5 and those that say so cite the
      - major
      - helper-capacitor trials leaning by motion
      - ramp bench, falling ramp
-     - met in the ramp row (1.07 LSB, falling 1.07 LSB, CI run)
+     - met in the ramp row (1.19 LSB, the falling ramp; CI run of 70c217e)
    * - R11
      - slow: neither path in strong inversion near mid-rail
      - major
      - latches sized to decide in weak inversion; SR latches widened for the extracted wires (doc/failures.md 34)
      - core_decision at slow, fine steps about V_SW
-     - 9.58 ns at slow (extracted, CI run), over the plan's 8 ns, within the 10 ns row; 9.38 ns at sf_hot, the slowest crossing, every crossing run (make crossings, commit ac88335)
+     - 8.26 ns at slow (extracted, core_decision_time, CI run of 70c217e), over the plan's 8 ns, within the 10 ns row; 7.88 ns at ss_cold_bcs, the slowest crossing, every crossing run (make crossings, commit b68868a)
    * - R12
      - detector crowbar current at V_SW
      - minor
@@ -166,7 +166,7 @@ README's second-stage results); the rows F1 to F5 and those that say so cite the
      - major
      - ratiometric trim within 11 %; residue budget 1.45 mV
      - char --trim-detail (make trim-detail): the trim step at 1.2 V, 27 C and at the corner
-     - -6.1 % / +2.0 % (schematic latch bench); extracted, make trim-detail (three samples a corner): ss -13.4 / -7.5 / -8.5 %, ff +7.8 / -1.0 / -1.0 %; tt at -40 C +12.7 % (make crossings at ac88335, rppd control; -18 % at 9b1789b; a step from two trips carries the numerical noise of doc/failures.md 46): missed (pending trim_step); residue: trimmed path difference worst 1.01 / 1.75 / 1.25 mV at tt / slow / fast (CI run, extracted core), missed at slow sample 16, which drifts about 1.45 mV from 1.2 V, 27 C against 1.15 mV of budgeted drift terms (pending offset_diff_trimmed, doc/failures.md 45)
+     - -6.1 % / +2.0 % (schematic latch bench); extracted, make trim-detail (three samples a corner): ss -13.4 / -7.5 / -8.5 %, ff +7.8 / -1.0 / -1.0 %; tt at -40 C about +9 % (make crossings at b68868a, rppd control: 0.74 against 0.68 mV; +12.7 % at ac88335; a step from two trips carries the numerical noise of doc/failures.md 46): missed (pending trim_step); residue: trimmed path difference worst 0.50 / 1.50 / 1.00 mV at tt / slow / fast (CI run of 70c217e, extracted core with the NAND3's regeneration tail), met, the slow corner's sample 5 on the limit (char bisects the trips to 0.25 mV); 1.75 mV at slow on the core before the tail (doc/failures.md 45)
    * - E4
      - stage-3 parts wait for the drawn core
      - minor

@@ -170,11 +170,11 @@ the search at 1.2 V, 27 C finds code 17 or 18 by the integration method alone, w
 1.75 or about 1.2 mV at slow (doc/failures.md 45); the CI run of 624c50c read 1.25 mV there.
 
 The crossings (ss, ff, sf and fs at 1.08 V and -40 or 85 C, and a user's rsil source) are in
-doc/crossings.md (`make crossings` at commit ac88335, 48 CPU-minutes, 17 minutes' wall time;
-its report regenerated from the same runs after crossings/report.py was mended to read the
-decision deck's 11 levels): every run ran and every row was met; the slowest decision is 9.58
-ns at slow, then 9.38 ns at sf_hot (fs_hot, which stopped at 9b1789b, 9.25 ns); the trimmed
-difference with the rsil source 1.25 mV at -40 C (nominal sample). The contribution
+doc/crossings.md (`make crossings` at commit b68868a, on the core with the NAND3's regeneration
+tail, its runs two at a time beside a clean-clone CI run): every run ran and every row was met;
+the slowest decision is 8.23 ns at slow, then 7.88 ns at ss_cold_bcs and 7.27 ns at fs_hot
+(9.38 ns at sf_hot before the tail, commit ac88335); the trimmed difference with the rsil
+source 1.50 mV at -40 C, on the limit (nominal sample). The contribution
 table of both latches (schematic, tt and slow) is in doc/offset_contributions.md (`make
 contrib`; its last section is the NAND3 of commit 936bd5d). `make demo` at commit ac88335 (as at
 9b1789b): the five demo codes within 0.53 LSB of the line fitted on the nine DC levels.

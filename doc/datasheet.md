@@ -200,7 +200,7 @@ larger of two lobes of opposite sign (+29.8 and -28.5 mV); it read -32.0 mV at c
 The matched XRk keeps the two latch inputs within 1.0 to 2.2 mV of each other in the first ns,
 while the decision forms. The kick was taken with the bench's source behind 5 kOhm of the
 kit's rppd, the same device as XRk; a source of another resistor type (rsil) was run for the
-trimmed path difference at -40 and 85 C (`make crossings` at commit ac88335: 1.25 mV at -40
+trimmed path difference at -40 and 85 C (`make crossings` at commit b68868a: 1.50 mV at -40
 C, nominal sample, extracted layout), not for the kick.
 
 ## Trim
