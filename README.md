@@ -224,6 +224,12 @@ sndr, logic and flow ran in the workers these left, and the faults' runs came la
 after 5472 s: outrange and cmp_core's core_decision, started at nice 10 beside snorad's runs,
 had not finished within signoff's 30 minutes (doc/failures.md 60).
 
+A second clean-clone run, at commit b68868a (ramp's ramps and dc9's levels each split into two
+runs side by side, doc/failures.md 61), ran with `make crossings` beside it (two simulations
+at a time for its first 91 minutes): exit 0 after 6997 s (117 minutes), 714.8 CPU-minutes,
+the same verdicts and figures. Its wall time is not a measure of the split, which takes
+effect only where cores stand idle at the end; no run without the extra load was made.
+
 CPU: 712.8 CPU-minutes for the whole make test as this machine counts them; by the simulators'
 own counts char 353.4, decision 115.1, ramp 79.8, dc9 72.6, core_decision 41.3 (cmp_core's run
 and its fault), sndr 12.9, outrange 11.9, power 11.1 and flow 4.9. This machine's calibration

@@ -679,4 +679,6 @@ and the fix now in the design. Where the fix changes the plan (architecture.md),
     the work tree after aea8482 gave every judged code and every error of that CI run, level
     for level and conversion for conversion (vdac's least value moved by up to 3 uV, read
     over other spans); ramp's runs took 3112 CPU-s against 3013, dc9's 1406 to 1522 CPU-s
-    against 1086 to 1208.
+    against 1086 to 1208. The clean-clone run of b68868a passed (exit 0, 117 minutes, the same
+    verdicts and figures) with make crossings' two simulations beside it, so its wall time does
+    not measure the split; no unloaded whole run was made.
